@@ -1,10 +1,11 @@
 # grove_bias
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/grove_bias.toml
 BENCHES := iout trim accuracy mismatch wake ramp_fast ramp_slow loop iq ipd
 
-.PHONY: all deps typical test check clean
+.PHONY: all deps typical test check layout plot clean
 
 all: deps typical
 
@@ -21,8 +22,18 @@ typical: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core, from the schematic's sizes; needs the klayout module and Magic
+layout:
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "make layout: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE" >&2; exit 1; }
+	@command -v magic >/dev/null 2>&1 || { echo "make layout: magic is missing" >&2; exit 1; }
+	$(PYTHON_EXE) layout/gb_core.py
+
+# the layout picture in doc/
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # the tests and the whole sign-off, as CI runs them
-check: test
+check: test layout
 	@echo "Rows still open (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

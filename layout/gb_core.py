@@ -1,0 +1,515 @@
+# gb_core layout
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit("gb_core.py: the klayout module is missing; run with $PYTHON_EXE (/opt/eda/bin/python3)")
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATICS = [ROOT / "cells/gb_core.sp", ROOT / "cells/gb_startup.sp"]
+TOP = "gb_core"
+OUT = ROOT / "build/gds/gb_core.gds"
+DEVICE_DIR = ROOT / "build/gds/devices"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+
+# GDS layers
+LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
+    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
+TAP, LICON, PSDM = (65, 44), (66, 44), (94, 20)
+MET3_LABEL = (70, 5)
+
+# drawing rules used here, um
+FINGER_W_MAX = 16.0
+SEGMENT_L_MAX = 45.0
+TRACK_W, TRACK_PITCH = 0.5, 0.8
+STRAP_W = 0.2
+SPINE_W, SPINE_PITCH = 0.4, 0.9
+ROW_GAP = 1.5
+NMOS_GAP, PMOS_GAP, RES_GAP = 0.7, 0.0, 0.5
+ROW_WIDTH_MAX = 160.0
+PNP_PITCH = 6.7
+PNP_STRAP_STEP = 0.6
+
+# matched groups, by schematic name
+PMOS_PAIRS = [("xmp1", "xmp2"), ("xmp1c", "xmp2c")]
+NMOS_PAIRS = [("xmn1", "xmn2"), ("xmn1c", "xmn2c")]
+RES_PAIR = ("xrvbe1", "xrvbe2")
+RES_BESIDE = ["xrptat"]
+PNP_CENTRE = "xq1"
+
+
+class Device:
+    def __init__(self, name, model, nodes, params):
+        self.name, self.model, self.nodes, self.params = name, model, nodes, params
+
+    @property
+    def kind(self):
+        if "pnp" in self.model:
+            return "pnp"
+        if "res_" in self.model:
+            return "res"
+        if "pfet" in self.model:
+            return "pfet"
+        if "nfet" in self.model:
+            return "nfet"
+        raise SystemExit(f"gb_core.py: no drawing for {self.name} ({self.model})")
+
+
+# read the schematic
+def read_subcircuits(paths):
+    subcircuits = {}
+    current = None
+    for path in paths:
+        for raw in path.read_text().splitlines():
+            line = raw.split(" $ ")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = {"ports": words[2:], "devices": []}
+                subcircuits[words[1]] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key.startswith("x"):
+                params = dict(word.split("=", 1) for word in words if "=" in word)
+                plain = [word for word in words[1:] if "=" not in word]
+                current["devices"].append((words[0], plain[:-1], plain[-1], params))
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", netmap=None):
+    devices = []
+    for inst, nodes, model, params in subcircuits[name]["devices"]:
+        nets = [netmap.get(node, prefix + node) if netmap is not None else node for node in nodes]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], nets))
+            devices += flatten(subcircuits, model, f"{prefix}{inst}_", inner)
+        else:
+            params = {key: float(value) for key, value in params.items()}
+            devices.append(Device(prefix + inst, model, nets, params))
+    return devices
+
+
+# device cells from the kit's Magic generators
+def generator_cells(devices):
+    cells = {}
+    for device in devices:
+        if device.kind in ("nfet", "pfet"):
+            width = device.params["w"]
+            fingers = max(1, math.ceil(width / FINGER_W_MAX - 1e-9))
+            while fingers < 64 and abs(round(width / fingers * 200) - width / fingers * 200) > 1e-6:
+                fingers += 1
+            finger_w = round(width / fingers, 3)
+            length = device.params["l"]
+            cell = f"{device.kind}_w{finger_w:g}_l{length:g}".replace(".", "p")
+            cells[cell] = (device.model.replace("sky130_fd_pr__", "sky130_fd_pr__"),
+                           f"w {finger_w:g} l {length:g} nf 1")
+            device.unit, device.count = cell, fingers
+        elif device.kind == "res":
+            length = device.params["l"]
+            segments = max(1, math.ceil(length / SEGMENT_L_MAX - 1e-9))
+            segments += segments % 2
+            segment_l = round(length / segments / 0.005) * 0.005
+            cell = f"{device.model.split('__')[1]}_l{segment_l:g}".replace(".", "p")
+            cells[cell] = (device.model, f"l {segment_l:g}")
+            device.unit, device.count = cell, segments
+        else:
+            device.unit, device.count = PNP_CELL, 1
+    return cells
+
+
+def draw_cells(cells):
+    DEVICE_DIR.mkdir(parents=True, exist_ok=True)
+    listing = DEVICE_DIR / "devices.txt"
+    listing.write_text("".join(f"{cell} {model} {{{params}}}\n" for cell, (model, params) in cells.items()))
+    env = dict(os.environ, GB_DEVICE_LIST=str(listing), GB_DEVICE_DIR=str(DEVICE_DIR))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
+               str(ROOT / "layout/devices.tcl")]
+    result = subprocess.run(command, env=env, capture_output=True, text=True, cwd=DEVICE_DIR)
+    missing = [cell for cell in cells if not (DEVICE_DIR / f"{cell}.gds").exists()]
+    if result.returncode != 0 or missing:
+        sys.exit(f"gb_core.py: Magic did not draw {missing or 'every cell'}\n{result.stdout}\n{result.stderr}")
+
+
+# geometry helpers
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(TOP)
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.top.shapes(self.layer(spec)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, spec, x, y, size):
+        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def rect(self, spec, x, y, width, height):
+        self.box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, spec, text, x, y):
+        self.top.shapes(self.layer(spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def via1(self, x, y):
+        self.rect(MET1, x, y, 0.26, 0.32)
+        self.square(VIA1, x, y, 0.15)
+        self.rect(MET2, x, y, 0.26, 0.32)
+
+    def via2(self, x, y):
+        self.rect(MET2, x, y, 0.28, 0.37)
+        self.square(VIA2, x, y, 0.2)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+
+    def contact(self, x, y):
+        """li to met1, then up to met2"""
+        self.square(MCON, x, y, 0.17)
+        self.square(MET1, x, y, 0.35)
+        self.square(VIA1, x, y, 0.15)
+        self.rect(MET2, x, y, 0.26, 0.32)
+
+
+# terminals of a generated cell, in the cell's own frame
+def cell_terminals(layout, cell, kind):
+    dbu = layout.dbu
+    metal = [p.bbox().to_dtype(dbu) for p in db.Region(cell.shapes(layout.layer(*MET1))).merged().each()]
+    rings = [p.bbox().to_dtype(dbu) for p in db.Region(cell.shapes(layout.layer(*LI))).merged().each()
+             if p.holes() > 0]
+    ring = max(rings, key=lambda b: b.width()) if rings else None
+    body = (ring.left + 0.085, ring.top - 0.085) if ring else None
+    if kind in ("nfet", "pfet"):
+        stripes = sorted((b for b in metal if b.height() > b.width()), key=lambda b: b.center().x)
+        gate = max((b for b in metal if b.width() >= b.height()), key=lambda b: b.center().y)
+        return {"d": (stripes[0].center().x, stripes[0].center().y),
+                "g": (gate.center().x, gate.center().y),
+                "s": (stripes[-1].center().x, stripes[-1].center().y),
+                "b": body, "box": cell.dbbox()}
+    if kind == "res":
+        ends = sorted(metal, key=lambda b: b.center().y)
+        offset = min(0.7, ends[0].width() / 2 - 0.3)
+        return {"bottom": (ends[0].center().x - offset, ends[0].center().y),
+                "top": (ends[-1].center().x + offset, ends[-1].center().y),
+                "b": body, "box": cell.dbbox()}
+    emitter = max(metal, key=lambda b: b.area())
+    return {"e": (emitter.center().x, emitter.center().y), "box": cell.dbbox()}
+
+
+class Row:
+    """devices side by side, every terminal strapped up to the channel above"""
+
+    def __init__(self, name):
+        self.name = name
+        self.units = []          # (cell name, x offset, terminal nets, gap after)
+        self.width = 0.0
+
+    def add(self, cell, nets, terminals, gap):
+        box = terminals[cell]["box"]
+        if self.units:
+            self.width += gap
+        self.units.append((cell, self.width - box.left, nets))
+        self.width += box.width()
+
+
+def finger_nets(device, dummy=False, rail=None):
+    if dummy:
+        return {"d": rail, "g": rail, "s": rail, "b": rail}
+    drain, gate, source, bulk = device.nodes
+    return {"d": drain, "g": gate, "s": source, "b": bulk}
+
+
+def centroid_order(count):
+    order = []
+    for index in range(count // 2):
+        order += ["A", "B", "B", "A"] if index % 2 == 0 else ["B", "A", "A", "B"]
+    if count % 2:
+        order += ["A", "B"]
+    return order
+
+
+def main():
+    subcircuits = read_subcircuits(SCHEMATICS)
+    devices = flatten(subcircuits, TOP)
+    ports = subcircuits[TOP]["ports"]
+    top_nets = set(ports)
+    for _, nodes, model, _ in subcircuits[TOP]["devices"]:
+        top_nets.update(nodes)
+    by_name = {device.name: device for device in devices}
+    print(f"gb_core.py: {len(devices)} devices read from the schematic")
+
+    cells = generator_cells(devices)
+    draw_cells(cells)
+    print(f"gb_core.py: {len(cells)} device cells drawn by Magic")
+
+    drawing = Drawing()
+    layout = drawing.layout
+    for cell in cells:
+        layout.read(str(DEVICE_DIR / f"{cell}.gds"))
+    layout.read(str(PDK / "libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"))
+    keep = set(cells) | {PNP_CELL, TOP}
+    for cell in list(layout.each_cell()):
+        if cell.name not in keep and cell.is_top():
+            cell.prune_cell()
+    terminals = {}
+    for name in keep - {TOP}:
+        cell = layout.cell(name)
+        kind = "pnp" if name == PNP_CELL else ("res" if name.startswith("res") else name[:4])
+        terminals[name] = cell_terminals(layout, cell, kind)
+
+    vss = ports[1]
+    vdd = ports[0]
+    placed = set()
+    rows = []
+
+    # PNP array
+    pnps = [device for device in devices if device.kind == "pnp"]
+    centre = by_name.get(PNP_CENTRE)
+    others = [device for device in pnps if device is not centre]
+    array = None
+    if pnps:
+        side = max(3, math.ceil(math.sqrt(len(pnps))))
+        side += 1 - side % 2
+        side += 2
+        slots = sorted(((i, j) for i in range(side) for j in range(side)),
+                       key=lambda s: (max(abs(s[0] - side // 2), abs(s[1] - side // 2)),
+                                      math.atan2(s[1] - side // 2, s[0] - side // 2)))
+        order = ([centre] if centre else []) + others
+        grid = {}
+        for slot, device in zip(slots, order):
+            grid[slot] = device
+            placed.add(device.name)
+        array = (side, grid)
+
+    # resistor row: interleaved pair, then the resistors beside it
+    resistors = [device for device in devices if device.kind == "res"]
+    res_row = Row("resistors")
+    res_chains = {}
+
+    def add_res_group(sequence, dummy_cell):
+        nonlocal res_row
+        res_row.add(dummy_cell, {"bottom": vss, "top": vss, "b": vss}, terminals, RES_GAP)
+        for device in sequence:
+            res_chains.setdefault(device.name, []).append(len(res_row.units))
+            res_row.add(device.unit, None, terminals, RES_GAP)
+            res_row.units[-1] = res_row.units[-1][:2] + (device,)
+        res_row.add(dummy_cell, {"bottom": vss, "top": vss, "b": vss}, terminals, RES_GAP)
+
+    first, second = (by_name.get(name) for name in RES_PAIR)
+    if first and second and first.unit == second.unit and first.count == second.count:
+        sequence = [first if tag == "A" else second for tag in centroid_order(first.count)]
+        add_res_group(sequence, first.unit)
+        placed.update(RES_PAIR)
+    for device in [by_name[name] for name in RES_BESIDE if name in by_name] + \
+            [device for device in resistors if device.name not in placed and device.name not in RES_BESIDE]:
+        add_res_group([device] * device.count, device.unit)
+        placed.add(device.name)
+
+    # matched MOS rows
+    def pair_row(name, pair, rail, gap):
+        first, second = (by_name.get(item) for item in pair)
+        if not (first and second and first.unit == second.unit and first.count == second.count):
+            return None
+        row = Row(name)
+        row.add(first.unit, finger_nets(first, True, rail), terminals, gap)
+        for tag in centroid_order(first.count):
+            device = first if tag == "A" else second
+            row.add(device.unit, finger_nets(device), terminals, gap)
+        row.add(first.unit, finger_nets(first, True, rail), terminals, gap)
+        placed.update(pair)
+        return row
+
+    for pair in NMOS_PAIRS:
+        row = pair_row("nmos pair", pair, vss, NMOS_GAP)
+        if row:
+            rows.append(row)
+    for pair in PMOS_PAIRS:
+        row = pair_row("pmos pair", pair, vdd, PMOS_GAP)
+        if row:
+            rows.append(row)
+
+    # every other device, in schematic order, wrapped into rows
+    for kind, gap in (("nfet", NMOS_GAP), ("pfet", PMOS_GAP)):
+        row = Row(f"{kind} misc")
+        for device in devices:
+            if device.kind != kind or device.name in placed:
+                continue
+            for _ in range(device.count):
+                if row.width > ROW_WIDTH_MAX:
+                    rows.append(row)
+                    row = Row(f"{kind} misc")
+                row.add(device.unit, finger_nets(device), terminals, gap)
+            placed.add(device.name)
+        if row.units:
+            rows.append(row)
+
+    # expand resistor segments into series chains
+    res_units = []
+    for cell, x, nets in res_row.units:
+        if isinstance(nets, Device):
+            device = nets
+            chain = res_chains[device.name]
+            index = chain.index(len(res_units))
+            ends = [device.nodes[0]] + [f"{device.name}_{i}" for i in range(1, device.count)] + [device.nodes[1]]
+            low, high = ends[index], ends[index + 1]
+            nets = {"bottom": low, "top": high} if index % 2 == 0 else {"bottom": high, "top": low}
+            nets["b"] = device.nodes[2]
+        res_units.append((cell, x, nets))
+    res_row.units = res_units
+    all_rows = ([res_row] if res_row.units else []) + rows
+
+    # nets in each channel, known before placement
+    channel_nets = []
+    if array:
+        channel_nets.append({vss} | {d.nodes[2] for d in array[1].values() if any(n != vss for n in d.nodes)})
+    for row in all_rows:
+        channel_nets.append({net for _, _, nets in row.units for net in nets.values()})
+    counts = {}
+    for nets in channel_nets:
+        for net in nets:
+            counts[net] = counts.get(net, 0) + 1
+    width = max([row.width for row in all_rows] + [array[0] * PNP_PITCH + 4.0 if array else 0])
+    spined = sorted(net for net, count in counts.items() if count > 1)
+    spine_x = {net: width + 2.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
+    labelled = set()
+    spine_points = {}
+
+    def route_channel(base, terms):
+        """tracks above base, one per net, packed left to right; returns the channel's top"""
+        nets = {}
+        for net, px, py in terms:
+            nets.setdefault(net, []).append((px, py))
+        spans = []
+        for net, points in nets.items():
+            xs = [px for px, _ in points]
+            left, right = min(xs) - 0.5, max(xs) + 0.5
+            if net in spine_x:
+                right = spine_x[net] + 0.5
+            if right - left < 3.0:
+                right = left + 3.0
+            spans.append((left, right, net))
+        lanes = []
+        assignment = {}
+        for left, right, net in sorted(spans):
+            for lane, end in enumerate(lanes):
+                if left > end + 0.6:
+                    lanes[lane] = right
+                    assignment[net] = lane
+                    break
+            else:
+                lanes.append(right)
+                assignment[net] = len(lanes) - 1
+        track_base = base + 1.0
+        for left, right, net in spans:
+            ty = track_base + assignment[net] * TRACK_PITCH
+            drawing.box(MET3, left, ty - TRACK_W / 2, right, ty + TRACK_W / 2)
+            for px, py in nets[net]:
+                drawing.box(MET2, px - STRAP_W / 2, py, px + STRAP_W / 2, ty)
+                drawing.via2(px, ty)
+            if net in spine_x:
+                drawing.via3(spine_x[net], ty)
+                spine_points.setdefault(net, []).append(ty)
+            if net in top_nets and net not in labelled:
+                drawing.label(MET3_LABEL, net, left + 0.25, ty)
+                labelled.add(net)
+        return track_base + len(lanes) * TRACK_PITCH
+
+    # place the array and the rows bottom up, each with its channel above
+    y = 0.0
+    if array:
+        side, grid = array
+        origin = 1.5
+        ring_in, ring_w = 0.6, 0.41
+        span = side * PNP_PITCH
+        terms = []
+        pnp_cell = layout.cell(PNP_CELL)
+        ex, ey = terminals[PNP_CELL]["e"]
+        for i in range(side):
+            for j in range(side):
+                device = grid.get((i, j))
+                x0, y0 = origin + i * PNP_PITCH, origin + j * PNP_PITCH
+                drawing.top.insert(db.DCellInstArray(pnp_cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
+                # base to collector on li; a dummy's emitter to its base
+                drawing.box(LI, x0 + 0.5, y0 + 3.0, x0 + 1.1, y0 + 3.7)
+                if device is None or all(node == vss for node in device.nodes):
+                    drawing.box(LI, x0 + 1.2, y0 + 3.0, x0 + 1.7, y0 + 3.7)
+                else:
+                    strap_x = x0 + ex + (j - side // 2) * PNP_STRAP_STEP
+                    drawing.via1(strap_x, y0 + ey)
+                    terms.append((device.nodes[2], strap_x, y0 + ey))
+                # collector rings joined to their neighbours and the tap ring
+                drawing.box(LI, x0 + 6.4, y0 + 3.0, x0 + 7.0, y0 + 3.7)
+                drawing.box(LI, x0 + 3.0, y0 + 6.4, x0 + 3.7, y0 + 7.0)
+                if i == 0:
+                    drawing.box(LI, x0 - ring_in, y0 + 3.0, x0 + 0.3, y0 + 3.7)
+                if j == 0:
+                    drawing.box(LI, x0 + 3.0, y0 - ring_in, x0 + 3.7, y0 + 0.3)
+        # substrate tap ring
+        lo, hi = origin - ring_in - ring_w, origin + span + ring_in
+        for spec, grow in ((TAP, 0), (LI, 0), (MET1, 0), (PSDM, 0.125)):
+            drawing.box(spec, lo - grow, lo - grow, hi + ring_w + grow, lo + ring_w + grow)
+            drawing.box(spec, lo - grow, hi - grow, hi + ring_w + grow, hi + ring_w + grow)
+            drawing.box(spec, lo - grow, lo - grow, lo + ring_w + grow, hi + ring_w + grow)
+            drawing.box(spec, hi - grow, lo - grow, hi + ring_w + grow, hi + ring_w + grow)
+        mid = ring_w / 2
+        k = 0
+        while lo + mid + 0.4 + k * 0.51 < hi + mid - 0.4:
+            t = lo + mid + 0.4 + k * 0.51
+            for cx, cy in ((t, lo + mid), (t, hi + mid), (lo + mid, t), (hi + mid, t)):
+                drawing.square(LICON, cx, cy, 0.17)
+                drawing.square(MCON, cx, cy, 0.17)
+            k += 1
+        drawing.via1(lo + 1.2, hi + mid)
+        terms.append((vss, lo + 1.2, hi + mid))
+        y = route_channel(hi + ring_w, terms)
+
+    for row in all_rows:
+        bottom = y + ROW_GAP
+        top = bottom + max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
+        terms = []
+        for cell, x, nets in row.units:
+            box = terminals[cell]["box"]
+            x0, y0 = x, bottom - box.bottom
+            drawing.top.insert(db.DCellInstArray(layout.cell(cell).cell_index(), db.DTrans(db.DVector(x0, y0))))
+            for key, net in nets.items():
+                point = terminals[cell][key]
+                if point is None:
+                    continue
+                px, py = x0 + point[0], y0 + point[1]
+                if key == "b":
+                    drawing.contact(px, py)
+                else:
+                    drawing.via1(px, py)
+                terms.append((net, px, py))
+        y = route_channel(top, terms) + ROW_GAP
+
+    # spines join each net's tracks
+    for net, points in spine_points.items():
+        x = spine_x[net]
+        drawing.box(MET4, x - SPINE_W / 2, min(points) - 0.3, x + SPINE_W / 2, max(points) + 0.3)
+
+    missing = sorted(top_nets - labelled)
+    if missing:
+        sys.exit(f"gb_core.py: nets of gb_core without a label: {missing}")
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(OUT))
+    box = drawing.top.dbbox()
+    print(f"gb_core.py: wrote {OUT.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
