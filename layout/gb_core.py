@@ -34,7 +34,7 @@ SPINE_W, SPINE_PITCH = 0.4, 0.9
 ROW_GAP = 1.5
 NMOS_GAP, PMOS_GAP, RES_GAP = 0.7, 0.0, 0.5
 ROW_WIDTH_MAX = 160.0
-PNP_PITCH = 6.7
+PNP_PITCH = 7.0
 PNP_STRAP_STEP = 0.6
 
 # matched groups, by schematic name
@@ -156,6 +156,9 @@ class Drawing:
         self.top.shapes(self.layer(spec)).insert(
             db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
+    def snap(self, value):
+        return round(value * 100) / 100
+
     def square(self, spec, x, y, size):
         self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
@@ -166,19 +169,24 @@ class Drawing:
         self.top.shapes(self.layer(spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
     def via1(self, x, y):
+        x, y = self.snap(x), self.snap(y)
         self.rect(MET1, x, y, 0.26, 0.32)
         self.square(VIA1, x, y, 0.15)
         self.rect(MET2, x, y, 0.26, 0.32)
 
     def via2(self, x, y):
+        x, y = self.snap(x), self.snap(y)
         self.rect(MET2, x, y, 0.28, 0.37)
         self.square(VIA2, x, y, 0.2)
 
     def via3(self, x, y):
+        x, y = self.snap(x), self.snap(y)
         self.square(VIA3, x, y, 0.2)
 
     def contact(self, x, y):
         """li to met1, then up to met2"""
+        x, y = self.snap(x), self.snap(y)
+        self.square(LI, x, y, 0.25)
         self.square(MCON, x, y, 0.17)
         self.square(MET1, x, y, 0.35)
         self.square(VIA1, x, y, 0.15)
@@ -384,6 +392,7 @@ def main():
             counts[net] = counts.get(net, 0) + 1
     width = max([row.width for row in all_rows] + [array[0] * PNP_PITCH + 4.0 if array else 0])
     spined = sorted(net for net, count in counts.items() if count > 1)
+    width = math.ceil(width)
     spine_x = {net: width + 2.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
     labelled = set()
     spine_points = {}
@@ -415,7 +424,7 @@ def main():
                 assignment[net] = len(lanes) - 1
         track_base = base + 1.0
         for left, right, net in spans:
-            ty = track_base + assignment[net] * TRACK_PITCH
+            ty = drawing.snap(track_base + assignment[net] * TRACK_PITCH)
             drawing.box(MET3, left, ty - TRACK_W / 2, right, ty + TRACK_W / 2)
             for px, py in nets[net]:
                 drawing.box(MET2, px - STRAP_W / 2, py, px + STRAP_W / 2, ty)
@@ -434,7 +443,7 @@ def main():
         side, grid = array
         origin = 1.5
         ring_in, ring_w = 0.6, 0.41
-        span = side * PNP_PITCH
+        span = (side - 1) * PNP_PITCH + 6.7
         terms = []
         pnp_cell = layout.cell(PNP_CELL)
         ex, ey = terminals[PNP_CELL]["e"]
@@ -448,16 +457,21 @@ def main():
                 if device is None or all(node == vss for node in device.nodes):
                     drawing.box(LI, x0 + 1.2, y0 + 3.0, x0 + 1.7, y0 + 3.7)
                 else:
-                    strap_x = x0 + ex + (j - side // 2) * PNP_STRAP_STEP
+                    strap_x = drawing.snap(x0 + ex + (j - side // 2) * PNP_STRAP_STEP)
                     drawing.via1(strap_x, y0 + ey)
-                    terms.append((device.nodes[2], strap_x, y0 + ey))
+                    terms.append((device.nodes[2], strap_x, drawing.snap(y0 + ey)))
                 # collector rings joined to their neighbours and the tap ring
-                drawing.box(LI, x0 + 6.4, y0 + 3.0, x0 + 7.0, y0 + 3.7)
-                drawing.box(LI, x0 + 3.0, y0 + 6.4, x0 + 3.7, y0 + 7.0)
+                drawing.box(LI, x0 + 6.4, y0 + 3.0, x0 + PNP_PITCH + 0.3, y0 + 3.7)
+                drawing.box(LI, x0 + 3.0, y0 + 6.4, x0 + 3.7, y0 + PNP_PITCH + 0.3)
                 if i == 0:
                     drawing.box(LI, x0 - ring_in, y0 + 3.0, x0 + 0.3, y0 + 3.7)
                 if j == 0:
                     drawing.box(LI, x0 + 3.0, y0 - ring_in, x0 + 3.7, y0 + 0.3)
+        # implant across the gaps between units
+        for k in range(side - 1):
+            gap = origin + k * PNP_PITCH + 6.7
+            drawing.box(PSDM, gap, origin, gap + PNP_PITCH - 6.7, origin + span)
+            drawing.box(PSDM, origin, gap, origin + span, gap + PNP_PITCH - 6.7)
         # substrate tap ring
         lo, hi = origin - ring_in - ring_w, origin + span + ring_in
         for spec, grow in ((TAP, 0), (LI, 0), (MET1, 0), (PSDM, 0.125)):
@@ -489,7 +503,7 @@ def main():
                 point = terminals[cell][key]
                 if point is None:
                     continue
-                px, py = x0 + point[0], y0 + point[1]
+                px, py = drawing.snap(x0 + point[0]), drawing.snap(y0 + point[1])
                 if key == "b":
                     drawing.contact(px, py)
                 else:
