@@ -27,6 +27,9 @@ erep_gate rep_gate 0 xcore.startup_gate 0 1
 vrep_drain rep_drain 0 0
 xrep_inject rep_drain rep_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 
+* operating point seed, near the tt solution
+.nodeset v(vp)={vdd-1.45} v(err)=2.3 v(xcore.a)=0.66 v(xcore.b)=0.66 v(xcore.e8)=0.6 v(cpy)=1.1
+
 .control
 * separately solved operating point, PD low
 op
