@@ -36,6 +36,7 @@ NMOS_GAP, PMOS_GAP, RES_GAP = 0.7, 0.0, 0.5
 ROW_WIDTH_MAX = 160.0
 PNP_PITCH = 7.0
 PNP_STRAP_STEP = 0.6
+PNP_RING_IN, PNP_RING_W = 0.6, 0.41
 
 # matched groups, by schematic name
 PMOS_PAIRS = [("xmp1", "xmp2"), ("xmp1c", "xmp2c")]
@@ -221,17 +222,24 @@ def cell_terminals(layout, cell, kind):
 class Row:
     """devices side by side, every terminal strapped up to the channel above"""
 
-    def __init__(self, name):
+    def __init__(self, name, lead=0.0):
         self.name = name
-        self.units = []          # (cell name, x offset, terminal nets, gap after)
-        self.width = 0.0
+        self.units = []          # (cell name, x offset, terminal nets)
+        self.lead = lead
+        self.width = lead
 
     def add(self, cell, nets, terminals, gap):
         box = terminals[cell]["box"]
-        if self.units:
+        if self.width > 0:
             self.width += gap
         self.units.append((cell, self.width - box.left, nets))
         self.width += box.width()
+
+
+    def extend(self, other, gap):
+        shift = self.width + gap
+        self.units += [(cell, x + shift, nets) for cell, x, nets in other.units]
+        self.width = shift + other.width
 
 
 def finger_nets(device, dummy=False, rail=None):
@@ -305,7 +313,8 @@ def main():
 
     # resistor row: interleaved pair, then the resistors beside it
     resistors = [device for device in devices if device.kind == "res"]
-    res_row = Row("resistors")
+    array_width = (array[0] - 1) * PNP_PITCH + 6.7 + 2 * (PNP_RING_IN + PNP_RING_W) + 2.0 if array else 0.0
+    res_row = Row("resistors", array_width)
     res_chains = {}
 
     def add_res_group(sequence, dummy_cell):
@@ -341,14 +350,14 @@ def main():
         placed.update(pair)
         return row
 
-    for pair in NMOS_PAIRS:
-        row = pair_row("nmos pair", pair, vss, NMOS_GAP)
-        if row:
-            rows.append(row)
-    for pair in PMOS_PAIRS:
-        row = pair_row("pmos pair", pair, vdd, PMOS_GAP)
-        if row:
-            rows.append(row)
+    row_limit = max(ROW_WIDTH_MAX, res_row.width)
+    for pairs, rail, gap, name in ((NMOS_PAIRS, vss, NMOS_GAP, "nmos"), (PMOS_PAIRS, vdd, PMOS_GAP, "pmos")):
+        matched = [row for row in (pair_row(name, pair, rail, gap) for pair in pairs) if row]
+        for row in matched:
+            if rows and rows[-1].name == name and rows[-1].width + 2.0 + row.width <= row_limit:
+                rows[-1].extend(row, 2.0)
+            else:
+                rows.append(row)
 
     # every other device, in schematic order, wrapped into rows
     for kind, gap in (("nfet", NMOS_GAP), ("pfet", PMOS_GAP)):
@@ -357,7 +366,7 @@ def main():
             if device.kind != kind or device.name in placed:
                 continue
             for _ in range(device.count):
-                if row.width > ROW_WIDTH_MAX:
+                if row.width > row_limit:
                     rows.append(row)
                     row = Row(f"{kind} misc")
                 row.add(device.unit, finger_nets(device), terminals, gap)
@@ -381,16 +390,18 @@ def main():
     all_rows = ([res_row] if res_row.units else []) + rows
 
     # nets in each channel, known before placement
-    channel_nets = []
+    channel_nets = [{net for _, _, nets in row.units for net in nets.values()} for row in all_rows]
     if array:
-        channel_nets.append({vss} | {d.nodes[2] for d in array[1].values() if any(n != vss for n in d.nodes)})
-    for row in all_rows:
-        channel_nets.append({net for _, _, nets in row.units for net in nets.values()})
+        array_nets = {vss} | {d.nodes[2] for d in array[1].values() if any(n != vss for n in d.nodes)}
+        if res_row.units:
+            channel_nets[0] |= array_nets
+        else:
+            channel_nets.insert(0, array_nets)
     counts = {}
     for nets in channel_nets:
         for net in nets:
             counts[net] = counts.get(net, 0) + 1
-    width = max([row.width for row in all_rows] + [array[0] * PNP_PITCH + 4.0 if array else 0])
+    width = max([row.width for row in all_rows] + [array_width])
     spined = sorted(net for net, count in counts.items() if count > 1)
     width = math.ceil(width)
     spine_x = {net: width + 2.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
@@ -437,12 +448,11 @@ def main():
                 labelled.add(net)
         return track_base + len(lanes) * TRACK_PITCH
 
-    # place the array and the rows bottom up, each with its channel above
-    y = 0.0
-    if array:
+    # PNP array with its tap ring, lower left corner at base
+    def draw_array(base_x, base_y):
+        origin = PNP_RING_IN + PNP_RING_W + 0.5
         side, grid = array
-        origin = 1.5
-        ring_in, ring_w = 0.6, 0.41
+        ring_in, ring_w = PNP_RING_IN, PNP_RING_W
         span = (side - 1) * PNP_PITCH + 6.7
         terms = []
         pnp_cell = layout.cell(PNP_CELL)
@@ -450,7 +460,7 @@ def main():
         for i in range(side):
             for j in range(side):
                 device = grid.get((i, j))
-                x0, y0 = origin + i * PNP_PITCH, origin + j * PNP_PITCH
+                x0, y0 = base_x + origin + i * PNP_PITCH, base_y + origin + j * PNP_PITCH
                 drawing.top.insert(db.DCellInstArray(pnp_cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
                 # base to collector on li; a dummy's emitter to its base
                 drawing.box(LI, x0 + 0.5, y0 + 3.0, x0 + 1.1, y0 + 3.7)
@@ -470,31 +480,41 @@ def main():
         # implant across the gaps between units
         for k in range(side - 1):
             gap = origin + k * PNP_PITCH + 6.7
-            drawing.box(PSDM, gap, origin, gap + PNP_PITCH - 6.7, origin + span)
-            drawing.box(PSDM, origin, gap, origin + span, gap + PNP_PITCH - 6.7)
+            drawing.box(PSDM, base_x + gap, base_y + origin, base_x + gap + PNP_PITCH - 6.7, base_y + origin + span)
+            drawing.box(PSDM, base_x + origin, base_y + gap, base_x + origin + span, base_y + gap + PNP_PITCH - 6.7)
         # substrate tap ring
         lo, hi = origin - ring_in - ring_w, origin + span + ring_in
+        xl, xh, yl, yh = base_x + lo, base_x + hi, base_y + lo, base_y + hi
         for spec, grow in ((TAP, 0), (LI, 0), (MET1, 0), (PSDM, 0.125)):
-            drawing.box(spec, lo - grow, lo - grow, hi + ring_w + grow, lo + ring_w + grow)
-            drawing.box(spec, lo - grow, hi - grow, hi + ring_w + grow, hi + ring_w + grow)
-            drawing.box(spec, lo - grow, lo - grow, lo + ring_w + grow, hi + ring_w + grow)
-            drawing.box(spec, hi - grow, lo - grow, hi + ring_w + grow, hi + ring_w + grow)
+            drawing.box(spec, xl - grow, yl - grow, xh + ring_w + grow, yl + ring_w + grow)
+            drawing.box(spec, xl - grow, yh - grow, xh + ring_w + grow, yh + ring_w + grow)
+            drawing.box(spec, xl - grow, yl - grow, xl + ring_w + grow, yh + ring_w + grow)
+            drawing.box(spec, xh - grow, yl - grow, xh + ring_w + grow, yh + ring_w + grow)
         mid = ring_w / 2
         k = 0
         while lo + mid + 0.4 + k * 0.51 < hi + mid - 0.4:
             t = lo + mid + 0.4 + k * 0.51
             for cx, cy in ((t, lo + mid), (t, hi + mid), (lo + mid, t), (hi + mid, t)):
-                drawing.square(LICON, cx, cy, 0.17)
-                drawing.square(MCON, cx, cy, 0.17)
+                drawing.square(LICON, base_x + cx, base_y + cy, 0.17)
+                drawing.square(MCON, base_x + cx, base_y + cy, 0.17)
             k += 1
-        drawing.via1(lo + 1.2, hi + mid)
-        terms.append((vss, lo + 1.2, hi + mid))
-        y = route_channel(hi + ring_w, terms)
+        drawing.via1(xl + 1.2, yh + mid)
+        terms.append((vss, drawing.snap(xl + 1.2), drawing.snap(yh + mid)))
+        return terms, yh + ring_w
 
+
+    # place the rows bottom up, each with its channel above; the array leads the resistor row
+    y = 0.0
+    if array and not res_row.units:
+        terms, top = draw_array(0.0, 0.0)
+        y = route_channel(top, terms) + ROW_GAP
     for row in all_rows:
         bottom = y + ROW_GAP
         top = bottom + max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
         terms = []
+        if array and row is res_row:
+            terms, array_top = draw_array(0.0, bottom)
+            top = max(top, array_top)
         for cell, x, nets in row.units:
             box = terminals[cell]["box"]
             x0, y0 = x, bottom - box.bottom

@@ -29,7 +29,7 @@ def main():
     view.zoom_fit()
 
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 900, 1050)
+    view.save_image(str(PNG), 1100, 640)
     print(f"plot.py: wrote {PNG.relative_to(ROOT)}")
 
 
