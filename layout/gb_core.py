@@ -211,9 +211,15 @@ def cell_terminals(layout, cell, kind):
                 "b": body, "box": cell.dbbox()}
     if kind == "res":
         ends = sorted(metal, key=lambda b: b.center().y)
-        offset = min(0.7, ends[0].width() / 2 - 0.3)
-        return {"bottom": (ends[0].center().x - offset, ends[0].center().y),
-                "top": (ends[-1].center().x + offset, ends[-1].center().y),
+        bottom, top = ends[0], ends[-1]
+        if bottom.width() >= 1.6:
+            return {"bottom": (bottom.center().x - 0.7, bottom.center().y),
+                    "top": (top.center().x + 0.7, top.center().y),
+                    "b": body, "box": cell.dbbox()}
+        # A narrow end leaves no room for two straps, so the bottom one steps out to the right.
+        return {"bottom": (bottom.right + 0.45, bottom.center().y),
+                "top": (top.center().x, top.center().y),
+                "jog": {"bottom": bottom.center().x},
                 "b": body, "box": cell.dbbox()}
     emitter = max(metal, key=lambda b: b.area())
     return {"e": (emitter.center().x, emitter.center().y), "box": cell.dbbox()}
@@ -528,6 +534,8 @@ def main():
                     drawing.contact(px, py)
                 else:
                     drawing.via1(px, py)
+                if key in terminals[cell].get("jog", {}):
+                    drawing.box(MET1, px, py - 0.15, drawing.snap(x0 + terminals[cell]["jog"][key]), py + 0.15)
                 terms.append((net, px, py))
         y = route_channel(top, terms) + ROW_GAP
 
