@@ -28,7 +28,7 @@ MET3_LABEL = (70, 5)
 # drawing rules used here, um
 FINGER_W_MAX = 16.0
 SEGMENT_L_MAX = 45.0
-TRACK_W, TRACK_PITCH = 0.5, 0.8
+TRACK_W, TRACK_PITCH = 0.36, 0.9
 STRAP_W = 0.2
 SPINE_W, SPINE_PITCH = 0.4, 0.9
 ROW_GAP = 1.5
@@ -408,9 +408,24 @@ def main():
         for net in nets:
             counts[net] = counts.get(net, 0) + 1
     width = max([row.width for row in all_rows] + [array_width])
-    spined = sorted(net for net, count in counts.items() if count > 1)
-    width = math.ceil(width)
-    spine_x = {net: width + 2.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
+    spined = [net for net, count in counts.items() if count > 1]
+
+    # each spine near the middle of its net's terminals, kept apart from the others
+    spread = {net: [] for net in spined}
+    for row in all_rows:
+        for cell, x, nets in row.units:
+            for key, net in nets.items():
+                if net in spread and terminals[cell].get(key):
+                    spread[net].append(x + terminals[cell][key][0])
+    if array:
+        for net in array_nets & set(spread):
+            spread[net].append(array_width / 2)
+    wanted = sorted((sorted(xs)[len(xs) // 2], net) for net, xs in spread.items())
+    spine_x = {}
+    last = -SPINE_PITCH
+    for x, net in wanted:
+        last = max(round(x, 1), last + SPINE_PITCH)
+        spine_x[net] = last
     labelled = set()
     spine_points = {}
 
@@ -422,9 +437,9 @@ def main():
         spans = []
         for net, points in nets.items():
             xs = [px for px, _ in points]
-            left, right = min(xs) - 0.5, max(xs) + 0.5
             if net in spine_x:
-                right = spine_x[net] + 0.5
+                xs.append(spine_x[net])
+            left, right = min(xs) - 0.5, max(xs) + 0.5
             if right - left < 3.0:
                 right = left + 3.0
             spans.append((left, right, net))
