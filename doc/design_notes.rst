@@ -107,6 +107,65 @@ Netlists and the simulator
      - The 5 V MOS bins stop at L 20 um.
      - Long devices are stacks of L 20 um devices.
 
+Layout
+------
+
+The drawn core is written by ``layout/gb_core.py`` (``make layout``), which
+reads every size from the schematic, has Magic's kit generators draw each MOS
+finger and resistor segment, and places them in rows with one metal-3 track
+per net above each row and a metal-4 spine joining a net's tracks. Figures
+below come from ``signoff run signoff/gb_core.toml`` or ``signoff sim`` on the
+extracted core unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 40 KLayout difftap.3 and 660 Magic diff/tap.3 errors in the PNP
+       array.
+     - The kit's PNP cell has its collector tap at its edge, so units
+       abutted at 6.7 um left the taps 0.26 um apart.
+     - Units on a 7.0 um pitch, collector rings joined across the gaps on
+       li.
+   * - 40 psdm.1 errors in the PNP array after that.
+     - The units' p+ implant rings stood 0.3 um apart.
+     - p+ implant drawn across every gap between units.
+   * - via.1a_b, m2.5 and off-grid errors on the straps.
+     - Vias were centred on pad centres that lie on a 2.5 nm grid, and the
+       via edges rounded to 1 nm.
+     - Every via and strap centre snapped to 10 nm.
+   * - 55 ct.4 errors (mcon not covered by li) at guard-ring corners.
+     - The snapped contact slid off the 0.17 um li ring.
+     - An li pad under every ring contact.
+   * - VSS shorted to VP in a test netlist with a 0.69 um resistor.
+     - The end pads of a narrow resistor are too narrow for two straps side
+       by side, so both ends' straps met on metal 2.
+     - The bottom strap of a narrow resistor steps out beside its pad on
+       metal 1.
+   * - core_wake 9.2 and 8.4 us at ss_cold and ff_hot, against 7.47 and
+       7.14 us on the schematic.
+     - Wiring on the error node and on the start-up decision node, whose
+       tracks ran to a spine column at the right edge. With the extracted
+       capacitance of either node alone removed from the run deck, ff_hot
+       settled 0.46 and 0.55 us sooner (ngspice by hand).
+     - Each spine sits in the middle of its net's terminals, and tracks are
+       0.36 um wide on a 0.9 um pitch: 6.73, 8.99 and 7.79 us. The row
+       stays open, since the schematic misses it too.
+
+Matching is built in as follows. The 5 x 5 PNP array has Q1 in the centre,
+the eight Q8 units around it and sixteen dummies with emitter, base and
+collector on VSS, inside a substrate tap ring. The R_VBE pair is interleaved
+in equal segments of at most 45 um (A B B A B A A B and so on) with a dummy
+segment at each end, and R_PTAT stands beside it in its own segments with its
+own dummies.
+The PMOS and NMOS pairs and their cascodes are each split into fingers in a
+common-centroid line with a dummy at each end, all in one orientation.
+Devices that the script does not know by name are placed in schematic order
+in rows of their own type.
+
 Wake-up attempts
 ----------------
 
@@ -172,6 +231,11 @@ Run times
      - about 17 s
    * - ``signoff run signoff/grove_bias.toml``, whole, 8 cores
      - 4.5 to 6.2 minutes, 33 to 46 CPU-minutes
+   * - ``make layout``
+     - about 2 s
+   * - ``signoff run signoff/gb_core.toml``, whole (drawn checks, core_wake
+       at three corners, the layout fault)
+     - 11 to 19 s
    * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores
      - 4.5 minutes, 30 CPU-minutes
 

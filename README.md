@@ -30,7 +30,7 @@ grove_bias is a bias-current macro in SKY130 for an automotive sensor interface 
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from `signoff run signoff/grove_bias.toml` on 2026-12-25, which ended SIGNOFF OPEN (4.5 minutes on 8 cores). Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst means the worst corner and, where the row has samples, the worst sample.
+All figures in this table come from the schematic (the whole-macro benches do not simulate the drawn core yet), from `signoff run signoff/grove_bias.toml` on 2026-12-25, which ended SIGNOFF OPEN (4.5 minutes on 8 cores). Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst means the worst corner and, where the row has samples, the worst sample.
 
 | Row | Figure | Limit | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -59,6 +59,17 @@ All figures come from the schematic (no layout is drawn yet), from `signoff run 
 
 ngspice drops the res_xhigh_po body's temperature coefficients, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit card's coefficients and is judged with them restored (rows ending in _rtc). No release can be cut while ngspice drops the TC. Every row still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
+## Drawn core
+
+gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic, and is judged alone by `signoff run signoff/gb_core.toml`. On 2026-12-25 that run ended SIGNOFF OPEN in 11 s on 8 cores: DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction passed, and the planted layout fault was caught. The whole-macro rows above still simulate the core's schematic.
+
+| Item | Figure | Limit | Worst | Source | Status |
+|---|---|---|---|---|---|
+| gb_core.area_um2 | drawn core, 249.2 um x 150.1 um | none | 37,407 um^2 | layout | reported |
+| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro | at most 5 us | 8.99 us (tt 6.73, ff_hot 7.79) | extracted | pending |
+
+![gb_core layout](doc/gb_core_layout.png)
+
 ## Using the project
 
 You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11 or newer. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
@@ -66,7 +77,9 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 
 | Command | What it does |
 |---|---|
 | `make` | installs numpy, scipy and pytest if missing, runs every bench once at the typical corner and prints its figures and the open rows |
-| `make check` | runs the Python tests and the whole sign-off on every configuration in `signoff/`; this is what CI runs |
+| `make layout` | draws the core into `build/gds/gb_core.gds`; needs Magic and `$PYTHON_EXE` with the klayout module |
+| `make plot` | draws the core and writes `doc/gb_core_layout.png` |
+| `make check` | runs the Python tests, draws the core and runs the whole sign-off on every configuration in `signoff/`; this is what CI runs |
 
 The production trim takes one output's current measured at code 32, 27 C and 5.0 V:
 
@@ -81,6 +94,7 @@ code = trim_code(9.62e-6)   # amperes at code 32; returns 0..63, or raises Value
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `gb_trim.sp` is typed out by `scripts/gen_trim.py` |
 | `benches/` | ngspice decks and the command benches (`trim.py`, `accuracy.py`) with their post scripts |
+| `layout/` | the core's layout script, its Magic device helper and the plot script |
 | `benches/blocks/` | block benches for design work, run with `signoff sim benches/blocks/blocks.toml BENCH` |
 | `grove_bias/` | production trim function, measurement functions, restored-TC resistor generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
