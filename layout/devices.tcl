@@ -1,11 +1,11 @@
 # gb_core device cells
-# Draws each device listed in $env(GB_DEVICE_LIST) (one "cell generator {parameters}" a line)
-# with the kit's Magic generator and writes it as GDS into $env(GB_DEVICE_DIR).
 
+# Each line of the list is "cell generator {parameters}"; the cell is drawn by the
+# kit's generator with its defaults merged under the parameters.
 set list_file $::env(GB_DEVICE_LIST)
 set out_dir $::env(GB_DEVICE_DIR)
 
-# draw and write each cell
+# draw and write each cell as GDS
 set handle [open $list_file r]
 foreach line [split [read $handle] "\n"] {
     if {[string trim $line] eq ""} { continue }

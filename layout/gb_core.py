@@ -1,7 +1,6 @@
 # gb_core layout
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -111,8 +110,7 @@ def generator_cells(devices):
             finger_w = round(width / fingers, 3)
             length = device.params["l"]
             cell = f"{device.kind}_w{finger_w:g}_l{length:g}".replace(".", "p")
-            cells[cell] = (device.model.replace("sky130_fd_pr__", "sky130_fd_pr__"),
-                           f"w {finger_w:g} l {length:g} nf 1")
+            cells[cell] = (device.model, f"w {finger_w:g} l {length:g} nf 1")
             device.unit, device.count = cell, fingers
         elif device.kind == "res":
             length = device.params["l"]
@@ -129,6 +127,8 @@ def generator_cells(devices):
 
 def draw_cells(cells):
     DEVICE_DIR.mkdir(parents=True, exist_ok=True)
+    for stale in DEVICE_DIR.glob("*.gds"):
+        stale.unlink()
     listing = DEVICE_DIR / "devices.txt"
     listing.write_text("".join(f"{cell} {model} {{{params}}}\n" for cell, (model, params) in cells.items()))
     env = dict(os.environ, GB_DEVICE_LIST=str(listing), GB_DEVICE_DIR=str(DEVICE_DIR))
@@ -240,7 +240,6 @@ class Row:
             self.width += gap
         self.units.append((cell, self.width - box.left, nets))
         self.width += box.width()
-
 
     def extend(self, other, gap):
         shift = self.width + gap
@@ -407,7 +406,6 @@ def main():
     for nets in channel_nets:
         for net in nets:
             counts[net] = counts.get(net, 0) + 1
-    width = max([row.width for row in all_rows] + [array_width])
     spined = [net for net, count in counts.items() if count > 1]
 
     # each spine near the middle of its net's terminals, kept apart from the others
