@@ -13,6 +13,7 @@ cwpd pd 0 0.1p $ estimate: PD line
 cwpdb pdb 0 0.1p $ estimate: PD line
 
 * VP load as in the macro: the trim's copy pair and NC source, and the VP wire
+* The drains end in NMOS diodes sized as the macro's relay and NC diode.
 xcopy copy_top vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6
 xcopy_bottom copy vp copy_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6
 vcopy copy relay 0
