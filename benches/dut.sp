@@ -1,29 +1,4 @@
 * grove_bias under test
 .include cells/grove_bias.sp
 xdut vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 o0 o1 o2 o3 o4 o5 o6 o7 grove_bias
-
-* output pins: 2 V through the bench's source, 5 pF at each pin
-vo0 h0 0 2
-vo1 h1 0 2
-vo2 h2 0 2
-vo3 h3 0 2
-vo4 h4 0 2
-vo5 h5 0 2
-vo6 h6 0 2
-vo7 h7 0 2
-ro0 o0 h0 100
-ro1 o1 h1 100
-ro2 o2 h2 100
-ro3 o3 h3 100
-ro4 o4 h4 100
-ro5 o5 h5 100
-ro6 o6 h6 100
-ro7 o7 h7 100
-co0 o0 0 5p
-co1 o1 0 5p
-co2 o2 0 5p
-co3 o3 0 5p
-co4 o4 0 5p
-co5 o5 0 5p
-co6 o6 0 5p
-co7 o7 0 5p
+.include benches/outputs.sp

@@ -3,14 +3,20 @@
 vdd vdd 0 {vdd}
 
 .include benches/inputs.sp
+.include benches/ptat.sp
 
 .control
 op
-let ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
-if ptat < 0.02
+
+* check the core is at its operating point
+let ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+let ptat_ratio = ptat / v(vtln8)
+echo "ptat_ratio = $&ptat_ratio"
+if ptat < v(ptat_low) | ptat > v(ptat_high)
   echo "error: core not at its operating point, PTAT drop $&ptat V"
   quit 1
 end
+
 let io = vector(8)
 let io[0] = -i(vo0)
 let io[1] = -i(vo1)

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from grove_bias.measure import dc_gain, phase_margin_deg, tian_return_ratio  # noqa: E402
+from grove_bias.measure import (dc_gain, gain_margin_db, phase_margin_deg,  # noqa: E402
+                                tian_return_ratio)
 
 
 def read_run(path):
@@ -30,6 +31,7 @@ def main():
     negative = tian_return_ratio(neg_v, neg_i)
     print(f"neg_dc_gain = {dc_gain(negative):.6g}")
     print(f"pm_deg = {phase_margin_deg(freqs, negative):.6g}")
+    print(f"gm_db = {gain_margin_db(freqs, negative):.6g}")
 
     # positive loop, printed with regeneration positive
     positive = tian_return_ratio(pos_v, pos_i)

@@ -2,36 +2,10 @@
 vdd vdd 0 {vdd}
 .include benches/inputs.sp
 
-* the macro wired as in grove_bias.sp, with both breaks brought out
-xbpd vdd 0 pd_pin pdown pdown_b gb_pdbuf
-xbt0 vdd 0 tr0 t0 t0b gb_pdbuf
-xbt1 vdd 0 tr1 t1 t1b gb_pdbuf
-xbt2 vdd 0 tr2 t2 t2b gb_pdbuf
-xbt3 vdd 0 tr3 t3 t3b gb_pdbuf
-xbt4 vdd 0 tr4 t4 t4b gb_pdbuf
-xbt5 vdd 0 tr5 t5 t5b gb_pdbuf
-xcore vdd 0 pdown pdown_b vp err erri cpy cpyi gb_core
-xtrim vdd 0 vp pdown pdown_b t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b nb nc gb_trim
-xs0 o0 nb nc 0 pdown gb_sink
-xs1 o1 nb nc 0 pdown gb_sink
-xs2 o2 nb nc 0 pdown gb_sink
-xs3 o3 nb nc 0 pdown gb_sink
-xs4 o4 nb nc 0 pdown gb_sink
-xs5 o5 nb nc 0 pdown gb_sink
-xs6 o6 nb nc 0 pdown gb_sink
-xs7 o7 nb nc 0 pdown gb_sink
-cwvp vp vdd 0.3p $ estimate, as in grove_bias.sp
-cwerr err 0 0.05p $ estimate, as in grove_bias.sp
-cwnb nb 0 0.3p $ estimate, as in grove_bias.sp
-cwnc nc 0 0.3p $ estimate, as in grove_bias.sp
-vo0 o0 0 2
-vo1 o1 0 2
-vo2 o2 0 2
-vo3 o3 0 2
-vo4 o4 0 2
-vo5 o5 0 2
-vo6 o6 0 2
-vo7 o7 0 2
+* the macro with both loop breaks brought out, under the usual output loads
+.include cells/grove_bias.sp
+xdut vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 o0 o1 o2 o3 o4 o5 o6 o7 err erri cpy cpyi grove_bias_open
+.include benches/outputs.sp
 
 * negative loop break: error node to the VP stage's input
 vtn erri errp dc 0 ac 0

@@ -20,16 +20,6 @@ def environment():
     return tuple(Path(os.environ[name]) for name in names)
 
 
-def output_sources(lines_per_output):
-    """Output pins at 2 V through 100 ohm, 5 pF each, as in benches/dut.sp."""
-    text = []
-    for output in range(8):
-        text.append(f"vo{output} h{output} 0 2")
-        text.append(f"ro{output} o{output} h{output} 100")
-        text.append(f"co{output} o{output} 0 5p")
-    return "\n".join(text) + "\n"
-
-
 def deck(header, netlist, top, body, control):
     """A whole deck around the macro at code inputs driven by vt0..vt5 and vpd."""
     inputs = ["vdd vdd 0 5.0", "vpd pds 0 1.0", "rpd pds pd_pin 10k"]
@@ -43,7 +33,8 @@ def deck(header, netlist, top, body, control):
         f".include {netlist}",
         f".include {top}",
         f"xdut vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 {pins} grove_bias",
-        output_sources(8),
+        f".include {ROOT / 'benches/outputs.sp'}",
+        f".include {ROOT / 'benches/ptat.sp'}",
         "\n".join(inputs),
         body,
         ".control",
@@ -64,13 +55,16 @@ def set_inputs(code, vdd):
 
 
 def solve_lines(tag):
-    """op and the echo lines of one solve: eight output currents and the PTAT drop."""
+    """op and the echo lines of one solve: eight output currents, the PTAT drop and its window."""
     lines = ["op"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')
-    lines.append("let ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)")
+    lines.append("let ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)")
     lines.append(f'echo "{tag}_ptat = $&ptat"')
+    for edge in ("low", "high"):
+        lines.append(f"let window_{edge} = v(ptat_{edge})")
+        lines.append(f'echo "{tag}_ptat_{edge} = $&window_{edge}"')
     return lines
 
 
@@ -93,10 +87,14 @@ def run(folder, name, text, start_file=True):
 
 
 def currents(values, tag, count=8):
-    """Output currents of one solve, checked for a running core."""
-    ptat = values.get(f"{tag}_ptat")
-    if ptat is None or ptat < 0.02:
-        sys.exit(f"{tag}: core not at its operating point (PTAT drop {ptat})")
+    """Output currents of one solve, checked for a core at its operating point."""
+    try:
+        ptat, low, high = (values[f"{tag}_ptat{edge}"] for edge in ("", "_low", "_high"))
+    except KeyError as missing:
+        sys.exit(f"{tag}: solve printed no {missing}")
+    if not low <= ptat <= high:
+        sys.exit(f"{tag}: core not at its operating point (PTAT drop {ptat:.4g} V, "
+                 f"window {low:.4g} to {high:.4g} V)")
     try:
         return [values[f"{tag}_o{output}"] for output in range(count)]
     except KeyError as missing:

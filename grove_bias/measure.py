@@ -240,6 +240,45 @@ def phase_margin_deg(freqs, T):
     return float(min(margins))
 
 
+def gain_margin_db(freqs, T):
+    """Gain margin of a negative loop where its phase crosses -180 degrees, in dB.
+
+    The phase is unwrapped from the lowest frequency, where T must be
+    positive (within 90 degrees of the real axis). At every crossing of an
+    odd multiple of 180 degrees, log |T| is interpolated on the phase between
+    the two samples around it, and the smallest margin, -20 log10 |T|, over
+    all crossings is returned. It is negative where |T| exceeds 1 there.
+    """
+    frequency = _vector(freqs, "frequencies")
+    ratio = _vector(T, "return ratio", complex_ok=True)
+    _same_length(frequency, ratio, ("frequencies", "return ratio"))
+    _increasing(frequency, "frequencies")
+    if frequency[0] <= 0:
+        raise ValueError("frequencies must be positive")
+    if np.any(ratio == 0):
+        raise ValueError("return ratio is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if abs(phase[0]) >= 90:
+        raise ValueError(
+            f"return ratio at the lowest frequency is {ratio[0]:.4g}, not positive, "
+            "so the loop is not a negative loop")
+
+    # count half turns: T is real and negative where this index changes
+    turn = np.floor((phase + 180) / 360)
+    log_gain = np.log10(np.abs(ratio))
+    margins = []
+    for k in np.flatnonzero(turn[:-1] != turn[1:]):
+        level = 360 * max(turn[k], turn[k + 1]) - 180
+        fraction = (level - phase[k]) / (phase[k + 1] - phase[k])
+        margins.append(-20 * (log_gain[k] + fraction * (log_gain[k + 1] - log_gain[k])))
+    margins += [-20 * log_gain[k] for k in np.flatnonzero((phase + 180) % 360 == 0)]
+    if not margins:
+        raise ValueError(
+            f"phase does not reach -180 degrees between {frequency[0]:.4g} and "
+            f"{frequency[-1]:.4g} Hz")
+    return float(min(margins))
+
+
 def dc_gain(T, max_phase_deg=3.0):
     """Real return ratio at the lowest frequency of the sweep.
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from grove_bias.measure import dc_gain, phase_margin_deg, tian_return_ratio
+from grove_bias.measure import dc_gain, gain_margin_db, phase_margin_deg, tian_return_ratio
 
 # two-stage loop: gm1 into R1 || C1, then gm2 into the cut, loaded on both sides
 GM1 = 1e-3
@@ -176,3 +176,106 @@ def test_loop_garbled():
     for values in (None, [], [np.nan], [0j]):
         with pytest.raises(ValueError):
             dc_gain(values)
+
+
+# gain margin
+
+def three_poles(gain, freqs, pole_hz=1e3):
+    s = 2j * math.pi * np.asarray(freqs)
+    return gain / (1 + s / (2 * math.pi * pole_hz)) ** 3
+
+
+def test_gain_margin_three_poles():
+    print("loop: gain margin of three equal poles, where |T| is T0 / 8 at -180 degrees")
+    freqs = np.logspace(0, 7, 1401)
+    assert gain_margin_db(freqs, three_poles(2.0, freqs)) == pytest.approx(
+        20 * math.log10(4), abs=0.01)
+    assert gain_margin_db(freqs, three_poles(4.0, freqs)) == pytest.approx(
+        20 * math.log10(2), abs=0.01)
+
+    # a loop with |T| above 1 at -180 degrees has a negative margin
+    assert gain_margin_db(freqs, three_poles(16.0, freqs)) == pytest.approx(
+        -20 * math.log10(2), abs=0.01)
+
+
+def test_gain_margin_sign():
+    print("loop: a flipped loop has no gain margin")
+    freqs = np.logspace(0, 7, 1401)
+    with pytest.raises(ValueError, match="not a negative loop"):
+        gain_margin_db(freqs, -three_poles(2.0, freqs))
+
+
+def test_gain_margin_of_probe_runs():
+    print("loop: gain margin read through Tian's probe, two poles and a delay")
+    run_v, run_i = loop_runs(FREQS)
+    ratio = tian_return_ratio(run_v, run_i)
+
+    # two real poles never reach -180 degrees
+    with pytest.raises(ValueError, match="-180"):
+        gain_margin_db(FREQS, ratio)
+
+    # a delay of 10 ns takes the phase through -180 near 10 MHz
+    delayed = ratio * np.exp(-2j * math.pi * FREQS * 10e-9)
+    phase = np.degrees(np.unwrap(np.angle(analytic_ratio(FREQS)))) - 360 * FREQS * 10e-9
+    crossing = np.interp(-180, phase[::-1], np.log10(FREQS)[::-1])
+    magnitude = np.abs(analytic_ratio([10 ** crossing]))[0]
+    assert gain_margin_db(FREQS, delayed) == pytest.approx(-20 * math.log10(magnitude), abs=0.05)
+
+
+KNOTS = [0, 1, 2, 3, 6]
+
+
+def crossed(log_gain_points, phase_points):
+    """|T| and phase drawn through the knots over six decades, and the margins."""
+    x = np.linspace(0, 6, 601)
+    log_gain = np.interp(x, KNOTS, log_gain_points)
+    phase = np.interp(x, KNOTS, phase_points)
+    margins = []
+    for k in range(len(KNOTS) - 1):
+        low, high = sorted(phase_points[k:k + 2])
+        for level in (-540, -180, 180):
+            if low < level < high:
+                fraction = (level - phase_points[k]) / (phase_points[k + 1] - phase_points[k])
+                point = KNOTS[k] + fraction * (KNOTS[k + 1] - KNOTS[k])
+                margins.append(-20 * np.interp(point, KNOTS, log_gain_points))
+    return 10 ** x, 10 ** log_gain * np.exp(1j * np.radians(phase)), margins
+
+
+def test_gain_margin_worst_crossing_both_orders():
+    print("loop: smallest gain margin over several -180 crossings, worst first and worst last")
+    freqs, ratio, margins = crossed([1, 0.4, 0.1, -0.2, -2], [0, -200, -160, -160, -300])
+    assert len(margins) == 3 and min(margins) == margins[0]
+    assert gain_margin_db(freqs, ratio) == pytest.approx(min(margins), abs=1e-6)
+
+    freqs, ratio, margins = crossed([-1, -0.9, -0.8, 0.3, -2], [0, -200, -160, -160, -300])
+    assert len(margins) == 3 and min(margins) == margins[-1]
+    assert gain_margin_db(freqs, ratio) == pytest.approx(min(margins), abs=1e-6)
+
+    # a second turn, through -540 degrees, counts as well
+    freqs, ratio, margins = crossed([-0.5, -0.6, -0.7, -0.8, 0.2], [0, -100, -170, -300, -600])
+    assert len(margins) == 2 and min(margins) == margins[-1]
+    assert gain_margin_db(freqs, ratio) == pytest.approx(min(margins), abs=1e-6)
+
+
+def test_gain_margin_garbled():
+    print("loop: gain margin with garbled inputs")
+    freqs = np.logspace(0, 7, 141)
+    ratio = three_poles(2.0, freqs)
+    cases = [
+        (None, ratio),
+        (freqs, None),
+        ([], []),
+        (freqs[:-1], ratio),
+        (freqs[::-1], ratio),
+        (np.r_[0, freqs[1:]], ratio),
+        (freqs, np.r_[ratio[:-1], np.nan]),
+        (freqs, np.r_[ratio[:-1], 0j]),
+        ("abc", ratio),
+    ]
+    for case_freqs, case_ratio in cases:
+        with pytest.raises(ValueError):
+            gain_margin_db(case_freqs, case_ratio)
+
+    # one pole never reaches -180 degrees
+    with pytest.raises(ValueError, match="-180"):
+        gain_margin_db(freqs, 10 / (1 + 1j * freqs / 1e3))
