@@ -3,8 +3,12 @@
 PYTHON ?= python3
 CONFIG := signoff/grove_bias.toml
 BENCHES := iout trim accuracy mismatch wake ramp_fast ramp_slow loop iq ipd
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_4v5 ss_hot_4v5 ff_cold_5v5 ss_res_low ff_res_high ff_hot
+CROSSING_BENCHES := iout iq ipd loop wake ramp_fast ramp_slow trim \
+	iout_rtc iq_rtc loop_rtc wake_rtc ramp_fast_rtc ramp_slow_rtc
 
-.PHONY: all deps typical test check clean
+.PHONY: all deps typical test check crossings clean
 
 all: deps typical
 
@@ -26,6 +30,20 @@ check: test
 	@echo "Rows still open (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# each block's short benches at the crossings of the corners, plain and restored-TC view;
+# outside CI, two simulations at a time, every corner run even after a failure
+crossings: deps
+	@mkdir -p build/crossings
+	@start=$$(date +%s); failed=""; \
+	for corner in $(CROSSING_CORNERS); do \
+		echo "crossings: $$corner"; \
+		signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+		grep -v "^Not a sign-off" build/crossings/$$corner.log; \
+	done; \
+	echo "crossings: $$(( ($$(date +%s) - start) / 60 )) minutes, logs in build/crossings"; \
+	if [ -n "$$failed" ]; then echo "crossings: a row missed or a run failed at$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

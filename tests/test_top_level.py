@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "cells/grove_bias.sp"
 LOADS = "benches/outputs.sp"
-CONFIGS = ("signoff/grove_bias.toml",)
+CONFIGS = ("signoff/grove_bias.toml", "benches/crossings/crossings.toml")
 MACRO_PORTS = (["vdd", "vss", "pd"] + [f"trim{bit}" for bit in range(6)]
                + [f"iout{output}" for output in range(8)])
 BREAKS = ["err", "err_in", "cpy", "cpy_in"]
