@@ -156,6 +156,266 @@ at the corners that set the figure. A compensation capacitor of 1 pF instead
 of 2 pF raised the loop's unity gain to 390 kHz but left 19 to 33 degrees of
 phase margin, and the core limit-cycled.
 
+Crossings
+---------
+
+``make crossings`` runs each block's short benches once at the crossings of
+the corners, outside CI. The corners are in ``benches/crossings/crossings.toml``
+and the target calls ``signoff sim`` once for each corner, two simulations at
+a time. Every deck bench whose figure depends on the resistor also runs in the
+restored-TC view through ``benches/restored.py``, which builds the same deck on
+a copy of the cells with the kit card's tc1 and tc2 restored. The plain view
+through that script gives exactly the deck bench's figures (loop, iq and iout
+at ss_cold, checked once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Res and cap
+   * - ss_cold
+     - ss
+     - 4.5 V
+     - -40 C
+     - high
+   * - ff_hot_4v5
+     - ff
+     - 4.5 V
+     - 125 C
+     - low
+   * - ss_hot_4v5
+     - ss
+     - 4.5 V
+     - 125 C
+     - high
+   * - ff_cold_5v5
+     - ff
+     - 5.5 V
+     - -40 C
+     - low
+   * - ss_res_low
+     - ss
+     - 4.5 V
+     - -40 C
+     - low
+   * - ff_res_high
+     - ff
+     - 5.5 V
+     - 125 C
+     - high
+   * - ff_hot
+     - ff
+     - 5.5 V
+     - 125 C
+     - low
+
+The passive crossings take the transistor corner's own temperature and supply.
+Slow MOS with low resistors runs the most current through the weakest devices,
+so it is taken cold at 4.5 V, where headroom is least. Fast MOS with high
+resistors runs the least current against the most leakage, so it is taken hot
+at 5.5 V. ff_hot is there for the restored view of wake, ramps and loop, and
+its plain view repeats the sign-off corner.
+
+The benches are iout (sinks), iq and ipd (input buffers), loop, wake,
+ramp_fast and ramp_slow (core and start-up), and trim (trim mirror, nominal
+part only). The accuracy bench sweeps its own temperatures and supplies and
+the mismatch bench needs samples, so neither is in the run. iout_typical and
+iq hold only at tt, and their figures elsewhere are printed for reference.
+
+Trial run of 2026-12-25
+~~~~~~~~~~~~~~~~~~~~~~~
+
+This run is of the schematic before the core's redesign. It must be repeated
+on the final design. It was made on a copy of the branch in which the wake and
+ramp decks read their probes one level down (``xdut.xopen.xcore``), where the
+split top level puts them. The whole target took 7.8 minutes on two cores (14
+CPU-minutes). Figures are from the schematic. The restored-TC view is marked
+rtc. Wake and ramp times are in us, and "none" means that an output was still
+outside its 1% band at the end of the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake
+     - wake rtc
+     - ramp_fast
+     - ramp_fast rtc
+     - ramp_slow
+     - ramp_slow rtc
+   * - ss_cold
+     - 7.38
+     - 12.79
+     - 4.16
+     - 5.74
+     - 0.76
+     - 0.75
+   * - ff_hot_4v5
+     - 8.50
+     - 13.63
+     - 5.62
+     - 4.26
+     - 3.61
+     - 3.26
+   * - ss_hot_4v5
+     - 10.75
+     - 14.91
+     - 6.04
+     - 6.09
+     - 3.95
+     - 4.21
+   * - ff_cold_5v5
+     - none
+     - none
+     - none
+     - none
+     - 0.58
+     - 0.58
+   * - ss_res_low
+     - 5.49
+     - 6.67
+     - 2.88
+     - 3.39
+     - 0.83
+     - 0.79
+   * - ff_res_high
+     - 5.86
+     - 7.05
+     - 4.47
+     - 4.05
+     - 2.38
+     - 2.62
+   * - ff_hot
+     - 7.10
+     - 4.50
+     - 4.59
+     - 5.42
+     - 2.69
+     - 2.93
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop pm_deg (rtc)
+     - loop gm_db (rtc)
+     - loop net_dc_gain (rtc)
+     - iq uA (rtc)
+     - ipd uA
+     - iout mean uA (rtc)
+     - trim span %, err %
+   * - ss_cold
+     - 65.8 (59.8)
+     - 7.31 (6.39)
+     - 0.205 (0.207)
+     - 49.8 (42.3)
+     - 0.0008
+     - 10.06 (8.49)
+     - 50.21, 0.26
+   * - ff_hot_4v5
+     - 80.8 (84.0)
+     - 12.12 (13.92)
+     - 0.212 (0.210)
+     - 43.4 (54.6)
+     - 0.027
+     - 8.80 (11.16)
+     - 50.21, 0.26
+   * - ss_hot_4v5
+     - 78.6 (82.8)
+     - 11.39 (13.54)
+     - 0.208 (0.205)
+     - 32.3 (42.3)
+     - 0.0066
+     - 6.53 (8.64)
+     - 50.21, 0.26
+   * - ff_cold_5v5
+     - 63.7 (58.5)
+     - 6.69 (5.98)
+     - 0.213 (0.215)
+     - 67.9 (58.7)
+     - 0.0011
+     - 13.55 (11.62)
+     - 50.21, 0.26
+   * - ss_res_low
+     - 75.2 (71.1)
+     - 9.31 (8.26)
+     - 0.203 (0.204)
+     - 66.3 (57.3)
+     - 0.0008
+     - 13.58 (11.65)
+     - 50.21, 0.24
+   * - ff_res_high
+     - 70.3 (75.5)
+     - 8.91 (10.15)
+     - 0.220 (0.217)
+     - 33.2 (43.4)
+     - 0.060
+     - 6.52 (8.65)
+     - 50.21, 0.29
+   * - ff_hot
+     - 76.2 (79.9)
+     - 10.33 (11.58)
+     - 0.216 (0.214)
+     - 44.0 (55.4)
+     - 0.060
+     - 8.79 (11.20)
+     - 50.21, 0.26
+
+Every run completed, and the core was at its operating point (PTAT drop within
+4% of VT ln 8) at the end of every iq run and in every iout solve. The trim
+bench found no reversal at any corner. What failed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ff_cold_5v5 the core does not settle after PD release or the 1 us
+       ramp, in either view. The core current swings between 4.6 and
+       10.0 uA and the start-up's injector fires again about every 0.9 us
+       to the end of the record (outputs 9% off in the plain view, 31% in
+       the restored one). The 100 us ramp settles in 0.58 us.
+     - A relaxation oscillation between the core and its start-up: the
+       injector re-arms on the core's undershoot. The small-signal loop is
+       stable there (63.7 degrees, 6.7 dB).
+     - Open, for the core's redesign. The case is kept as a crossing corner.
+   * - The wake-up misses 5 us at every crossing in both views, up to
+       14.9 us (ss_hot_4v5, rtc). The restored view is slower than the plain
+       one except at ff_hot.
+     - As for the wakeup row: the error node's climb, the VP slew and the
+       ringing.
+     - Open, for the core's redesign.
+   * - ramp_fast misses 5 us at ff_hot_4v5 (5.62 us) and ss_hot_4v5
+       (6.04 us) in the plain view, and at ss_cold (5.74 us), ss_hot_4v5
+       (6.09 us) and ff_hot (5.42 us) in the restored view.
+     - The same wake-up path, started by the supply ramp.
+     - Open, for the core's redesign.
+   * - The wake and ramp benches' start-up check reads the injector with the
+       wrong sign. A firing injector reads negative (down to -4.7 uA at
+       ff_cold_5v5), so the 0.1% limit on the injection at the end of the
+       record can never trip. At ff_cold_5v5 only the settling band failed
+       the run.
+     - The injector current is taken as minus the PMOS drain current, while
+       the core current is taken as the PMOS drain current itself.
+     - Open. The wake and ramp benches must read the injection with the
+       core current's sign.
+   * - iq reads 67.9 uA at ff_cold_5v5 and 66.3 uA at ss_res_low in the
+       plain view, over the 60 uA of the iq row, which holds at tt only.
+       The restored view reads 58.7 and 57.3 uA.
+     - The plain view's flat resistor runs the outputs about 35% above
+       10 uA at code 32 at those corners (13.6 uA).
+     - None needed for the row. Noted for the power budget.
+   * - ipd printed "not measured" at ss_cold and ss_res_low (0.0008 uA).
+     - The figure is under a nanoampere, which signoff takes for a missing
+       unit prefix.
+     - The crossings configuration lists idd_ua in the ipd bench's
+       as_printed.
+
 Run times
 ---------
 

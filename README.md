@@ -67,6 +67,7 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 
 |---|---|
 | `make` | installs numpy, scipy and pytest if missing, runs every bench once at the typical corner and prints its figures and the open rows |
 | `make check` | runs the Python tests and the whole sign-off on every configuration in `signoff/`; this is what CI runs |
+| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about a quarter of an hour); logs go to `build/crossings/` |
 
 The production trim takes one output's current measured at code 32, 27 C and 5.0 V:
 
@@ -80,7 +81,8 @@ code = trim_code(9.62e-6)   # amperes at code 32; returns 0..63, or raises Value
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `gb_trim.sp` is typed out by `scripts/gen_trim.py` |
-| `benches/` | ngspice decks and the command benches (`trim.py`, `accuracy.py`) with their post scripts |
+| `benches/` | ngspice decks and the command benches (`trim.py`, `accuracy.py`, `restored.py`) with their post scripts |
+| `benches/crossings/` | the crossing corners and the restored-TC benches that `make crossings` runs |
 | `benches/blocks/` | block benches for design work, run with `signoff sim benches/blocks/blocks.toml BENCH` |
 | `grove_bias/` | production trim function, measurement functions, restored-TC resistor generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
