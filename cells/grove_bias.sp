@@ -32,7 +32,6 @@ xs7 IOUT7 nb nc VSS pdown gb_sink
 
 * wire loads, estimates
 cwvp vp VDD 0.3p $ estimate: VP line across the trim array
-cwerr ERR VSS 0.05p $ estimate
 cwnb nb VSS 0.3p $ estimate: NB line to eight sinks
 cwnc nc VSS 0.3p $ estimate: NC line to eight sinks
 cwpd pdown VSS 0.1p $ estimate
