@@ -158,7 +158,7 @@ def test_grove_bias_only_joins_the_pairs():
     _, open_body = subcircuits["grove_bias_open"]
     cells = {cell for _, _, cell in instances(open_body)}
     assert {"gb_core", "gb_trim", "gb_sink", "gb_pdbuf"} <= cells
-    assert any(statement.startswith("cwerr ") for statement in open_body)
+    assert any(statement.startswith("cwvp ") for statement in open_body)
 
     # the core's breaks are the open cell's ports
     core = [nodes for _, nodes, cell in instances(open_body) if cell == "gb_core"]
