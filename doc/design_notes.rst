@@ -106,6 +106,17 @@ Netlists and the simulator
    * - A device at L 60 um had no model.
      - The 5 V MOS bins stop at L 20 um.
      - Long devices are stacks of L 20 um devices.
+   * - A window of 15% around VT ln 8 on the core's PTAT drop failed one of
+       30 mismatch samples at ss_cold, whose core was at its operating
+       point with 0.83 of the drop (mismatch bench).
+     - The PTAT part is only about 8% of the branch current, so the branch
+       imbalance moves the drop by 4.5% sigma at ss_cold (3% at tt and
+       ff_hot).
+     - A window of 25% in ``benches/ptat.sp``, which iq, iout, mismatch and
+       the command benches share. A core that never started reads about
+       1e-12 V there (startup_cut patch, iq and mismatch at the three
+       corners), and a core short of its current by a tenth reads near half
+       the drop or less.
 
 Wake-up attempts
 ----------------

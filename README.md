@@ -67,7 +67,7 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 
 |---|---|
 | `make` | installs numpy, scipy and pytest if missing, runs every bench once at the typical corner and prints its figures and the open rows |
 | `make check` | runs the Python tests and the whole sign-off on every configuration in `signoff/`; this is what CI runs |
-| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about a quarter of an hour); logs go to `build/crossings/` |
+| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about 8 minutes); logs go to `build/crossings/` |
 
 The production trim takes one output's current measured at code 32, 27 C and 5.0 V:
 
