@@ -116,7 +116,10 @@ Netlists and the simulator
        the command benches share. A core that never started reads about
        1e-12 V there (startup_cut patch, iq and mismatch at the three
        corners), and a core short of its current by a tenth reads near half
-       the drop or less.
+       the drop or less. Without the check, iq read 2.2 uA with the core off
+       and met its row. The patch is not listed as a fault on iq, because
+       signoff's fault check counts only a row that is measured and missed,
+       and the check stops the run instead.
 
 Wake-up attempts
 ----------------
@@ -375,8 +378,15 @@ outside its 1% band at the end of the record.
      - 8.79 (11.20)
      - 50.21, 0.26
 
-Every run completed, and the core was at its operating point (PTAT drop within
-4% of VT ln 8) at the end of every iq run and in every iout solve. The trim
+On the same copy, signoff's faults check first ran the whole specification at
+its three corners on two cores. Every figure equalled that of the sign-off run
+in the README (for example mismatch 0.353%, loop_pm 65.8 degrees, iq 49.3 uA),
+so splitting the top level moved nothing. The faults copy_tripled (loop_gain
+0.62 to 0.65) and startup_cut (ramp_slow not settled) were caught.
+
+In the crossings, every run completed, and the core was at its operating point
+(PTAT drop within 4% of VT ln 8) at the end of every iq run and in every iout
+solve. The trim
 bench found no reversal at any corner. What failed:
 
 .. list-table::

@@ -42,8 +42,8 @@ def main():
     (FAULTS / "startup_cut.patch").write_text(patch(
         "cells/gb_startup.sp", cut_injection,
         "Deliberate test bug: the start-up injector drives a dead net, so nothing lifts the\n"
-        "core out of its zero state. A wake-up or ramp row must fail, and so must iq,\n"
-        "whose bench checks the core's PTAT drop.\n"))
+        "core out of its zero state. A wake-up or ramp row must fail, and the iq and\n"
+        "mismatch benches stop on their check of the core's PTAT drop.\n"))
     (FAULTS / "copy_tripled.patch").write_text(patch(
         "cells/gb_core.sp", triple_copy,
         "Deliberate test bug: the positive loop copy device is repeated three times, which\n"
