@@ -435,7 +435,7 @@ bench found no reversal at any corner. What failed:
      - The figure is under a nanoampere, which signoff takes for a missing
        unit prefix.
      - The crossings configuration lists idd_ua in the ipd bench's
-       as_printed.
+       as_printed. Rerun at those two corners, the row is met.
 
 Run times
 ---------
