@@ -80,7 +80,7 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 
 | `make layout` | draws the core into `build/gds/gb_core.gds`; needs Magic and `$PYTHON_EXE` with the klayout module |
 | `make plot` | draws the core and writes `doc/gb_core_layout.png` |
 | `make check` | runs the Python tests, draws the core and runs the whole sign-off on every configuration in `signoff/`; this is what CI runs |
-| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about a quarter of an hour); logs go to `build/crossings/` |
+| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about 8 minutes); logs go to `build/crossings/` |
 
 The production trim takes one output's current measured at code 32, 27 C and 5.0 V:
 
