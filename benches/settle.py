@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from grove_bias.measure import SettleError, settling_time  # noqa: E402
 
 LEAK_LIMIT = 1e-3
+COLUMNS = ("io0", "io1", "io2", "io3", "io4", "io5", "io6", "io7", "iinj", "icore", "ptat", "decision")
 
 
 def main():
@@ -16,38 +17,49 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     dc = np.loadtxt(run / "settle_dc.txt", ndmin=2)[0, 1::2]
     tran = np.loadtxt(run / "settle_tran.txt", ndmin=2)
-    if dc.size != 9 or tran.shape[1] != 20:
+    if dc.size != 9 or tran.shape[1] != 2 * len(COLUMNS):
         sys.exit(f"settle: unexpected record shapes {dc.shape} and {tran.shape}")
     time = tran[:, 0]
-    if np.any(dc[:8] <= 0):
-        print("settle: the DC operating point gives no output current, so no output can settle")
-        print(f"t_settle_us = {(time[-1] - t0) * 1e6:.6g}")
-        return
-    waves = tran[:, 1::2]
+    waves = dict(zip(COLUMNS, tran[:, 1::2].T))
+    outputs = tran[:, 1::2][:, :8]
     record_us = (time[-1] - t0) * 1e6
+    if np.any(dc[:8] <= 0) or dc[8] <= 0:
+        print("settle: the DC operating point gives no output or core current, so nothing can settle")
+        print(f"t_settle_us = {record_us:.6g}")
+        return
 
-    # check the start-up has let go
+    # read the start-up's injection bound against the core current at the end
     tail = time >= time[-1] - 0.5e-6
-    injected = float(np.mean(waves[tail, 8]))
-    core = float(np.mean(waves[tail, 9]))
+    injected = float(np.mean(waves["iinj"][tail]))
+    core = float(np.mean(waves["icore"][tail]))
     leak_pct = 100 * injected / core
     print(f"startup_leak_pct = {leak_pct:.6g}")
     held = injected > LEAK_LIMIT * core
     if held:
-        print(f"settle: start-up still injects {injected:.3g} A at the end, over 0.1% of the core's {core:.3g} A")
+        print(f"settle: start-up still injects up to {injected:.3g} A at the end, over 0.1% of the core's {core:.3g} A")
+
+    # report the core's overshoot and the PTAT drop's low point after the last release
+    after = time > t0
+    overshoot_pct = 100 * (np.max(waves["icore"][after]) / dc[8] - 1)
+    print(f"core_overshoot_pct = {overshoot_pct:.6g}")
+    on = waves["decision"] > 0.5 * np.max(waves["decision"])
+    released = np.nonzero(on & after)[0]
+    if released.size and released[-1] + 1 < time.size:
+        ptat_min = float(np.min(waves["ptat"][released[-1] + 1:]))
+        print(f"ptat_min_after_release_mv = {1e3 * ptat_min:.6g}")
 
     # last entry into 1% of each output's DC point
     times = []
     for output in range(8):
         try:
-            times.append(settling_time(time, waves[:, output], dc[output], band=0.01, t0=t0))
+            times.append(settling_time(time, outputs[:, output], dc[output], band=0.01, t0=t0))
         except SettleError as error:
             print(f"settle: output {output} not settled by the end of the record: {error}")
             times.append(record_us * 1e-6)
     worst_us = max(times) * 1e6
     if held:
         worst_us = record_us
-    final_dev = 100 * np.max(np.abs(waves[-1, :8] - dc[:8]) / dc[:8])
+    final_dev = 100 * np.max(np.abs(outputs[-1] - dc[:8]) / dc[:8])
     print(f"final_dev_pct = {final_dev:.6g}")
     print(f"t_settle_us = {worst_us:.6g}")
 

@@ -1,5 +1,6 @@
 * wake bench
 .include benches/dut.sp
+.include benches/core_probe.sp
 vdd vdd 0 {vdd}
 
 * PD high, released at 1 us with a 20 ns edge; code 32
@@ -18,11 +19,11 @@ let d4 = -i(vo4)
 let d5 = -i(vo5)
 let d6 = -i(vo6)
 let d7 = -i(vo7)
-let d8 = @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let d8 = v(xdut.xcore.b) / (v(rep_vbe) / 4u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 0.4u)
 wrdata settle_dc.txt d0 d1 d2 d3 d4 d5 d6 d7 d8
 
 * PD release
-save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) @m.xdut.xcore.xsu.xmio.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xcore.b) v(xdut.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_drain) v(xdut.xcore.startup_decision)
 tran 5n 16u 0 10n
 let io0 = -i(vo0)
 let io1 = -i(vo1)
@@ -32,8 +33,10 @@ let io4 = -i(vo4)
 let io5 = -i(vo5)
 let io6 = -i(vo6)
 let io7 = -i(vo7)
-let iinj = -@m.xdut.xcore.xsu.xmio.msky130_fd_pr__pfet_g5v0d10v5[id]
-let icore = @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-wrdata settle_tran.txt io0 io1 io2 io3 io4 io5 io6 io7 iinj icore
+let iinj = i(vrep_drain)
+let icore = v(xdut.xcore.b) / (v(rep_vbe) / 4u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 0.4u)
+let ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
+let decision = v(xdut.xcore.startup_decision)
+wrdata settle_tran.txt io0 io1 io2 io3 io4 io5 io6 io7 iinj icore ptat decision
 .endc
 .end

@@ -1,5 +1,5 @@
 * gb_startup
-.subckt gb_startup VDD VSS PWRDN B E8 ERR
+.subckt gb_startup VDD VSS PWRDN B E8 ERR S K
 
 * trickle tail, off in power-down
 xmt1 t1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ about 1 uA at 5 V; l=20 is the longest bin
