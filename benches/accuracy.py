@@ -48,14 +48,15 @@ def main():
     print(f"err_pct = {err:.6g}")
     print(f"drift_ppm_c = {drift:.6g}")
 
-    # restored view: res_xhigh_po with the card's tc1 and tc2, written into the run folder
-    library = rtc.write_rtc_library(folder)
-    copy = folder / "cells_rtc.spice"
-    copy.write_text(f".include {library}\n" + rtc.rtc_netlist(netlist.read_text()))
-    code, err, drift = view(folder, header, copy, "rtc")
-    print(f"code_rtc = {code}")
-    print(f"err_rtc_pct = {err:.6g}")
-    print(f"drift_rtc_ppm_c = {drift:.6g}")
+    # restored views: res_xhigh_po with a card's tc1 and tc2, written into the run folder
+    for view_name, tag in (("original", "rtc"), ("combined", "combined")):
+        library = rtc.write_rtc_library(folder, view=view_name)
+        copy = folder / f"cells_{tag}.spice"
+        copy.write_text(f".include {library}\n" + rtc.rtc_netlist(netlist.read_text(), view_name))
+        code, err, drift = view(folder, header, copy, tag)
+        print(f"code_{tag} = {code}")
+        print(f"err_{tag}_pct = {err:.6g}")
+        print(f"drift_{tag}_ppm_c = {drift:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 * core current and start-up injection from node voltages
 * Replicas of R_PTAT and R_VBE at the bench's corner and temperature, each near its
 * operating drop. The sizes must match cells/gb_core.sp.
-xrep_ptat rep_ptat 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=182
-irep_ptat 0 rep_ptat 0.4u
-xrep_vbe rep_vbe 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=405
-irep_vbe 0 rep_vbe 4u
+xrep_ptat rep_ptat 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=65
+irep_ptat 0 rep_ptat 1.2u
+xrep_vbe rep_vbe 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=502
+irep_vbe 0 rep_vbe 3.8u
 
 * A replica of the start-up injector, at the injector's own gate voltage with its drain
 * at VSS, bounds the injected current; its size must match cells/gb_startup.sp.

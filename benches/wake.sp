@@ -19,7 +19,7 @@ let d4 = -i(vo4)
 let d5 = -i(vo5)
 let d6 = -i(vo6)
 let d7 = -i(vo7)
-let d8 = v(xdut.xcore.b) / (v(rep_vbe) / 4u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 0.4u)
+let d8 = v(xdut.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 1.2u)
 wrdata settle_dc.txt d0 d1 d2 d3 d4 d5 d6 d7 d8
 
 * PD release
@@ -34,7 +34,7 @@ let io5 = -i(vo5)
 let io6 = -i(vo6)
 let io7 = -i(vo7)
 let iinj = i(vrep_drain)
-let icore = v(xdut.xcore.b) / (v(rep_vbe) / 4u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 0.4u)
+let icore = v(xdut.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 1.2u)
 let ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
 let decision = v(xdut.xcore.startup_decision)
 wrdata settle_tran.txt io0 io1 io2 io3 io4 io5 io6 io7 iinj icore ptat decision

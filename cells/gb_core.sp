@@ -14,10 +14,10 @@ xmp2 p2 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=6
 xmp2c Y VP p2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to xmp1c
 
 * common-gate NMOS pair, diode on the R_PTAT side
-xmn1c ERR Y n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ cascode half, keeps n1 at the n2 level
-xmn1 n1 Y A VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ W L 320 um^2: 0.65 mV pair offset sigma
-xmn2c Y Y n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ matched to xmn1c
-xmn2 n2 Y B VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ matched to xmn1
+xmn1c ERR Y n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 ad=18 as=18 pd=121 ps=121 $ cascode half, keeps n1 at the n2 level
+xmn1 n1 Y A VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=16 ad=18 as=18 pd=121 ps=121 $ W L 960 um^2: 0.37 mV pair offset sigma, 0.28% of the branch current at -40 C
+xmn2c Y Y n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 ad=18 as=18 pd=121 ps=121 $ matched to xmn1c
+xmn2 n2 Y B VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=16 ad=18 as=18 pd=121 ps=121 $ matched to xmn1
 
 * delta-VBE pair, 1:8, collectors and bases on the substrate
 xq1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -31,9 +31,9 @@ xq8g VSS VSS E8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8h VSS VSS E8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT and VBE resistors
-xrptat B E8 VSS sky130_fd_pr__res_xhigh_po_2p85 l=182 $ 130 kohm: VT ln 8 over 0.41 uA
-xrvbe1 A VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=405 $ 143 kohm, R_VBE / R_PTAT 1.1 for the box optimum with the card TC; W L 2300 um^2 for a 0.1% sigma
-xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=405 $ matched to xrvbe1
+xrptat B E8 VSS sky130_fd_pr__res_xhigh_po_2p85 l=65 $ 46 kohm: VT ln 8 over 1.17 uA, 22% of the branch current at 27 C
+xrvbe1 A VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ 177 kohm, 3.8 times R_PTAT: the two ends of the range level at ss_cold and ff_hot with the original card's TC; W L 2900 um^2 for a 0.12% pair sigma
+xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ matched to xrvbe1
 
 * VP stage
 xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 ps=26 $ VP diode at twice the branch current: its gm sets the VP pole

@@ -11,13 +11,22 @@ from pathlib import Path
 BASE = "sky130_fd_pr__res_xhigh_po"
 WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 WRAPPERS = tuple(f"{BASE}_{width}" for width in WIDTHS)
-SUFFIX = "_rtc"
 CARD = "resbody"
-OUTPUT_NAME = "res_xhigh_po_rtc.spice"
 PROJECT = Path(__file__).resolve().parents[1]
 
 MODELS_FILE = Path("sky130A/libs.tech/combined/continuous/models_resistors.spice")
 WRAPPERS_FILE = Path("sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice")
+ORIGINAL_FILE = Path("sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice")
+
+# sheet resistance of the combined set, and the original card's corner parameter
+SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
+VAR_MULT = "sky130_fd_pr__res_xhigh_po__var_mult"
+
+# views: the original card (judged) and the combined card as written (printed only)
+VIEWS = {"original": "_rtc", "combined": "_cmb"}
+SUFFIX = VIEWS["original"]
+OUTPUT_NAME = "res_xhigh_po_rtc.spice"
+OUTPUT_NAMES = {"original": OUTPUT_NAME, "combined": "res_xhigh_po_cmb.spice"}
 
 _ARITHMETIC = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load,
                ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow, ast.UAdd, ast.USub)
@@ -196,18 +205,94 @@ def read_wrappers(pdk_root=None):
     return [found[name] for name in WRAPPERS]
 
 
+def _number(text, name):
+    try:
+        return float(_expression(text, name))
+    except ValueError:
+        raise KitError(f"{name} = {text} is not a number") from None
+
+
+def _evaluate(text, names):
+    """Value of an arithmetic expression already checked by _expression."""
+    return eval(compile(ast.parse(text, mode="eval"), "<card>", "eval"), {"__builtins__": {}}, names)
+
+
+def read_original_card(pdk_root=None):
+    """tc1, tc2 and tnom of the kit's original card, written for the combined set.
+
+    The original card puts tc1 and tc2 on the body instance and gives the corner
+    slope on its .model card through var_mult * rsheet, the deviation of the
+    sheet resistance from rsheet. In the combined set that deviation is the
+    sheet resistance parameter less rsheet, so tc1 is written that way.
+    """
+    root = Path(pdk_root) if pdk_root is not None else kit_root()
+    subcircuit = _read_subcircuits(root / ORIGINAL_FILE, [BASE])[BASE]
+    lines = subcircuit.lines
+    where = f"{subcircuit.source}: {BASE}"
+
+    # nominal sheet resistance from the subcircuit's .param statement
+    rsheet = None
+    for first, last in _statements(lines):
+        tokens = _tokens(lines, first, last)
+        if tokens and tokens[0][3].lower() == ".param":
+            pairs = _parameters(tokens[1:])
+            if "rsheet" in pairs:
+                rsheet = _number(pairs["rsheet"], "rsheet")
+    if rsheet is None or rsheet <= 0:
+        raise KitError(f"{where}: no positive rsheet parameter")
+
+    # tc1 and tc2 on the body instance
+    try:
+        first, last = _body_span(lines, original=True)
+    except KitError as error:
+        raise KitError(f"{where}: {error}") from None
+    body = _parameters(_tokens(lines, first, last))
+    for key in ("tc1", "tc2"):
+        if key not in body:
+            raise KitError(f"{where}: body resistor has no {key}")
+    body_tc1 = _number(body["tc1"], "body tc1")
+    body_tc2 = _number(body["tc2"], "body tc2")
+
+    # corner slope and tnom on the .model card
+    card = read_card(subcircuit)
+    card_tc2 = _number(card.tc2, "card tc2")
+    tnom = _number(card.tnom, "tnom")
+    names = {"rsheet": rsheet}
+    try:
+        values = {}
+        for deviation in (-0.15, 0.0, 0.15):
+            names[VAR_MULT] = deviation
+            values[deviation] = float(_evaluate(card.tc1, names))
+    except (NameError, ZeroDivisionError, TypeError) as error:
+        raise KitError(f"{where}: card tc1 = {card.tc1} cannot be evaluated: {error}") from None
+    slope = (values[0.15] - values[-0.15]) / (0.3 * rsheet)
+    if abs(values[0.15] + values[-0.15] - 2 * values[0.0]) > 1e-12:
+        raise KitError(f"{where}: card tc1 = {card.tc1} is not linear in the sheet deviation")
+    if abs(values[0.0] - body_tc1) > 1e-12 or abs(card_tc2 - body_tc2) > 1e-15:
+        raise KitError(f"{where}: body tc1 {body_tc1} and tc2 {body_tc2} disagree with the card's "
+                       f"{values[0.0]} and {card_tc2} at the nominal sheet")
+    if slope == 0:
+        raise KitError(f"{where}: card tc1 = {card.tc1} has no corner slope")
+    tc1 = f"{body_tc1:.6g}+({slope:.6g})*({SHEET}-{rsheet:g})"
+    return ResistorCard(tc1, f"{body_tc2:.6g}", f"{tnom:g}")
+
+
 # copy writing
 
-def _body_span(lines):
-    """Statement of the body resistor that uses the card."""
+def _body_span(lines, original=False):
+    """Statement of the body resistor: the one using the card, or in the original
+    set the one named rbody."""
     matches = []
     for first, last in _statements(lines):
         tokens = _tokens(lines, first, last)
         words = [token[3].lower() for token in tokens]
-        if len(words) >= 4 and words[0].startswith("r") and words[3] == CARD:
+        if original and words and words[0] == "rbody":
+            matches.append((first, last))
+        elif len(words) >= 4 and words[0].startswith("r") and words[3] == CARD:
             matches.append((first, last))
     if len(matches) != 1:
-        raise KitError(f"found {len(matches)} resistors using .model {CARD}, not one")
+        what = "rbody resistors" if original else f"resistors using .model {CARD}"
+        raise KitError(f"found {len(matches)} {what}, not one")
     return matches[0]
 
 
@@ -241,9 +326,9 @@ def _rename_definition(lines, old, new):
     return renamed
 
 
-def restored_base(subcircuit, card):
+def restored_base(subcircuit, card, suffix=SUFFIX):
     """Text of the base subcircuit copy with the TC in its body expression."""
-    lines = _rename_definition(subcircuit.lines, BASE, BASE + SUFFIX)
+    lines = _rename_definition(subcircuit.lines, BASE, BASE + suffix)
 
     # zero the card's own TC, which now lives in the body expression
     first, last = _card_span(lines)
@@ -259,39 +344,53 @@ def restored_base(subcircuit, card):
     return "\n".join(lines[:first] + body.split("\n") + lines[last + 1:])
 
 
-def restored_wrapper(subcircuit):
+def restored_wrapper(subcircuit, suffix=SUFFIX):
     """Text of a fixed-width wrapper copy that calls the restored base."""
-    lines = _rename_definition(subcircuit.lines, subcircuit.name, subcircuit.name + SUFFIX)
+    lines = _rename_definition(subcircuit.lines, subcircuit.name, subcircuit.name + suffix)
     text = "\n".join(lines)
-    renamed, count = rename_instances(text, {BASE: BASE + SUFFIX})
+    renamed, count = rename_instances(text, {BASE: BASE + suffix})
     if count != 1:
         raise KitError(f"{subcircuit.source}: {subcircuit.name} calls {BASE} {count} times, not once")
     return renamed
 
 
-def rtc_library(pdk_root=None):
-    """Whole text of the restored-TC resistor file."""
-    subcircuit, card = read_resistor(pdk_root)
+def view_card(view, pdk_root=None):
+    """The card a view restores: the kit's original one, or the combined one as written."""
+    if view == "original":
+        return read_original_card(pdk_root)
+    if view == "combined":
+        return read_resistor(pdk_root)[1]
+    raise ValueError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
+
+
+def rtc_library(pdk_root=None, view="original"):
+    """Whole text of one restored-TC resistor file."""
+    card = view_card(view, pdk_root)
+    suffix = VIEWS[view]
+    subcircuit, _ = read_resistor(pdk_root)
     wrappers = read_wrappers(pdk_root)
+    source = ORIGINAL_FILE.name if view == "original" else subcircuit.source.name
     header = [
-        "* res_xhigh_po with the kit card's tc1 and tc2 in its body expression",
-        f"* Generated by grove_bias.rtc from {subcircuit.source} and {wrappers[0].source}.",
-        "* ngspice turns the body into a behavioural resistor and drops the card's",
+        f"* res_xhigh_po with the {view} card's tc1 and tc2 in its body expression",
+        f"* Generated by grove_bias.rtc from {subcircuit.source}, {wrappers[0].source}",
+        f"* and the coefficients of {source}.",
+        "* ngspice turns the body into a behavioural resistor and drops a card's",
         "* tc1 and tc2, so they multiply the body expression here and are zeroed on",
         "* the card. Written into the run folder at run time, never committed.",
         f"* tc1 = {card.tc1}   tc2 = {card.tc2}   tnom = {card.tnom}",
         "",
     ]
-    parts = [restored_base(subcircuit, card)]
-    parts += [restored_wrapper(wrapper) for wrapper in wrappers]
+    parts = [restored_base(subcircuit, card, suffix)]
+    parts += [restored_wrapper(wrapper, suffix) for wrapper in wrappers]
     return "\n".join(header) + "\n\n".join(parts) + "\n"
 
 
-def write_rtc_library(outdir, pdk_root=None):
-    """Write the restored-TC file into an existing run folder."""
+def write_rtc_library(outdir, pdk_root=None, view="original"):
+    """Write one restored-TC file into an existing run folder."""
     folder = _run_folder(outdir, pdk_root)
-    target = folder / OUTPUT_NAME
-    target.write_text(rtc_library(pdk_root))
+    text = rtc_library(pdk_root, view)
+    target = folder / OUTPUT_NAMES[view]
+    target.write_text(text)
     return target
 
 
@@ -351,15 +450,17 @@ def _subcircuit_token(tokens):
     return len(words) - 1 if len(words) >= 2 else None
 
 
-def rtc_netlist(text):
-    """Netlist copy whose res_xhigh_po instances use the restored-TC copies.
+def rtc_netlist(text, view="original"):
+    """Netlist copy whose res_xhigh_po instances use one view's restored copies.
 
     A netlist with no such instance is refused, because its restored view
     would silently repeat the plain one.
     """
     if text is None:
         raise ValueError("netlist text is missing")
-    names = {name: name + SUFFIX for name in (BASE,) + WRAPPERS}
+    if view not in VIEWS:
+        raise ValueError(f"unknown view {view!r}, expected one of {', '.join(VIEWS)}")
+    names = {name: name + VIEWS[view] for name in (BASE,) + WRAPPERS}
     renamed, count = rename_instances(text, names)
     if count == 0:
         raise ValueError("netlist holds no res_xhigh_po instance to rename")
@@ -372,19 +473,22 @@ def main(argv=None):
         description="Write the restored-TC res_xhigh_po copy into a run folder.")
     parser.add_argument("outdir", help="run folder to write into")
     parser.add_argument("--netlist", help="netlist to copy with the instances renamed")
+    parser.add_argument("--view", choices=sorted(VIEWS), default="original",
+                        help="card to restore (default: the kit's original card)")
     options = parser.parse_args(argv)
 
     try:
-        target = write_rtc_library(options.outdir)
+        target = write_rtc_library(options.outdir, view=options.view)
         print(f"rtc: wrote {target}")
         if options.netlist:
             source = Path(options.netlist)
             if not source.is_file():
                 raise ValueError(f"netlist {source} is missing")
-            copy = _run_folder(options.outdir) / f"{source.stem}{SUFFIX}{source.suffix}"
+            suffix = VIEWS[options.view]
+            copy = _run_folder(options.outdir) / f"{source.stem}{suffix}{source.suffix}"
             if copy.resolve() == source.resolve():
                 raise ValueError(f"netlist copy would overwrite {source}")
-            copy.write_text(rtc_netlist(source.read_text()))
+            copy.write_text(rtc_netlist(source.read_text(), options.view))
             print(f"rtc: wrote {copy}")
     except (KitError, ValueError) as error:
         print(f"rtc: error: {error}", file=sys.stderr)

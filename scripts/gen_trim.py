@@ -70,7 +70,7 @@ xbit5_on bit5_out T5 NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.3 as=0.3
 xbit5_dump bit5_out T5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * reference diode for the sinks
-xref ref_mid NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=10 ad=2.1 as=2.1 pd=14.6 ps=14.6 $ same as the sink mirror
+xref ref_mid NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=14 ad=3 as=3 pd=20.6 ps=20.6 $ same as the sink mirror
 xref_cascode NB NC ref_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1.5 ad=3 as=3 pd=20.6 ps=20.6 $ same as the sink cascode
 
 * xnc_triode holds the mirror VDS 0.13 to 0.21 V above saturation over corners and codes.

@@ -14,9 +14,11 @@ from grove_bias import rtc
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-# figures the kit notes give for w = 1, l = 20 at tt, in ohms
+# w = 1, l = 20 at tt, in ohms: the kit as ngspice reads it, then the flat value times
+# the original card's factor (1.1069575, 0.9970708, 0.88) and the combined card's
 KIT_FLAT = {-40: 42.39e3, 27: 42.40e3, 125: 42.37e3}
-RESTORED = {-40: 49.65e3, 27: 42.19e3, 125: 33.08e3}
+RESTORED = {-40: 46.93e3, 27: 42.28e3, 125: 37.29e3}
+COMBINED = {-40: 49.65e3, 27: 42.19e3, 125: 33.08e3}
 
 
 def installed_kit():
@@ -24,17 +26,14 @@ def installed_kit():
     return rtc.kit_root()
 
 
-def fake_kit(folder, models_text=None, wrappers_text=None):
-    """Kit tree holding the two files the reader uses."""
+def fake_kit(folder, models_text=None, wrappers_text=None, original_text=None):
+    """Kit tree holding the three files the reader uses."""
     kit = installed_kit()
-    models = folder / rtc.MODELS_FILE
-    wrappers = folder / rtc.WRAPPERS_FILE
-    models.parent.mkdir(parents=True)
-    wrappers.parent.mkdir(parents=True)
-    models.write_text(models_text if models_text is not None
-                      else (kit / rtc.MODELS_FILE).read_text())
-    wrappers.write_text(wrappers_text if wrappers_text is not None
-                        else (kit / rtc.WRAPPERS_FILE).read_text())
+    for name, text in ((rtc.MODELS_FILE, models_text), (rtc.WRAPPERS_FILE, wrappers_text),
+                       (rtc.ORIGINAL_FILE, original_text)):
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text if text is not None else (kit / name).read_text())
     return folder
 
 
@@ -48,6 +47,56 @@ def tc_factor(card, temperature, sheet=2000.0):
 
 
 # kit parse
+
+def test_original_card():
+    print("rtc: original card read from the installed kit and written for the combined set")
+    card = rtc.read_original_card(installed_kit())
+    assert float(card.tc2) == 2.7e-6
+    assert float(card.tnom) == 25
+    assert tc_factor(card, 25) == 1
+    assert tc_factor(card, -40) == pytest.approx(1.1069575, rel=1e-9)
+    assert tc_factor(card, 125) == pytest.approx(0.88, rel=1e-9)
+
+    # the corner slope follows the sheet's deviation, not the sheet itself
+    slope = {sheet: (tc_factor(card, 26, sheet) - tc_factor(card, 24, sheet)) / 2
+             for sheet in (1700.0, 2000.0, 2300.0)}
+    assert slope[2000.0] == pytest.approx(-1.47e-3, rel=1e-9)
+    assert slope[2300.0] == pytest.approx(-1.62e-3, rel=1e-9)
+    assert slope[1700.0] == pytest.approx(-1.32e-3, rel=1e-9)
+    assert rtc.view_card("combined", installed_kit()).tc1.replace(" ", "") == \
+        "-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs"
+    with pytest.raises(ValueError, match="unknown view"):
+        rtc.view_card("nokit", installed_kit())
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^\+ tc1 = -1\.47e-3$", "+ tc1 = -1.57e-3", "disagree"),
+    (r"^\+ tc2 = 2\.7e-6$", "+ tc2 = 2.9e-6", "disagree"),
+    (r"^\+ tc1 = -1\.47e-3$", "", "no tc1"),
+    (r"-5e-7\*sky130_fd_pr__res_xhigh_po__var_mult\*rsheet", "-0*rsheet", "no corner slope"),
+    (r"-5e-7\*sky130_fd_pr__res_xhigh_po__var_mult\*rsheet",
+     "-5e-7*sky130_fd_pr__res_xhigh_po__var_mult**2*rsheet", "not linear"),
+    (r"-5e-7\*sky130_fd_pr__res_xhigh_po__var_mult", "-5e-7*nokit_var", "cannot be evaluated"),
+    (r"^\+ rsheet = 2000\.0$", "+ rsheet = x2000", "rsheet"),
+    (r"^rbody t1 t2 r", "rmain t1 t2 r", "rbody"),
+    (r"^\.model resbody.*$", "", "cards"),
+])
+def test_garbled_original_card(tmp_path, pattern, replacement, message):
+    print(f"rtc: garbled original card ({message})")
+    text = garble((installed_kit() / rtc.ORIGINAL_FILE).read_text(), pattern, replacement)
+    kit = fake_kit(tmp_path, original_text=text)
+    with pytest.raises(rtc.KitError, match=re.escape(message)):
+        rtc.rtc_library(kit)
+    assert "resbody" in rtc.rtc_library(kit, view="combined")
+
+
+def test_missing_original_card(tmp_path):
+    print("rtc: missing original card fails clearly")
+    kit = fake_kit(tmp_path)
+    (kit / rtc.ORIGINAL_FILE).unlink()
+    with pytest.raises(rtc.KitError, match="missing"):
+        rtc.rtc_library(kit)
+
 
 def test_parse_installed_kit():
     print("rtc: body card read from the installed kit")
@@ -67,7 +116,7 @@ def test_library_text(tmp_path):
     target = rtc.write_rtc_library(tmp_path, installed_kit())
     assert target == tmp_path / "res_xhigh_po_rtc.spice"
     text = target.read_text()
-    _, card = rtc.read_resistor(installed_kit())
+    card = rtc.read_original_card(installed_kit())
 
     # every subcircuit is a renamed copy, closed by its own .ends
     defined = re.findall(r"^\.subckt\s+(\S+)", text, flags=re.MULTILINE)
@@ -76,9 +125,9 @@ def test_library_text(tmp_path):
     assert defined == expected
     assert closed == expected
 
-    # body expression times the TC polynomial, with tc1 as the card writes it
-    factor = ("(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-(25))"
-              "+(2.7e-6)*(temper-(25))**2)")
+    # body expression times the TC polynomial, with tc1 on the sheet's deviation
+    factor = ("(1+(-0.00147+(-5e-07)*(sw_sky130_fd_pr__res_xhigh_po_rs-2000))*(temper-(25))"
+              "+(2.7e-06)*(temper-(25))**2)")
     joined = re.sub(r"\n\+", " ", text)
     body = re.search(r"^rbody t1 t2 resbody r = \{\((.*)\)\*\s+(\(1\+.*\))\}$", joined,
                      flags=re.MULTILINE)
@@ -94,6 +143,20 @@ def test_library_text(tmp_path):
                          text, flags=re.MULTILINE)
 
     # the polynomial gives the card's TC at the corners of the range
+    assert tc_factor(card, -40) == pytest.approx(1.1069575, rel=1e-9)
+    assert tc_factor(card, 125) == pytest.approx(0.88, rel=1e-9)
+
+
+def test_combined_library_text(tmp_path):
+    print("rtc: combined view carries the combined card as written")
+    target = rtc.write_rtc_library(tmp_path, installed_kit(), view="combined")
+    assert target == tmp_path / "res_xhigh_po_cmb.spice"
+    text = target.read_text()
+    defined = re.findall(r"^\.subckt\s+(\S+)", text, flags=re.MULTILINE)
+    assert defined == [rtc.BASE + "_cmb"] + [name + "_cmb" for name in rtc.WRAPPERS]
+    assert ("(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-(25))"
+            "+(2.7e-6)*(temper-(25))**2)") in re.sub(r"\n\+ ", " ", text)
+    _, card = rtc.read_resistor(installed_kit())
     assert tc_factor(card, -40) == pytest.approx(1.1719575, rel=1e-9)
     assert tc_factor(card, 125) == pytest.approx(0.78, rel=1e-9)
 
@@ -194,6 +257,10 @@ def test_rename_netlist():
     assert lines[9] == "xr5 n4 n5 vss sky130_fd_pr__res_xhigh_po_0p35_rtc params: l=8"
     assert lines[10] == "xr6 n5 b vss sky130_fd_pr__res_xhigh_po_rtc w=1 l=20"
     assert changed == {3, 5, 7, 8, 9, 10}
+    combined = rtc.rtc_netlist(source, "combined").split("\n")
+    assert combined[3] == "xr1 a n1 vss sky130_fd_pr__res_xhigh_po_1p41_cmb l=20"
+    with pytest.raises(ValueError, match="unknown view"):
+        rtc.rtc_netlist(source, "nokit")
 
     _, count = rtc.rename_instances(source, {name: name + "_rtc"
                                              for name in (rtc.BASE,) + rtc.WRAPPERS})
@@ -252,6 +319,7 @@ def test_simulated_copy(tmp_path):
     shutil.copy(CASES / "rtc_sim.toml", tmp_path)
     shutil.copy(CASES / "rtc_sim.sp", tmp_path)
     rtc.write_rtc_library(tmp_path, installed_kit())
+    rtc.write_rtc_library(tmp_path, installed_kit(), view="combined")
 
     result = subprocess.run(
         [signoff, "sim", "rtc_sim.toml", "rtc", "--corner", "tt", "--at", "temp=-40,27,125",
@@ -264,12 +332,13 @@ def test_simulated_copy(tmp_path):
         log = runs / f"tt_temp_{float(temperature)}" / "run.log"
         assert log.is_file(), f"no run log at {temperature} C"
         figures = read_figures(log)
-        assert set(figures) == {"r_kit", "r_rtc", "r_wrap_kit", "r_wrap_rtc"}, log.read_text()
+        assert set(figures) == {"r_kit", "r_rtc", "r_cmb", "r_wrap_kit", "r_wrap_rtc"}, log.read_text()
         print(f"rtc: {temperature} C kit {figures['r_kit']:.0f} ohm, "
-              f"restored {figures['r_rtc']:.0f} ohm")
+              f"original card {figures['r_rtc']:.0f} ohm, combined card {figures['r_cmb']:.0f} ohm")
 
-        # the kit stays flat and the copy follows the card
+        # the kit stays flat and each copy follows its card
         assert figures["r_kit"] == pytest.approx(KIT_FLAT[temperature], rel=1e-3)
         assert figures["r_rtc"] == pytest.approx(RESTORED[temperature], rel=1e-3)
+        assert figures["r_cmb"] == pytest.approx(COMBINED[temperature], rel=1e-3)
         assert figures["r_wrap_rtc"] / figures["r_wrap_kit"] == pytest.approx(
             figures["r_rtc"] / figures["r_kit"], rel=2e-3)
