@@ -14,10 +14,10 @@ xmp2 p2 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=6
 xmp2c Y VP p2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to xmp1c
 
 * common-gate NMOS pair, diode on the R_PTAT side
-xmn1c ERR Y n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 ad=18 as=18 pd=121 ps=121 $ cascode half, keeps n1 at the n2 level
-xmn1 n1 Y A VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=16 ad=18 as=18 pd=121 ps=121 $ W L 960 um^2: 0.37 mV pair offset sigma, 0.28% of the branch current at -40 C
-xmn2c Y Y n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 ad=18 as=18 pd=121 ps=121 $ matched to xmn1c
-xmn2 n2 Y B VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=16 ad=18 as=18 pd=121 ps=121 $ matched to xmn1
+xmn1c ERR Y n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ cascode half, keeps n1 at the n2 level
+xmn1 n1 Y A VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ W L 320 um^2: 0.65 mV pair offset sigma
+xmn2c Y Y n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ matched to xmn1c
+xmn2 n2 Y B VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ matched to xmn1
 
 * delta-VBE pair, 1:8, collectors and bases on the substrate
 xq1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40

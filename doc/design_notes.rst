@@ -73,7 +73,7 @@ Temperature weighting
 The weighting is centred on the kit's original res_xhigh_po card, tc1 =
 -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq) and tc2 = 2.7e-6 at 25 C. The first cut was
 centred on the combined card's -2470 ppm/C and read 14.1% at 125 C and 1142
-ppm/C at tt once the original card's TC was restored. R_PTAT is now w 2.85 um,
+ppm/C at tt once the original card's TC was restored (accuracy bench, tt). R_PTAT is now w 2.85 um,
 l 65 um (46 kohm, VT ln 8 over 1.17 uA, 22% of the branch current at 27 C), and
 each R_VBE is w 5.73 um, l 502 um (177 kohm). At typical alone the two ends of
 the range level at R_VBE l 515 um. The ratio was then tilted towards the PTAT
@@ -81,9 +81,6 @@ side until the cold end at ss_cold and the hot end at ff_hot deviate equally
 from their 27 C values (-3.35% and -3.48% at 5.0 V and code 32), which is what
 the trimmed rows judge. The sinks and the reference diode are now W 10 um, L
 14 um (140 um^2) for 0.25% sigma per output.
-
-The NMOS pair grew to W 60 um, L 16 um, because with the PTAT share near 15% at
--40 C its offset would otherwise have cost 0.48% of the branch current.
 
 .. list-table:: Branch-imbalance budget at ss_cold (kit mismatch constants)
    :header-rows: 1
@@ -95,15 +92,23 @@ The NMOS pair grew to W 60 um, L 16 um, because with the PTAT share near 15% at
      - W 31.5 um, L 16 + 4 um, gm/I 3.55 /V
      - 0.24%
    * - NMOS pair offset
-     - W 60 um, L 16 um, 0.37 mV, 1.9% of the PNP current at -40 C, PTAT
+     - W 20 um, L 16 um, 0.65 mV, 3.2% of the PNP current at -40 C, PTAT
        share 15%
-     - 0.28%
+     - 0.48%
    * - R_VBE pair
      - w 5.73 um, l 502 um, 85% of the branch current
      - 0.10%
    * - Total (root sum of squares)
      -
-     - 0.39%
+     - 0.55%, over the 0.4% budget
+
+With the PTAT share near 15% at -40 C instead of 5.6%, the NMOS pair's offset
+now costs 0.48% of the branch current, and the budget is missed. An NMOS pair
+of W 60 um, L 16 um (0.37 mV, 0.28%, total 0.39%) was tried and taken out
+again: its gate capacitance on Y and its source capacitance on A and B slowed
+the loop, so that ramp_fast at ss_cold never settled (the start-up still
+injected at the end of the record) and wake at ss_cold ended 8.6% off. The
+larger pair needs the faster loop of the wake-up redesign first.
 
 .. list-table:: Accuracy budget against measured figures (schematic, accuracy bench, 2026-12-25)
    :header-rows: 1
@@ -111,18 +116,19 @@ The NMOS pair grew to W 60 um, L 16 um, because with the PTAT share near 15% at
    * - Item
      - Budget, %
      - Measured, %
-   * - Bow and res-corner TC shift at the worst end (code 32, 5.0 V)
+   * - Bow and res-corner TC shift at the worst end (code 32, 5.0 V,
+       temperature sweep of the whole macro)
      - 2.2 + 1.65
      - 3.35 at ss_cold, 3.48 at ff_hot
    * - Trimmed worst over -40 to 125 C and 4.5 to 5.5 V, nominal netlist
      - 4.6 (with trim, supply and VBE lines)
-     - 2.54 at tt, 3.25 at ss_cold, 3.61 at ff_hot
+     - 2.38 at tt, 3.77 at ss_cold, 3.79 at ff_hot
    * - Output mismatch, sigma per output
      - 0.25
      - 0.252 (mismatch row, 30 samples, tt)
    * - Trimmed worst, 10 mismatch samples (iout_trimmed_rtc_mc)
      - 6.55 before the fix, 5.75 after
-     - 4.52 at ss_cold, 4.44 at ff_hot
+     - 4.26 at ss_cold, 4.83 at ff_hot
 
 The circuit wins 0.8% of the budget: about 0.45% from tilting between the
 corner ends and 0.4% from the larger sinks. The budget's linear sum is
@@ -137,25 +143,25 @@ reach their worst together on one sample.
      - ss_cold
      - ff_hot
    * - Plain, as ngspice reads the combined card (err_pct)
-     - 13.86%
-     - 13.71%
-     - 14.04%
+     - 13.80%
+     - 13.64%
+     - 14.05%
    * - Original card restored (err_rtc_pct)
-     - 2.54%
-     - 3.25%
-     - 3.61%
+     - 2.38%
+     - 3.77%
+     - 3.79%
    * - Combined card restored as written (err_combined_pct, printed only)
-     - 11.60%
-     - 13.32%
-     - 9.08%
+     - 10.63%
+     - 13.23%
+     - 9.01%
    * - Drift, original card restored (drift_rtc_ppm_c)
-     - 167 ppm/C
-     - 263 ppm/C
-     - 203 ppm/C
+     - 163 ppm/C
+     - 258 ppm/C
+     - 213 ppm/C
    * - Drift, plain view (drift_ppm_c)
-     - 1359 ppm/C
-     - 1358 ppm/C
-     - 1362 ppm/C
+     - 1367 ppm/C
+     - 1365 ppm/C
+     - 1372 ppm/C
 
 Only the tt drift is a row. The drift at the corners is printed.
 
