@@ -5,7 +5,8 @@
 *   A                  Q1 emitter
 *   B, E8              R_PTAT ends
 *   startup_decision   start-up decision, high while the start-up injects
-*   startup_gate       gate of the start-up injector (PMOS, source on VDD)
+*   startup_gate       gate of the start-up's follower into ERR (NMOS, drain on VDD)
+*   startup_switch     gate of the start-up's switch into Y (PMOS, low while injecting)
 
 * branch pair, self-cascoded
 xmp1 p1 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA at Vov 0.45 V, W L 500 um^2 for a 0.15% pair sigma
@@ -52,7 +53,7 @@ xmn4 CPY_IN CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd
 xmn5 VP CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 1:1 with the copy diode
 
 * start-up
-xsu VDD VSS PWRDN B E8 ERR startup_decision startup_gate gb_startup
+xsu VDD VSS PWRDN PWRDN_B B E8 Y ERR startup_decision startup_gate startup_switch gb_startup
 
 * power-down
 xmpd1 VP PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ VP to VDD

@@ -1,26 +1,70 @@
 * gb_startup
-.subckt gb_startup VDD VSS PWRDN B E8 ERR S K
+.subckt gb_startup VDD VSS PWRDN PWRDN_B B E8 Y ERR S G K
 
-* trickle tail, off in power-down
-xmt1 t1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ about 1 uA at 5 V; l=20 is the longest bin
-xmt2 t2 PWRDN t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle stack
-xmt3 T PWRDN t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle stack
+* bias line, off in power-down
+xmr1 r1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle, about 1 uA at 5 V; l=20 is the longest bin
+xmr2 r2 PWRDN r1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmr3 nbias PWRDN r2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trickle diode
+xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 1:1
+xmb1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ bias diode, unit of every source below
+xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ PD release pulls the bias line about 1 V down, so the start-up wakes at once
 
-* PTAT sense pair, 2:1 in weak inversion, flips near 1.1 VT across R_PTAT (op point VT ln 8)
-* Without hysteresis the injector re-fired on every undershoot and the core fell into a relaxation oscillation.
-xmsa ma E8 T VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=15 as=15 pd=101 ps=101 $ E8 side; wide, so the pair stays in weak inversion at 2 uA
-xmsb1 S B T VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=15 as=15 pd=101 ps=101 $ B side, unit 1 of 2
-xmsb2 S B T VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=15 as=15 pd=101 ps=101 $ B side, unit 2 of 2
-xmsh sh E8 T VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=9 as=9 pd=61 ps=61 $ hysteresis: 0.6 unit more on the E8 side once released, so the pair re-arms only below about 0.37 VT
-xmss ma S sh VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ switch, on while S is low
-xmna ma ma VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror diode
-xmnb S ma VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output
+* threshold: delta-VBE of a 1:7 pair at equal currents, VT ln 7
+xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ equal feeds, so the pair's delta-VBE is VT ln 7
+xmfy Y7 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xqx VSS VSS X sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy1 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy2 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy3 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy4 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy5 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy6 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy7 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* injector into the error node
-xmi K S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ a few uA with S high: a nudge, since the core regenerates once it conducts
-xmik K K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ injector mirror diode
-xmio ERR K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ charges the error node, so the VP stage turns on at once
+* compare the R_PTAT drop with VT ln 7, two pairs on matched tails into one mirror
+* Half of the threshold pair's tail drops out once released, so the start-up re-arms only
+* below about half the drop and never on the core's normal undershoot.
+xmt1a t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ tail of the drop pair, two units
+xmt1b t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xmt2a t2 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ tail of the threshold pair, matched to xmt1a
+xmt2b t2h pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ switched half
+xmt2s t2 K t2h VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ on while injecting
+xma1 L B t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ weak inversion
+xma2 R E8 t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41
+xma3 L Y7 t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41
+xma4 R X t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41
+xml L L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror diode
+xmo R L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output, high once the drop exceeds VT ln 7
+xmpr R PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ R low in power-down, so the start-up injects from the first instant of release
 
-* power-down
-xmpd S PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ holds the injector off
+* full-swing decision, S high while injecting
+* R swings only up to the pairs' tails, under 2 V, so a gain stage on a bias-line load
+* makes S rather than an inverter, which would sit half on.
+xmg S R VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ gain stage
+xmgl S pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ one bias unit as its load
+xmgpd S PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ no injection in power-down
+xmi2n K S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmi2p K S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+
+* error-node floor, released by the decision
+* A follower holds the error node at least at the level where the VP stage sinks the
+* replica's current, about 0.9 of its operating current. It only sources, so the loop
+* still lifts the error node, and it never holds the core below its operating point.
+xmfs g0 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.6 as=3.6 pd=25 ps=25 $ 6 units of the bias line into the replica
+xmfw G K g0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, gate on K
+xmfr G G J VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ replica of the follower, same source level
+xmcl J J cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ copy of the VP-stage device
+xmcr cs S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ copy of its triode degeneration, gated by the decision
+xmgoff G K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ follower gate to VSS once released
+xmf VDD G ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ follower into the error node
+
+* precharge of the NMOS pair's gate line, which otherwise holds the right branch off for
+* most of a microsecond while the error node winds up
+* The same current goes into the error node, so that the two branches stay balanced and
+* the loop sees no offset while the start-up injects.
+xmys yinj pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ one unit, B stays under the PNPs' turn-on with this alone
+xmyo Y K yinj VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, gate on K
+xmes einj pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ matched to xmys
+xmeo ERR K einj VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ matched to xmyo
 .ends
