@@ -6,16 +6,15 @@ irep_ptat 0 rep_ptat 1.2u
 xrep_vbe rep_vbe 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=502
 irep_vbe 0 rep_vbe 3.8u
 
-* Replicas of the start-up's follower into ERR and its switches into Y and ERR, at their own gate
-* voltages with the other end at the worst rail, bound the injected current; their sizes
-* must match cells/gb_startup.sp. Each gate is fed through 1 Mohm, which keeps the
-* integrator's ringing on an ideally driven gate out of the replica's current.
+* Replicas of the start-up's followers into ERR and Y, at their own gate voltages with the
+* source at VSS, bound the current the start-up still drives into the core; their sizes
+* must match cells/gb_startup.sp.
+* The gate is fed through 1 Mohm, which keeps the integrator's ringing on an ideally
+* driven gate out of the replica's current.
 erep_gate rep_gate_copy 0 xdut.xcore.startup_gate 0 1
 rrep_gate rep_gate_copy rep_gate 1meg
 vrep_source rep_source 0 0
 xrep_follower vdd rep_gate rep_source 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-erep_switch rep_switch_copy 0 xdut.xcore.startup_switch 0 1
-rrep_switch rep_switch_copy rep_switch 1meg
-vrep_drain rep_drain 0 0
-xrep_switch rep_drain rep_switch vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
-xrep_switch_err rep_drain rep_switch vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
+erep_gate_y rep_gate_y_copy 0 xdut.xcore.startup_floor 0 1
+rrep_gate_y rep_gate_y_copy rep_gate_y 1meg
+xrep_follower_y vdd rep_gate_y rep_source 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6

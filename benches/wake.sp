@@ -23,7 +23,7 @@ let d8 = v(xdut.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xcore.b) - v(xdut.xcore
 wrdata settle_dc.txt d0 d1 d2 d3 d4 d5 d6 d7 d8
 
 * PD release
-save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xcore.b) v(xdut.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_drain) i(vrep_source) v(xdut.xcore.startup_decision)
+save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xcore.b) v(xdut.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_source) v(xdut.xcore.startup_decision)
 tran 5n 16u 0 10n
 let io0 = -i(vo0)
 let io1 = -i(vo1)
@@ -33,7 +33,7 @@ let io4 = -i(vo4)
 let io5 = -i(vo5)
 let io6 = -i(vo6)
 let io7 = -i(vo7)
-let iinj = i(vrep_drain) + i(vrep_source)
+let iinj = i(vrep_source)
 let icore = v(xdut.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 1.2u)
 let ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
 let decision = v(xdut.xcore.startup_decision)

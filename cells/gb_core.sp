@@ -6,7 +6,7 @@
 *   B, E8              R_PTAT ends
 *   startup_decision   start-up decision, high while the start-up injects
 *   startup_gate       gate of the start-up's follower into ERR (NMOS, drain on VDD)
-*   startup_switch     gate of the start-up's switch into Y (PMOS, low while injecting)
+*   startup_floor      gate of the start-up's follower into Y (NMOS, drain on VDD)
 
 * branch pair, self-cascoded
 xmp1 p1 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA at Vov 0.45 V, W L 500 um^2 for a 0.15% pair sigma
@@ -45,7 +45,6 @@ xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd
 * A PMOS gate capacitor stays inverted while the error node swings low; an NMOS one collapsed there and the loop fell into a limit cycle.
 xcc1 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor to VDD, 1 pF, inverted over the error node's whole swing
 xcc2 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor, 1 pF
-xck ERR PWRDN_B ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.5 as=1.5 pd=11 ps=11 $ 0.25 pF from the power-down line: PD release kicks the error node about 0.5 V up from 0 V; twice this overshoots a 1 us supply ramp at ff_hot
 xmrz zc PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=16 ad=0.38 as=0.38 pd=3.1 ps=3.1 $ triode, about 60 kohm: the zero
 * positive loop copy
 xmp4 CPY VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=4 ad=0.76 as=0.76 pd=6.1 ps=6.1 $ 0.2 of the VP diode: positive loop gain 0.2, well under 1
@@ -53,10 +52,12 @@ xmn4 CPY_IN CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd
 xmn5 VP CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 1:1 with the copy diode
 
 * start-up
-xsu VDD VSS PWRDN PWRDN_B B E8 Y ERR startup_decision startup_gate startup_switch gb_startup
+xsu VDD VSS PWRDN PWRDN_B B E8 Y ERR startup_decision startup_gate startup_floor gb_startup
 
 * power-down
 xmpd1 VP PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ VP to VDD
 xmpd2 ERR PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ discharges the error node
+xck ERR PWRDN_B ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.5 as=1.5 pd=11 ps=11 $ 0.25 pF from the power-down line: PD release kicks the error node about 0.5 V up from 0 V, ahead of the start-up's floor
+xmpd4 zc PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ holds the compensation's far plate at VDD, which left floating kicked the error node by up to 1.3 V at release
 xmpd3 CPY_IN PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ copy line to VSS
 .ends

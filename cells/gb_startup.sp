@@ -1,18 +1,18 @@
 * gb_startup
-.subckt gb_startup VDD VSS PWRDN PWRDN_B B E8 Y ERR S G K
+.subckt gb_startup VDD VSS PWRDN PWRDN_B B E8 Y ERR S G J
 
 * bias line, off in power-down
-xmr1 r1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle, about 1 uA at 5 V; l=20 is the longest bin
+xmr1 r1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle, 1.2 to 1.5 uA over the corners; l=20 is the longest bin
 xmr2 r2 PWRDN r1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xmr3 nbias PWRDN r2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trickle diode
-xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 1:1
+xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=8 ad=0.2 as=0.2 pd=2.7 ps=2.7 $ 1:3, so that each unit below costs under 0.5 uA of supply current
 xmb1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ bias diode, unit of every source below
-xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ PD release pulls the bias line about 1 V down, so the start-up wakes at once
+xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ PD release pulls the bias line down to its level, so the start-up wakes at once
 
 * threshold: delta-VBE of a 1:7 pair at equal currents, VT ln 7
-xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ equal feeds, so the pair's delta-VBE is VT ln 7
-xmfy Y7 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 7 and its nodes charge in 0.2 us
+xmfy Y7 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xqx VSS VSS X sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqy1 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqy2 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -51,7 +51,7 @@ xmi2p K S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1
 * A follower holds the error node at least at the level where the VP stage sinks the
 * replica's current, about 0.9 of its operating current. It only sources, so the loop
 * still lifts the error node, and it never holds the core below its operating point.
-xmfs g0 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.6 as=3.6 pd=25 ps=25 $ 6 units of the bias line into the replica
+xmfs g0 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ about 12 units of the bias line into the replica, short for a light bias line
 xmfw G K g0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, gate on K
 xmfr G G J VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ replica of the follower, same source level
 xmcl J J cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ copy of the VP-stage device
@@ -59,12 +59,10 @@ xmcr cs S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 p
 xmgoff G K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ follower gate to VSS once released
 xmf VDD G ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ follower into the error node
 
-* precharge of the NMOS pair's gate line, which otherwise holds the right branch off for
-* most of a microsecond while the error node winds up
-* The same current goes into the error node, so that the two branches stay balanced and
-* the loop sees no offset while the start-up injects.
-xmys yinj pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ one unit, B stays under the PNPs' turn-on with this alone
-xmyo Y K yinj VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, gate on K
-xmes einj pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ matched to xmys
-xmeo ERR K einj VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ matched to xmyo
+
+* floor on the NMOS pair's gate line, a threshold below the error-node floor
+* Without it the right branch charges that line for most of a microsecond with the left
+* branch off, and the error node winds up meanwhile.
+xmjoff J K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ replica node to VSS once released
+xmfly VDD J Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ follower into Y, weak, so that it lets go below the operating level
 .ends

@@ -21,8 +21,7 @@ def test_replicas_match_cells():
     pairs = [("xrep_ptat", "cells/gb_core.sp", "xrptat"),
              ("xrep_vbe", "cells/gb_core.sp", "xrvbe1"),
              ("xrep_follower", "cells/gb_startup.sp", "xmf"),
-             ("xrep_switch", "cells/gb_startup.sp", "xmyo"),
-             ("xrep_switch_err", "cells/gb_startup.sp", "xmeo")]
+             ("xrep_follower_y", "cells/gb_startup.sp", "xmfly")]
     for replica, cell, name in pairs:
         assert device_line("benches/core_probe.sp", replica) == device_line(cell, name), replica
 
