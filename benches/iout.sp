@@ -11,6 +11,10 @@ if ptat < 0.02
   echo "error: core not at its operating point, PTAT drop $&ptat V"
   quit 1
 end
+if ptat > 0.2
+  echo "error: false operating point, PTAT drop $&ptat V"
+  quit 1
+end
 let io = vector(8)
 let io[0] = -i(vo0)
 let io[1] = -i(vo1)

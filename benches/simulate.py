@@ -95,7 +95,7 @@ def run(folder, name, text, start_file=True):
 def currents(values, tag, count=8):
     """Output currents of one solve, checked for a running core."""
     ptat = values.get(f"{tag}_ptat")
-    if ptat is None or ptat < 0.02:
+    if ptat is None or not 0.02 < ptat < 0.2:
         sys.exit(f"{tag}: core not at its operating point (PTAT drop {ptat})")
     try:
         return [values[f"{tag}_o{output}"] for output in range(count)]

@@ -36,6 +36,13 @@ xrptat B E8 VSS sky130_fd_pr__res_xhigh_po_2p85 l=65 $ 46 kohm: VT ln 8 over 1.1
 xrvbe1 A VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ 177 kohm, 3.8 times R_PTAT: the two ends of the range level at ss_cold and ff_hot with the original card's TC; W L 2900 um^2 for a 0.12% pair sigma
 xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ matched to xrvbe1
 
+* junction clamps on the resistor ends
+* The res_xhigh_po body turns negative at hundreds of volts, and DC solves of the whole
+* macro found that false point with B far above VDD and E8 far below VSS. A drain
+* junction on each end makes it impossible and only leaks at the operating point.
+xmjb VDD VDD B VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ p+ on B in the VDD well, off
+xmje VSS VSS E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ n+ on E8 in the substrate, off
+
 * VP stage
 xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 ps=26 $ VP diode at twice the branch current: its gm sets the VP pole
 xmn3 VP ERR_IN s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ VP stage, degenerated

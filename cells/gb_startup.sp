@@ -10,19 +10,18 @@ xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=8 ad=0.2 as=0.2 pd=2
 xmb1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ bias diode, unit of every source below
 xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ PD release pulls the bias line down to its level, so the start-up wakes at once
 
-* threshold: delta-VBE of a 1:7 pair at equal currents, VT ln 7
-xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 7 and its nodes charge in 0.2 us
-xmfy Y7 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* threshold: delta-VBE of a 1:6 pair at equal currents, VT ln 6
+xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 6 and its nodes charge in 0.2 us
+xmfy Y6 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xqx VSS VSS X sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy1 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy2 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy3 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy4 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy5 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy6 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy7 VSS VSS Y7 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy1 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy2 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy3 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy4 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy5 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy6 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* compare the R_PTAT drop with VT ln 7, two pairs on matched tails into one mirror
+* compare the R_PTAT drop with VT ln 6, two pairs on matched tails into one mirror
 * Half of the threshold pair's tail drops out once released, so the start-up re-arms only
 * below about half the drop and never on the core's normal undershoot.
 xmt1a t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ tail of the drop pair, two units
@@ -30,10 +29,10 @@ xmt1b t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps
 xmt2a t2 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ tail of the threshold pair, matched to xmt1a
 xmt2b t2h pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ switched half
 xmt2s t2 K t2h VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ on while injecting
-xma1 L B t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ weak inversion
-xma2 R E8 t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41
-xma3 L Y7 t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41
-xma4 R X t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41
+xma1 L B t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81 $ W L 200 um^2 for 1.2 mV per pair, in weak inversion
+xma2 R E8 t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
+xma3 L Y6 t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
+xma4 R X t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
 xml L L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror diode
 xmo R L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output, high once the drop exceeds VT ln 7
 xmpr R PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ R low in power-down, so the start-up injects from the first instant of release
