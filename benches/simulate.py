@@ -10,6 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 
+# Seed every solve at the core's operating point with the start-up released. Unseeded, a
+# solve at a corner can land on the false point of the res_xhigh_po body, hundreds of
+# volts across R_PTAT.
+NODESET = (".nodeset v(xdut.xcore.a)=0.65 v(xdut.xcore.b)=0.65 v(xdut.xcore.e8)=0.6 "
+           "v(xdut.xcore.startup_decision)=0")
+
 
 def environment():
     """Run folder, header and netlist that signoff hands to a command bench."""
@@ -45,6 +51,7 @@ def deck(header, netlist, top, body, control):
         f"xdut vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 {pins} grove_bias",
         output_sources(8),
         "\n".join(inputs),
+        NODESET,
         body,
         ".control",
         control,

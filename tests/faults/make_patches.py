@@ -17,12 +17,12 @@ def patch(path, edit, header):
 
 
 def cut_injection(lines):
-    """Point the start-up's injector output at a dead net."""
+    """Point the load of the start-up's decision stage at a dead net."""
     out = []
     for line in lines:
-        if line.startswith("xmio ERR K VDD VDD"):
-            device = line.split(" $ ")[0].replace("xmio ERR ", "xmio inj_cut ", 1)
-            line = f"{device} $ drives a dead net\n"
+        if line.startswith("xmgl Sa pb VDD VDD"):
+            device = line.split(" $ ")[0].replace("xmgl Sa ", "xmgl decision_cut ", 1)
+            line = f"{device} $ loads a dead net\n"
         out.append(line)
     return out
 
@@ -41,8 +41,9 @@ def triple_copy(lines):
 def main():
     (FAULTS / "startup_cut.patch").write_text(patch(
         "cells/gb_startup.sp", cut_injection,
-        "Deliberate test bug: the start-up injector drives a dead net, so nothing lifts the\n"
-        "core out of its zero state. A wake-up or ramp row must fail.\n"))
+        "Deliberate test bug: the load of the start-up's decision stage sits on a dead net, so\n"
+        "the decision never asks for injection and nothing lifts the core out of its zero\n"
+        "state. A wake-up or ramp row must fail.\n"))
     (FAULTS / "copy_tripled.patch").write_text(patch(
         "cells/gb_core.sp", triple_copy,
         "Deliberate test bug: the positive loop copy device is repeated three times, which\n"
