@@ -10,6 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 
+# Seed every solve at the core's operating point with the start-up released. Unseeded, a
+# solve at a corner can land on the false point of the res_xhigh_po body, hundreds of
+# volts across R_PTAT.
+NODESET = (".nodeset v(xdut.xopen.xcore.a)=0.65 v(xdut.xopen.xcore.b)=0.65 v(xdut.xopen.xcore.e8)=0.6 "
+           "v(xdut.xopen.xcore.startup_decision)=0")
+
 
 def environment():
     """Run folder, header and netlist that signoff hands to a command bench."""
@@ -36,6 +42,7 @@ def deck(header, netlist, top, body, control):
         f".include {ROOT / 'benches/outputs.sp'}",
         f".include {ROOT / 'benches/ptat.sp'}",
         "\n".join(inputs),
+        NODESET,
         body,
         ".control",
         control,

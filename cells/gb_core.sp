@@ -1,6 +1,13 @@
 * gb_core
 .subckt gb_core VDD VSS PWRDN PWRDN_B VP ERR ERR_IN CPY CPY_IN
 
+* Nets read by the benches, to be labelled in the drawn cell with these names:
+*   A                  Q1 emitter
+*   B, E8              R_PTAT ends
+*   startup_decision   start-up decision, high while the start-up injects
+*   startup_gate       gate of the start-up's follower into ERR (NMOS, drain on VDD)
+*   startup_floor      gate of the start-up's follower into Y (NMOS, drain on VDD)
+
 * branch pair, self-cascoded
 xmp1 p1 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA at Vov 0.45 V, W L 500 um^2 for a 0.15% pair sigma
 xmp1c ERR VP p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ cascode half, 4x aspect, holds p1 against the error-node swing
@@ -25,9 +32,16 @@ xq8g VSS VSS E8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8h VSS VSS E8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT and VBE resistors
-xrptat B E8 VSS sky130_fd_pr__res_xhigh_po_2p85 l=182 $ 130 kohm: VT ln 8 over 0.41 uA
-xrvbe1 A VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=405 $ 143 kohm, R_VBE / R_PTAT 1.1 for the box optimum with the card TC; W L 2300 um^2 for a 0.1% sigma
-xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=405 $ matched to xrvbe1
+xrptat B E8 VSS sky130_fd_pr__res_xhigh_po_2p85 l=65 $ 46 kohm: VT ln 8 over 1.17 uA, 22% of the branch current at 27 C
+xrvbe1 A VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ 177 kohm, 3.8 times R_PTAT: the two ends of the range level at ss_cold and ff_hot with the original card's TC; W L 2900 um^2 for a 0.12% pair sigma
+xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ matched to xrvbe1
+
+* junction clamps on the resistor ends
+* The res_xhigh_po body turns negative at hundreds of volts, and DC solves of the whole
+* macro found that false point with B far above VDD and E8 far below VSS. A drain
+* junction on each end makes it impossible and only leaks at the operating point.
+xmjb VDD VDD B VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ p+ on B in the VDD well, off
+xmje VSS VSS E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ n+ on E8 in the substrate, off
 
 * VP stage
 xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 ps=26 $ VP diode at twice the branch current: its gm sets the VP pole
@@ -38,7 +52,6 @@ xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd
 * A PMOS gate capacitor stays inverted while the error node swings low; an NMOS one collapsed there and the loop fell into a limit cycle.
 xcc1 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor to VDD, 1 pF, inverted over the error node's whole swing
 xcc2 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor, 1 pF
-xck ERR PWRDN_B ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.5 as=1.5 pd=11 ps=11 $ 0.25 pF from the power-down line: PD release kicks the error node about 0.5 V up from 0 V; twice this overshoots a 1 us supply ramp at ff_hot
 xmrz zc PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=16 ad=0.38 as=0.38 pd=3.1 ps=3.1 $ triode, about 60 kohm: the zero
 * positive loop copy
 xmp4 CPY VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=4 ad=0.76 as=0.76 pd=6.1 ps=6.1 $ 0.2 of the VP diode: positive loop gain 0.2, well under 1
@@ -46,10 +59,12 @@ xmn4 CPY_IN CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd
 xmn5 VP CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 1:1 with the copy diode
 
 * start-up
-xsu VDD VSS PWRDN B E8 ERR gb_startup
+xsu VDD VSS PWRDN PWRDN_B B E8 Y ERR startup_decision startup_gate startup_floor gb_startup
 
 * power-down
 xmpd1 VP PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ VP to VDD
 xmpd2 ERR PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ discharges the error node
+xck ERR PWRDN_B ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.5 as=1.5 pd=11 ps=11 $ 0.25 pF from the power-down line: PD release kicks the error node about 0.5 V up from 0 V, ahead of the start-up's floor
+xmpd4 zc PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ holds the compensation's far plate at VDD, which left floating kicked the error node by up to 1.3 V at release
 xmpd3 CPY_IN PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ copy line to VSS
 .ends

@@ -1,26 +1,73 @@
 * gb_startup
-.subckt gb_startup VDD VSS PWRDN B E8 ERR
+.subckt gb_startup VDD VSS PWRDN PWRDN_B B E8 Y ERR S G J
 
-* trickle tail, off in power-down
-xmt1 t1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ about 1 uA at 5 V; l=20 is the longest bin
-xmt2 t2 PWRDN t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle stack
-xmt3 T PWRDN t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle stack
+* bias line, off in power-down
+xmr1 r1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle, 1.2 to 1.5 uA over the corners; l=20 is the longest bin
+xmr2 r2 PWRDN r1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmr3 nbias PWRDN r2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trickle diode
+xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=8 ad=0.2 as=0.2 pd=2.7 ps=2.7 $ 1:3, so that each unit below costs under 0.5 uA of supply current
+xmb1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ bias diode, unit of every source below
+xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3 as=3 pd=21 ps=21 $ PD release pulls the bias line down to its level, so the start-up wakes at once
 
-* PTAT sense pair, 2:1 in weak inversion, flips near 1.1 VT across R_PTAT (op point VT ln 8)
-* Without hysteresis the injector re-fired on every undershoot and the core fell into a relaxation oscillation.
-xmsa ma E8 T VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=15 as=15 pd=101 ps=101 $ E8 side; wide, so the pair stays in weak inversion at 2 uA
-xmsb1 S B T VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=15 as=15 pd=101 ps=101 $ B side, unit 1 of 2
-xmsb2 S B T VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=15 as=15 pd=101 ps=101 $ B side, unit 2 of 2
-xmsh sh E8 T VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=9 as=9 pd=61 ps=61 $ hysteresis: 0.6 unit more on the E8 side once released, so the pair re-arms only below about 0.37 VT
-xmss ma S sh VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ switch, on while S is low
-xmna ma ma VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror diode
-xmnb S ma VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output
+* threshold: delta-VBE of a 1:6 pair at equal currents, VT ln 6
+xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 6 and its nodes charge in 0.2 us
+xmfy Y6 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xqx VSS VSS X sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy1 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy2 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy3 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy4 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy5 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqy6 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* injector into the error node
-xmi K S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ a few uA with S high: a nudge, since the core regenerates once it conducts
-xmik K K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ injector mirror diode
-xmio ERR K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ charges the error node, so the VP stage turns on at once
+* compare the R_PTAT drop with VT ln 6, two pairs on matched tails into one mirror
+* Half of the threshold pair's tail drops out once released, so the start-up re-arms only
+* below about half the drop and never on the core's normal undershoot.
+xmt1a t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=11 ps=11 $ tail of the drop pair, one unit each at W L 100 um^2, so that the two tails match to 3%
+xmt1b t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=11 ps=11
+xmt2a t2 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=11 ps=11 $ tail of the threshold pair, matched to xmt1a
+xmt2b t2h pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=11 ps=11 $ switched half
+xmt2s t2 K t2h VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ on while injecting
+xma1 L B t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81 $ W L 200 um^2 for 1.2 mV per pair, in weak inversion
+xma2 R E8 t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
+xma3 L Y6 t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
+xma4 R X t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
+xml L L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror diode
+xmo R L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output, high once the drop exceeds VT ln 7
+xmpr R PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ R low in power-down, so the start-up injects from the first instant of release
 
-* power-down
-xmpd S PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ holds the injector off
+* full-swing decision, S high while injecting
+* R swings only up to the pairs' tails, under 2 V, so a gain stage on a bias-line load
+* makes the decision rather than an inverter, which would sit half on. Two inverters then
+* drive the switches, which one bias unit alone would slew at a few V/us.
+xmg Sa R VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ gain stage
+xmgl Sa pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ one bias unit as its load
+xmgpd Sa PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ no injection in power-down
+xmkn K Sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmkp K Sa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmsn S K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xmsp S K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* error-node floor, released by the decision
+* A follower holds the error node at least at the level where the VP stage sinks the
+* replica's current, about 0.9 of its operating current. It only sources, so the loop
+* still lifts the error node, and it never holds the core below its operating point.
+xmnf pf nbias pfs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trickle copy, 1.2 to 1.5 uA over the corners
+xmnfw pfs S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ only while injecting
+xmpf pf pf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ a line of its own, light, so the floor is up within 0.1 us
+xmfs g0 pf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.6 as=3.6 pd=25 ps=25 $ six times the trickle into the replica, about 0.9 of the VP stage's current
+xmfw G K g0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, gate on K
+xmfr G G J VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ replica of the follower, same source level
+xmcl J J cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ copy of the VP-stage device
+xmcr cs S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ copy of its triode degeneration, gated by the decision
+xmgoff G K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ follower gate to VSS once released
+xmf VDD G ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ follower into the error node
+
+
+* floor on the NMOS pair's gate line, a threshold below the error-node floor
+* Without it the right branch charges that line for most of a microsecond with the left
+* branch off, and the error node winds up meanwhile.
+xmjoff J K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ replica node to VSS once released
+xmfly VDD J Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ follower into Y, weak, so that it lets go below the operating level
 .ends
