@@ -168,10 +168,32 @@ extracted core unless a line says otherwise.
      - Each spine sits in the middle of its net's terminals, and tracks are
        0.36 um wide on a 0.9 um pitch: 6.73, 8.99 and 7.79 us. The row
        stays open, since the schematic misses it too.
+   * - 2 KLayout m2.2 and 12 Magic met2.2 errors with the start-up
+       redesign's netlist (83 devices), at the left end of two MOS rows.
+     - The junction clamps on the R_PTAT ends (W 0.42 um, L 0.5 um) have
+       drain, gate and body on one rail. Each terminal's strap landed on
+       that net's track with its own via-2 pad, and pads of neighbouring
+       terminals 0.4 um apart stood 0.12 um apart. Any short device with
+       neighbouring terminals on one net does this, wherever it sits.
+     - Pads of one net on one track that stand closer than 0.42 um are
+       joined by a metal-2 bar. DRC and LVS pass on that netlist, on its
+       later form with 85 devices, and on the netlist in ``cells/``.
+   * - The start-up's threshold pair (one unit and six) sat in the second
+       ring of the core's 7 x 7 PNP array, all seven to one side of the
+       centre.
+     - The script drew every PNP in one array, the core's Q1 in the centre
+       and the rest in schematic order around it.
+     - Each subcircuit's PNPs get their own 5 x 5 array (below).
 
-Matching is built in as follows. The 5 x 5 PNP array has Q1 in the centre,
-the eight Q8 units around it and sixteen dummies with emitter, base and
-collector on VSS, inside a substrate tap ring. The R_VBE pair is interleaved
+Matching is built in as follows. The PNPs of each subcircuit form their own
+common-centroid array inside a substrate tap ring, 2 um from the next. The
+unit alone on its emitter net (Q1 in gb_core, the threshold pair's single
+unit in gb_startup) is placed in the centre, and the other units are placed
+around it in pairs mirrored through the centre, edge slots before corners.
+The core's eight Q8 units fill the first ring. The start-up's six units are
+placed left, right, above, below and at two opposite corners, with dummies at
+the other two. A ring of sixteen dummies, emitter, base and collector on VSS,
+closes each 5 x 5 array. The R_VBE pair is interleaved
 in equal segments of at most 45 um (A B B A B A A B and so on) with a dummy
 segment at each end, and R_PTAT stands beside it in its own segments with its
 own dummies.
@@ -179,6 +201,42 @@ The PMOS and NMOS pairs and their cascodes are each split into fingers in a
 common-centroid line with a dummy at each end, all in one orientation.
 Devices that the script does not know by name are placed in schematic order
 in rows of their own type.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - PNP arrays
+     - Size
+     - Area
+   * - ``cells/`` (47 devices)
+     - one, 5 x 5
+     - 249.2 um x 150.1 um
+     - 37,407 um^2
+   * - start-up redesign (85 devices)
+     - two, 5 x 5 each
+     - 305.7 um x 183.3 um
+     - 56,030 um^2
+   * - start-up redesign, one 7 x 7 array as before
+     - one, 7 x 7
+     - 283.1 um x 188.8 um
+     - 53,440 um^2
+
+The second array costs about 5% of area, because the resistor row that it
+leads sets the cell's width.
+
+The core_wake bench reads the branch current from node voltages, as the
+whole-macro benches do, so that it survives extraction. The R_PTAT end
+voltages are divided by replicas of R_PTAT and R_VBE, and replicas of the
+start-up's two followers at their own gate voltages bound the injection at
+the end. The replicas are in ``benches/core_probe.sp``, which names no net
+path. Each bench includes a second small file that taps the start-up's gate
+nets at the core's place in that bench (``benches/core_probe_core.sp`` for
+the core alone at ``xcore``). With the redesign's netlist (85 devices), the
+extracted core settles in 3.75, 3.76 and 3.87 us at tt, ss_cold and ff_hot,
+with the start-up's bound under 0.03% of the core current at the end
+(``signoff run signoff/gb_core.toml``, 2026-12-25). The netlist in ``cells/``
+has no startup_floor net, so the bench cannot run on it.
 
 Wake-up attempts
 ----------------

@@ -28,12 +28,14 @@ MET3_LABEL = (70, 5)
 FINGER_W_MAX = 16.0
 SEGMENT_L_MAX = 45.0
 TRACK_W, TRACK_PITCH = 0.36, 0.9
+VIA2_PAD_W, VIA2_PAD_H, MET2_SPACE = 0.28, 0.37, 0.14
 STRAP_W = 0.2
 SPINE_W, SPINE_PITCH = 0.4, 0.9
 ROW_GAP = 1.5
 NMOS_GAP, PMOS_GAP, RES_GAP = 0.7, 0.0, 0.5
 ROW_WIDTH_MAX = 160.0
 PNP_PITCH = 7.0
+PNP_GROUP_GAP = 2.0
 PNP_STRAP_STEP = 0.6
 PNP_RING_IN, PNP_RING_W = 0.6, 0.41
 
@@ -42,7 +44,7 @@ PMOS_PAIRS = [("xmp1", "xmp2"), ("xmp1c", "xmp2c")]
 NMOS_PAIRS = [("xmn1", "xmn2"), ("xmn1c", "xmn2c")]
 RES_PAIR = ("xrvbe1", "xrvbe2")
 RES_BESIDE = ["xrptat"]
-PNP_CENTRE = "xq1"
+PNP_CENTRES = ["xq1", "xsu_xqx"]
 
 
 class Device:
@@ -177,7 +179,7 @@ class Drawing:
 
     def via2(self, x, y):
         x, y = self.snap(x), self.snap(y)
-        self.rect(MET2, x, y, 0.28, 0.37)
+        self.rect(MET2, x, y, VIA2_PAD_W, VIA2_PAD_H)
         self.square(VIA2, x, y, 0.2)
 
     def via3(self, x, y):
@@ -263,6 +265,37 @@ def centroid_order(count):
     return order
 
 
+def pnp_slots(side):
+    """slots from the centre outwards, each followed by its mirror through the centre"""
+    middle = side // 2
+
+    def key(slot):
+        di, dj = slot[0] - middle, slot[1] - middle
+        lead = max((di, dj), (-di, -dj))
+        return (max(abs(di), abs(dj)), abs(di) == abs(dj), math.atan2(lead[1], lead[0]), (di, dj) != lead)
+    return sorted(((i, j) for i in range(side) for j in range(side)), key=key)
+
+
+def pnp_groups(pnps, vss):
+    """one common-centroid array for each subcircuit instance's PNPs"""
+    groups = {}
+    for device in pnps:
+        groups.setdefault(device.name.rpartition("_")[0], []).append(device)
+    arrays = []
+    for members in groups.values():
+        emitters = [device.nodes[2] for device in members]
+        named = [device for device in members if device.name in PNP_CENTRES]
+        lone = [device for device in members if device.nodes[2] != vss and emitters.count(device.nodes[2]) == 1]
+        centre = (named + lone + [None])[0]
+        side = 3
+        while side * side < len(members):
+            side += 2
+        side += 2
+        order = ([centre] if centre else []) + [device for device in members if device is not centre]
+        arrays.append((side, dict(zip(pnp_slots(side), order))))
+    return arrays
+
+
 def main():
     subcircuits = read_subcircuits(SCHEMATICS)
     devices = flatten(subcircuits, TOP)
@@ -297,28 +330,18 @@ def main():
     placed = set()
     rows = []
 
-    # PNP array
+    # PNP arrays side by side
     pnps = [device for device in devices if device.kind == "pnp"]
-    centre = by_name.get(PNP_CENTRE)
-    others = [device for device in pnps if device is not centre]
-    array = None
-    if pnps:
-        side = max(3, math.ceil(math.sqrt(len(pnps))))
-        side += 1 - side % 2
-        side += 2
-        slots = sorted(((i, j) for i in range(side) for j in range(side)),
-                       key=lambda s: (max(abs(s[0] - side // 2), abs(s[1] - side // 2)),
-                                      math.atan2(s[1] - side // 2, s[0] - side // 2)))
-        order = ([centre] if centre else []) + others
-        grid = {}
-        for slot, device in zip(slots, order):
-            grid[slot] = device
-            placed.add(device.name)
-        array = (side, grid)
+    placed.update(device.name for device in pnps)
+    arrays = pnp_groups(pnps, vss)
+    array_x = []
+    array_width = 0.0
+    for side, _ in arrays:
+        array_x.append(array_width)
+        array_width += (side - 1) * PNP_PITCH + 6.7 + 2 * (PNP_RING_IN + PNP_RING_W) + PNP_GROUP_GAP
 
     # resistor row: interleaved pair, then the resistors beside it
     resistors = [device for device in devices if device.kind == "res"]
-    array_width = (array[0] - 1) * PNP_PITCH + 6.7 + 2 * (PNP_RING_IN + PNP_RING_W) + 2.0 if array else 0.0
     res_row = Row("resistors", array_width)
     res_chains = {}
 
@@ -396,8 +419,8 @@ def main():
 
     # nets in each channel, known before placement
     channel_nets = [{net for _, _, nets in row.units for net in nets.values()} for row in all_rows]
-    if array:
-        array_nets = {vss} | {d.nodes[2] for d in array[1].values() if any(n != vss for n in d.nodes)}
+    if arrays:
+        array_nets = {vss} | {d.nodes[2] for _, grid in arrays for d in grid.values() if any(n != vss for n in d.nodes)}
         if res_row.units:
             channel_nets[0] |= array_nets
         else:
@@ -415,9 +438,10 @@ def main():
             for key, net in nets.items():
                 if net in spread and terminals[cell].get(key):
                     spread[net].append(x + terminals[cell][key][0])
-    if array:
-        for net in array_nets & set(spread):
-            spread[net].append(array_width / 2)
+    for (side, grid), x in zip(arrays, array_x):
+        middle = x + (PNP_RING_IN + PNP_RING_W + 0.5) + (side // 2) * PNP_PITCH + 3.35
+        for net in ({vss} | {d.nodes[2] for d in grid.values()}) & set(spread):
+            spread[net].append(middle)
     wanted = sorted((sorted(xs)[len(xs) // 2], net) for net, xs in spread.items())
     spine_x = {}
     last = -SPINE_PITCH
@@ -459,6 +483,12 @@ def main():
             for px, py in nets[net]:
                 drawing.box(MET2, px - STRAP_W / 2, py, px + STRAP_W / 2, ty)
                 drawing.via2(px, ty)
+            # Join landing pads of one net that stand closer than the spacing rule, as on a
+            # device with neighbouring terminals on one net (a clamp or a tied-off device).
+            xs = sorted({px for px, _ in nets[net]})
+            for left_x, right_x in zip(xs, xs[1:]):
+                if right_x - left_x < VIA2_PAD_W + MET2_SPACE:
+                    drawing.box(MET2, left_x, ty - VIA2_PAD_H / 2, right_x, ty + VIA2_PAD_H / 2)
             if net in spine_x:
                 drawing.via3(spine_x[net], ty)
                 spine_points.setdefault(net, []).append(ty)
@@ -468,7 +498,7 @@ def main():
         return track_base + len(lanes) * TRACK_PITCH
 
     # PNP array with its tap ring, lower left corner at base
-    def draw_array(base_x, base_y):
+    def draw_array(array, base_x, base_y):
         origin = PNP_RING_IN + PNP_RING_W + 0.5
         side, grid = array
         ring_in, ring_w = PNP_RING_IN, PNP_RING_W
@@ -523,16 +553,24 @@ def main():
 
 
     # place the rows bottom up, each with its channel above; the array leads the resistor row
+    def draw_arrays(base_y):
+        terms, top = [], base_y
+        for array, x in zip(arrays, array_x):
+            array_terms, array_top = draw_array(array, x, base_y)
+            terms += array_terms
+            top = max(top, array_top)
+        return terms, top
+
     y = 0.0
-    if array and not res_row.units:
-        terms, top = draw_array(0.0, 0.0)
+    if arrays and not res_row.units:
+        terms, top = draw_arrays(0.0)
         y = route_channel(top, terms) + ROW_GAP
     for row in all_rows:
         bottom = y + ROW_GAP
         top = bottom + max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
         terms = []
-        if array and row is res_row:
-            terms, array_top = draw_array(0.0, bottom)
+        if arrays and row is res_row:
+            terms, array_top = draw_arrays(bottom)
             top = max(top, array_top)
         for cell, x, nets in row.units:
             box = terminals[cell]["box"]
