@@ -176,8 +176,8 @@ extracted core unless a line says otherwise.
        terminals 0.4 um apart stood 0.12 um apart. Any short device with
        neighbouring terminals on one net does this, wherever it sits.
      - Pads of one net on one track that stand closer than 0.42 um are
-       joined by a metal-2 bar. DRC and LVS pass on that netlist, on its
-       later form with 85 devices, and on the netlist in ``cells/``.
+       joined by a metal-2 bar. DRC and LVS pass on that netlist, on a
+       form of it with two more devices, and on the netlist in ``cells/``.
    * - The start-up's threshold pair (one unit and six) sat in the second
        ring of the core's 7 x 7 PNP array, all seven to one side of the
        centre.
@@ -213,7 +213,7 @@ in rows of their own type.
      - one, 5 x 5
      - 249.2 um x 150.1 um
      - 37,407 um^2
-   * - start-up redesign (85 devices)
+   * - start-up redesign (83 devices)
      - two, 5 x 5 each
      - 305.7 um x 183.3 um
      - 56,030 um^2
@@ -232,9 +232,9 @@ start-up's two followers at their own gate voltages bound the injection at
 the end. The replicas are in ``benches/core_probe.sp``, which names no net
 path. Each bench includes a second small file that taps the start-up's gate
 nets at the core's place in that bench (``benches/core_probe_core.sp`` for
-the core alone at ``xcore``). With the redesign's netlist (85 devices), the
-extracted core settles in 3.75, 3.76 and 3.87 us at tt, ss_cold and ff_hot,
-with the start-up's bound under 0.03% of the core current at the end
+the core alone at ``xcore``). With the redesign's netlist (83 devices), the
+extracted core settles in 3.91, 3.62 and 4.33 us at tt, ss_cold and ff_hot,
+with the start-up's bound under 0.04% of the core current at the end
 (``signoff run signoff/gb_core.toml``, 2026-12-25). The netlist in ``cells/``
 has no startup_floor net, so the bench cannot run on it.
 

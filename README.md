@@ -68,7 +68,7 @@ gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in it
 | gb_core.area_um2 | drawn core, 249.2 um x 150.1 um | none | 37,407 um^2 | layout | reported |
 | core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro | at most 5 us | not run: the bench reads startup_floor, which this netlist lacks | extracted | pending |
 
-With the start-up redesign's netlist (85 devices) the drawn core is 305.7 um x 183.3 um (56,030 um^2), and core_wake on its extraction gives 3.87 us worst (tt 3.75, ss_cold 3.76), run of 2026-12-25.
+With the start-up redesign's netlist (83 devices) the drawn core is 305.7 um x 183.3 um (56,030 um^2), and core_wake on its extraction gives 4.33 us worst at ff_hot (tt 3.91, ss_cold 3.62), run of 2026-12-25.
 
 ![gb_core layout](doc/gb_core_layout.png)
 
