@@ -1,6 +1,7 @@
 * ramp_slow bench
 .include benches/dut.sp
 .include benches/core_probe.sp
+.include benches/core_probe_macro.sp
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 
 * inputs follow the ramp at their legal levels: PD low, code 32

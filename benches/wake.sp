@@ -1,6 +1,7 @@
 * wake bench
 .include benches/dut.sp
 .include benches/core_probe.sp
+.include benches/core_probe_macro.sp
 vdd vdd 0 {vdd}
 
 * PD high, released at 1 us with a 20 ns edge; code 32
