@@ -10,11 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 
-# Seed every solve at the core's operating point with the start-up released. Unseeded, a
+# Seed every solve at the operating point, the start-up released and the sinks on. Unseeded, a
 # solve at a corner can land on the false point of the res_xhigh_po body, hundreds of
 # volts across R_PTAT.
 NODESET = (".nodeset v(xdut.xcore.a)=0.65 v(xdut.xcore.b)=0.65 v(xdut.xcore.e8)=0.6 "
-           "v(xdut.xcore.startup_decision)=0")
+           "v(xdut.xcore.startup_decision)=0 v(xdut.nb)=1.35 v(xdut.xtrim.unit_gate)=3.5 "
+           "v(xdut.xtrim.cascode)=1.9 v(xdut.xtrim.relay)=1.35")
 
 
 def environment():
@@ -71,8 +72,14 @@ def set_inputs(code, vdd):
 
 
 def solve_lines(tag):
-    """op and the echo lines of one solve: eight output currents and the PTAT drop."""
-    lines = ["op"]
+    """op and the echo lines of one solve: eight output currents and the PTAT drop.
+
+    A solve whose Newton iterations fail falls back to a transient one, which can
+    leave the trim mirror's self-biased loop off. Such a solve is repeated once with
+    finer gmin steps.
+    """
+    lines = ["op", "let retry = -i(vo0)", "if retry < 2e-6", "option gminsteps=50", "op",
+             "option gminsteps=10", "end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')

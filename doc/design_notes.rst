@@ -66,6 +66,45 @@ Core and start-up
      - The injector's loop through the core has high gain near the trip
        point.
      - Hysteresis as above, and a weaker injector (W 0.42 um, L 15 um).
+   * - The redesigned start-up's first clamp, a diode-connected copy of the
+       VP stage on the error node, held the core at 0.75 to 0.9 of its
+       current with the decision half on (iout bench, tt, DC solve).
+     - A clamp that sinks pulls the error node down as well as up, and with
+       the decision in its linear region it settles where the PTAT drop sits
+       just under the threshold.
+     - The error node gets a floor instead: an NMOS follower whose gate is
+       a replica (follower diode on a VP-stage copy) fed with about 0.9 of
+       the VP stage's current. It only sources, so it never holds the core
+       below its operating point.
+   * - A precharge current into the NMOS pair's gate line (Y) alone gave a
+       DC state 31% low with the start-up half on.
+     - Current into Y is extra right-branch current, an offset of the loop.
+     - Replaced by a follower floor on Y, a threshold below the error-node
+       floor.
+   * - The error node jumped 1.3 V at PD release at ss_cold before the
+       start-up acted, and the core overshot by 250% (wake, ss_cold).
+     - The far plate of the compensation (zc) floated in power-down and its
+       zero device pulled it to VDD at release.
+     - A PMOS holds zc at VDD in power-down; it draws no current.
+   * - Removing the power-down kick capacitor on the error node made the
+       loop bench fail at tt: its sweep, which starts at 10 Hz, no longer
+       reached below the loop's first pole.
+     - The kick device's leakage is the largest conductance on the error
+       node at tt. Without it the negative loop's DC gain rises far above
+       the 103 measured with it.
+     - The kick capacitor stays. The loop bench should start its sweep lower.
+   * - DC solves of the whole macro failed at ss_cold (gmin and source
+       stepping) and fell back to a transient solve with the outputs off,
+       and the accuracy sweep found a PTAT drop of 344 to 353 V.
+     - The start-up's comparator and hysteresis make the solve harder, and
+       the res_xhigh_po body has a false solution at hundreds of volts.
+     - itl1=1000 in the sign-off configuration, a drain junction on B (to
+       the VDD well) and on E8 (to the substrate), DC solves in the command
+       benches seeded at the operating point, and every bench refuses a
+       PTAT drop above 0.2 V.
+   * - Two devices of the start-up had the same instance name, xmfy.
+     - A copy and edit slip.
+     - Renamed; ngspice does not stop on it.
 
 Temperature weighting
 ---------------------
