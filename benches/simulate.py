@@ -75,10 +75,11 @@ def solve_lines(tag):
     """op and the echo lines of one solve: eight output currents and the PTAT drop.
 
     A solve whose Newton iterations fail falls back to a transient one, which can
-    leave the trim mirror's self-biased loop off. Such a solve is repeated once with
-    finer gmin steps.
+    leave the trim mirror's self-biased loop off or land on the resistor's false
+    point. Such a solve is repeated once with finer gmin steps.
     """
-    lines = ["op", "let retry = -i(vo0)", "if retry < 2e-6", "option gminsteps=50", "op",
+    lines = ["op", "let retry = -i(vo0)", "let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)",
+             "if (retry < 2e-6) | (retry_ptat > 0.2)", "option gminsteps=50", "op",
              "option gminsteps=10", "end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")

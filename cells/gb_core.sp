@@ -42,8 +42,6 @@ xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ matched to xrvbe1
 * junction on each end makes it impossible and only leaks at the operating point.
 xmjb VDD VDD B VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ p+ on B in the VDD well, off
 xmje VSS VSS E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ n+ on E8 in the substrate, off
-xmjp1 B B E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ diode across R_PTAT, picoamperes at 54 mV
-xmjp2 E8 E8 B VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ the same in the other direction
 
 * VP stage
 xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 ps=26 $ VP diode at twice the branch current: its gm sets the VP pole

@@ -8,6 +8,10 @@ fix that is now in the cells. Figures are from the schematic, run with
 Core and start-up
 -----------------
 
+The first eight entries concern the first cut's start-up (a 2:1 PMOS pair in weak
+inversion and a weak injector), which the wake-up redesign below replaced. The
+entries after them were met during that redesign.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
