@@ -16,7 +16,7 @@ def view(folder, header, netlist, name):
     top = ROOT / "cells/grove_bias.sp"
 
     # trim at 27 C and 5.0 V with the production function
-    control = ["set temp = 27"] + set_inputs(32, 5.0) + solve_lines("trim")
+    control = solve_lines("trim", ["set temp = 27"] + set_inputs(32, 5.0))
     values = run(folder, f"{name}_trim", deck(header, netlist, top, "", "\n".join(control)))
     code = trim_code(currents(values, "trim")[0])
     print(f"accuracy: {name} view trims to code {code}", file=sys.stderr)
@@ -24,10 +24,9 @@ def view(folder, header, netlist, name):
     # sweep temperature and supply at that code
     control = []
     for temp in TEMPS:
-        control.append(f"set temp = {temp}")
         for vdd in SUPPLIES:
-            control += set_inputs(code, vdd)
-            control += solve_lines(f"t{temp + 40}v{int(vdd * 10)}")
+            setup = [f"set temp = {temp}"] + set_inputs(code, vdd)
+            control += solve_lines(f"t{temp + 40}v{int(vdd * 10)}", setup)
     values = run(folder, f"{name}_sweep", deck(header, netlist, top, "", "\n".join(control)))
     sweep = {(temp, vdd): currents(values, f"t{temp + 40}v{int(vdd * 10)}") for temp in TEMPS for vdd in SUPPLIES}
 

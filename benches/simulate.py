@@ -71,16 +71,22 @@ def set_inputs(code, vdd):
     return lines
 
 
-def solve_lines(tag):
+def solve_lines(tag, setup):
     """op and the echo lines of one solve: eight output currents and the PTAT drop.
 
-    A solve whose Newton iterations fail falls back to a transient one, which can
-    leave the trim mirror's self-biased loop off or land on the resistor's false
-    point. Such a solve is repeated once with finer gmin steps.
+    setup holds the lines that set this solve's temperature and inputs. A solve whose
+    Newton iterations fail falls back to a transient one, which can leave the trim
+    mirror's self-biased loop off or land on the resistor's false point, and a new
+    solve from there returns to it. Such a solve is repeated, up to three times: with
+    finer gmin steps, from a reset circuit, and from a reset circuit with finer gmin
+    steps. setup is issued again after a reset, which drops every set and alter.
     """
-    lines = ["op", "let retry = -i(vo0)", "let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)",
-             "if (retry < 2e-6) | (retry_ptat > 0.2)", "option gminsteps=50", "op",
-             "option gminsteps=10", "end"]
+    check = ["let retry = -i(vo0)", "let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)",
+             "if (retry < 2e-6) | (retry_ptat > 0.2)"]
+    lines = list(setup) + ["op"]
+    lines += check + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
+    lines += check + ["reset"] + list(setup) + ["op", "end"]
+    lines += check + ["reset"] + list(setup) + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')

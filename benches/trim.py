@@ -13,10 +13,9 @@ def main():
     folder, header, netlist = environment()
 
     # every code as a DC solve, each seeded by the one before
-    control = ["set temp = 27"]
+    control = []
     for code in range(64):
-        control += set_inputs(code, 5.0)
-        control += solve_lines(f"c{code}")
+        control += solve_lines(f"c{code}", ["set temp = 27"] + set_inputs(code, 5.0))
     print("trim: solving codes 0 to 63 at 27 C and 5.0 V", file=sys.stderr)
     values = run(folder, "codes", deck(header, netlist, ROOT / "cells/grove_bias.sp", "", "\n".join(control)))
     output0 = [currents(values, f"c{code}")[0] for code in range(64)]
