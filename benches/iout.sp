@@ -6,6 +6,20 @@ vdd vdd 0 {vdd}
 
 .control
 op
+* repeat a solve that landed off the operating point: with finer gmin steps, then reset
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  option gminsteps=50
+  op
+  option gminsteps=10
+end
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  reset
+  op
+end
 let ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
 if ptat < 0.02
   echo "error: core not at its operating point, PTAT drop $&ptat V"

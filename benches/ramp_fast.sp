@@ -22,6 +22,20 @@ rt5 ts5 tr5 10k
 .control
 * separately solved operating point, full supply
 op
+* repeat a solve that landed off the operating point: with finer gmin steps, then reset
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  option gminsteps=50
+  op
+  option gminsteps=10
+end
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  reset
+  op
+end
 let d0 = -i(vo0)
 let d1 = -i(vo1)
 let d2 = -i(vo2)

@@ -77,16 +77,21 @@ def solve_lines(tag, setup):
     setup holds the lines that set this solve's temperature and inputs. A solve whose
     Newton iterations fail falls back to a transient one, which can leave the trim
     mirror's self-biased loop off or land on the resistor's false point, and a new
-    solve from there returns to it. Such a solve is repeated, up to three times: with
-    finer gmin steps, from a reset circuit, and from a reset circuit with finer gmin
-    steps. setup is issued again after a reset, which drops every set and alter.
+    solve from there returns to it. Such a solve is repeated, up to four times: with
+    finer gmin steps, from a reset circuit, from a reset circuit with finer gmin
+    steps, and from a reset circuit solved first at 27 C and then stepped to its own
+    temperature. setup, whose first line sets the temperature, is issued again after
+    a reset, which drops every set and alter.
     """
+    if not setup or not setup[0].startswith("set temp = "):
+        raise ValueError("setup must start by setting the temperature")
     check = ["let retry = -i(vo0)", "let retry_ptat = v(xdut.xcore.b) - v(xdut.xcore.e8)",
              "if (retry < 2e-6) | (retry_ptat > 0.2)"]
     lines = list(setup) + ["op"]
     lines += check + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
     lines += check + ["reset"] + list(setup) + ["op", "end"]
     lines += check + ["reset"] + list(setup) + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
+    lines += check + ["reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0], "op", "end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')

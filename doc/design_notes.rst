@@ -248,13 +248,13 @@ Netlists and the simulator
      - The 5 V MOS bins stop at L 20 um.
      - Long devices are stacks of L 20 um devices.
 
-Wake-up attempts
-----------------
+Wake-up attempts on the first cut
+---------------------------------
 
-The wake-up row (PD release to every output within 1% of its DC operating
-point, 5 us) is not met. Each attempt below was run with the wake bench at the
-three corners on the schematic; ramp_fast was checked with it, since a change
-on the error node moves both.
+These attempts tuned the first cut's start-up and missed the wake-up row (PD
+release to every output within 1% of its DC operating point, 5 us). Each was
+run with the wake bench at the three corners on the schematic; ramp_fast was
+checked with it, since a change on the error node moves both.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +296,214 @@ A positive-loop gain of 0.1 instead of 0.2 gave 5.4, 8.9 and 7.2 us, no better
 at the corners that set the figure. A compensation capacitor of 1 pF instead
 of 2 pF raised the loop's unity gain to 390 kHz but left 19 to 33 degrees of
 phase margin, and the core limit-cycled.
+
+Start-up and wake-up redesign
+-----------------------------
+
+The start-up decides on the drop across R_PTAT against the delta-VBE of its own
+1:6 PNP pair, fed with equal currents, so the threshold is VT ln 6, 0.86 of the
+final drop at every corner and temperature. Two PMOS pairs in weak inversion,
+on tails matched at W L 100 um^2 per unit, compare the two differences into one
+NMOS mirror; a gain stage and two inverters make the decision S (high while the
+start-up acts) and its complement K. Once released, half of the threshold
+pair's tail drops out, so the start-up re-arms only below about half the drop.
+All of it runs from a trickle of 1.2 to 1.5 uA that is off in power-down, and
+PD release kicks its bias line to its level.
+
+While S is high, the start-up puts a floor under two nodes instead of injecting
+a current:
+
+- The error node cannot fall below the level at which the VP stage sinks about
+  0.9 of its operating current. An NMOS follower from VDD sets this floor; its
+  gate comes from a replica (a follower diode on a copy of the VP-stage device
+  and its degeneration) fed with six times the trickle. The follower only
+  sources, so the loop still lifts the error node and the floor never holds the
+  core below its operating point.
+- The NMOS pair's gate line Y cannot fall below the replica's middle node less a
+  threshold, through a weak follower. Without it the right branch charges that
+  line for most of a microsecond with the left branch off, and the error node
+  winds up meanwhile.
+
+The benches read the start-up through gb_core-level nets only, which the layout
+labels with these names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Meaning
+     - Read by
+   * - B, E8
+     - R_PTAT ends
+     - every bench (core current, PTAT check)
+   * - A
+     - Q1 emitter
+     - nodesets of the command benches
+   * - startup_decision
+     - S, high while the start-up acts
+     - wake and ramp benches (release time, drop after release)
+   * - startup_gate
+     - gate of the follower into the error node
+     - wake and ramp benches (injection bound)
+   * - startup_floor
+     - gate of the follower into Y
+     - wake and ramp benches (injection bound)
+
+The core current is taken from the R_PTAT and R_VBE drops, with each resistor's
+value read from a replica of the same size in the bench at the same corner and
+temperature. The start-up's last injection is bounded by replicas of its two
+followers at their own gate voltages with the source at VSS, the worst case;
+each replica gate is fed through 1 Mohm, because an ideally driven gate gave the
+integrator's ringing of plus and minus 2 uA in the replica's current.
+
+Part times are measured from the start of the record (PD released at 1.02 us),
+with a transient of the wake bench's deck that saves the inner nodes (schematic,
+2026-12-25). The wake figure is the wake bench's t_settle_us, counted from
+release.
+
+.. list-table:: Part times of the redesign (schematic, 2026-12-25)
+   :header-rows: 1
+   :widths: 10 10 14 16 12 14 12 12
+
+   * - Attempt
+     - Corner
+     - VP within 50 mV
+     - Unit gate line within 50 mV
+     - NB within 20 mV
+     - IOUT0 within 1%
+     - Wake bench
+     - Core overshoot
+   * - 1
+     - tt
+     - 2.43 us
+     - 2.72 us
+     - 3.22 us
+     - 4.51 us
+     - 3.49 us
+     - 69%
+   * - 1
+     - ss_cold
+     - 3.13 us
+     - 3.07 us
+     - 3.37 us
+     - 4.51 us
+     - 3.44 us
+     - 55%
+   * - 1
+     - ff_hot
+     - 2.77 us
+     - 2.48 us
+     - 4.84 us
+     - 7.00 us
+     - 5.98 us
+     - 64%
+   * - 2
+     - tt
+     - 2.65 us
+     - 3.35 us
+     - 3.86 us
+     - 4.23 us
+     - 3.21 us
+     - 17%
+   * - 2
+     - ss_cold
+     - 3.45 us
+     - 3.60 us
+     - 4.23 us
+     - 4.61 us
+     - 3.58 us
+     - 34%
+   * - 2
+     - ff_hot
+     - 2.45 us
+     - 3.17 us
+     - 3.78 us
+     - 4.67 us
+     - 3.64 us
+     - 4%
+   * - 3
+     - tt
+     - 2.54 us
+     - 2.62 us
+     - 3.13 us
+     - 4.26 us
+     - 3.23 us
+     - 31%
+   * - 3
+     - ss_cold
+     - 2.74 us
+     - 2.83 us
+     - 3.69 us
+     - 4.20 us
+     - 3.18 us
+     - 53%
+   * - 3
+     - ff_hot
+     - 1.87 us
+     - 2.56 us
+     - 3.10 us
+     - 3.37 us
+     - 2.35 us
+     - 8%
+
+.. list-table:: Attempts of the redesign
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Start-up
+     - Other rows
+   * - 1
+     - 1:7 PNP threshold with hysteresis; a current injector of 16 bias
+       units into the error node with a clamp of two VP-stage copies; a
+       balanced precharge current into Y and the error node
+     - ramp_fast 3.25 to 5.62 us (ff_hot missed); iq 59.5 uA
+   * - 2
+     - Trickle mirrored 1:3 to cut iq, a kick on the bias line, the clamp
+       replaced by the follower floor on the error node, a follower floor on
+       Y, the compensation's far plate held at VDD in power-down
+     - wake_mc 3.50 to 14.98 us (one sample stuck); ramp_fast 5.65 us at
+       ff_hot; DC solves fell on false points
+   * - 3
+     - 1:6 threshold on 200 um^2 pairs and 100 um^2 tail units, the decision
+       buffered by two inverters, the floor fed from a light line of its own
+       (six times the trickle), junction clamps on B and E8
+     - wake_mc 3.06 to 3.71 us; ramp_fast 5.61 us at ff_hot; iq 53.5 uA
+
+
+Attempt 1 met 5 us at tt and ss_cold but overshot by 55% to 69%, and at ss_cold
+the PTAT drop fell to 8 mV after release, below the re-arm level. A current
+injector into the error node with a clamp made of two VP-stage copies wound the
+error node up above its operating level while the NMOS pair's gate line was
+still charging, and the trim's extra start-up bias took iq to 59.5 uA.
+
+Attempt 2 met 5 us at all three corners on the nominal netlist but not on
+mismatch samples: with a 1:7 threshold (2.7 mV below the final drop at -40 C)
+and a comparator offset near 3 mV sigma (two 80 um^2 pairs and 32 um^2 tails),
+one ss_cold sample never released. Its DC solves also fell on false points (the
+mismatch bench read 0.85% sigma and the accuracy bench 99.999%).
+
+Attempt 3 (in the cells) meets the wake-up row at every corner and on 10
+mismatch samples at ss_cold, and keeps ramp_slow, loop, iq, ipd and the accuracy
+rows. It still misses:
+
+- ramp_fast at ff_hot, 5.61 us against 5 us. On the 1 us supply ramp the core
+  overshoots by 110% to 135% at every corner, as it did in the first cut, and
+  at ff_hot the last approach of the negative loop is slow (a time constant
+  near 1.3 us, read from the transient) and takes the rest.
+- The overshoot rule: 53% on the wake bench at ss_cold and 110% to 135% on
+  ramp_fast, against 50%.
+- The re-arm rule: after release at ss_cold the drop dips to 13.9 mV (8.4 to
+  16.7 mV on the samples), under the re-arm level near 18 mV, although the
+  start-up does not fire again in these runs.
+- The stretch row, 2 us: 2.35 to 3.23 us.
+- The loop budget of 400 kHz with 60 degrees and 10 dB was not worked on. The
+  loop is unchanged (phase margin 70 to 80 degrees at the three corners); a
+  degeneration halved to raise the unity gain left 8.7 degrees at tt.
+
+In attempt 3 the trim's unit gate line settles 0.1 to 0.7 us after VP and NB
+0.6 to 1.2 us after it, against their 0.5 us line. No precharge of the trim was
+tried, so the trim takes no new signal from the core.
 
 Run times
 ---------
