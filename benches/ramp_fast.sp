@@ -47,9 +47,11 @@ let d7 = -i(vo7)
 let d8 = v(xdut.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xcore.b) - v(xdut.xcore.e8)) / (v(rep_ptat) / 1.2u)
 wrdata settle_dc.txt d0 d1 d2 d3 d4 d5 d6 d7 d8
 
-* supply ramp
+* supply ramp from every node at 0 V, which is exact at 0 V of supply
+* A solved start here once landed on the resistor's false point, thousands of volts
+* across R_PTAT, and the core never started.
 save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xcore.b) v(xdut.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_source) v(xdut.xcore.startup_decision)
-tran 10n 16u 0 10n
+tran 10n 16u 0 10n uic
 let io0 = -i(vo0)
 let io1 = -i(vo1)
 let io2 = -i(vo2)

@@ -9,7 +9,7 @@
 *   startup_floor      gate of the start-up's follower into Y (NMOS, drain on VDD)
 
 * branch pair, self-cascoded
-xmp1 p1 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA at Vov 0.45 V, W L 500 um^2 for a 0.15% pair sigma
+xmp1 p1 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA, W L 500 um^2: 0.24% of the branch current at gm/I 3.55 /V
 xmp1c ERR VP p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ cascode half, 4x aspect, holds p1 against the error-node swing
 xmp2 p2 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to xmp1
 xmp2c Y VP p2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to xmp1c
@@ -38,8 +38,9 @@ xrvbe2 B VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=502 $ matched to xrvbe1
 
 * junction clamps on the resistor ends
 * The res_xhigh_po body turns negative at hundreds of volts, and DC solves of the whole
-* macro found that false point with B far above VDD and E8 far below VSS. A drain
-* junction on each end makes it impossible and only leaks at the operating point.
+* macro found that false point with hundreds of volts across R_PTAT. A drain junction on
+* each end, which only leaks at the operating point, took the transient's first solve
+* off it at tt; the benches also seed and repeat their solves.
 xmjb VDD VDD B VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ p+ on B in the VDD well, off
 xmje VSS VSS E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ n+ on E8 in the substrate, off
 

@@ -30,34 +30,32 @@ grove_bias is a bias-current macro in SKY130 for an automotive sensor interface 
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from `signoff run signoff/grove_bias.toml` on 2026-12-25, which ended SIGNOFF OPEN (4.5 minutes on 8 cores). Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst means the worst corner and, where the row has samples, the worst sample.
+All figures come from the schematic (no layout is drawn yet), from `signoff sim signoff/grove_bias.toml BENCH --corner CORNER` runs of single benches on 2026-12-25; the whole `signoff run` was not repeated after the redesign. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst means the worst corner and, where the row has samples, the worst sample.
 
 | Row | Figure | Limit | Worst | Source | Status |
 |---|---|---|---|---|---|
-| iout_typical | worst output against 10 uA, code 32, tt | at most 6% | 0.44% | schematic | met |
-| iout_trimmed | after trim, over -40 to 125 C and 4.5 to 5.5 V, resistor as ngspice reads it | at most 6% | 25.0% | schematic | pending (tool) |
-| drift | box drift, tt, as ngspice reads it | at most 200 ppm/C | 2550 ppm/C | schematic | pending (tool) |
-| iout_trimmed_rtc | as iout_trimmed, card TC restored | at most 6% | 5.21% | schematic | met |
-| drift_rtc | as drift, card TC restored | at most 200 ppm/C | 169 ppm/C | schematic | met |
-| drift_rtc_stretch | stretch | at most 100 ppm/C | 169 ppm/C | schematic | missed (stretch) |
-| trim_error | after one trim, 10 samples per corner | at most 1% | 0.53% | schematic | met |
-| trim_monotonic | reversals over codes 0 to 63, 10 samples | 0 | 0 | schematic | met |
-| untrimmed_spread | code 32 against 10 uA, 10 samples (reported) | none | 0.15% to 19.2% over the corners | schematic | reported |
-| trim_span | code 63 less code 0 over their mean | at least 50% | 50.21% | schematic | met |
-| trim_lsb | mean step | at most 0.8% | 0.797% | schematic | met |
-| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.353% | schematic | met |
-| wakeup | PD release to every output within 1% | at most 5 us | 7.38 us | schematic | pending |
-| ramp_fast | 1 us supply ramp | at most 5 us | 4.59 us | schematic | met |
-| ramp_slow | 100 us supply ramp | at most 5 us | 2.69 us | schematic | met |
-| loop_pm | negative loop, Tian | at least 45 deg | 65.8 deg | schematic | met |
-| loop_gain | positive loop, Tian | at most 0.5 | 0.216 | schematic | met |
-| iq | supply, PD low, tt | at most 60 uA | 49.3 uA | schematic | met |
-| ipd | supply, PD high, ff_hot | at most 1 uA | 0.060 uA | schematic | met |
+| iout_typical | worst output against 10 uA, code 32, tt | at most 6% | 0.10% | schematic | met |
+| iout_trimmed | after trim, over -40 to 125 C and 4.5 to 5.5 V, resistor as ngspice reads the combined card | at most 6% | 14.05% | schematic | pending (tool) |
+| drift | box drift, tt, as ngspice reads it | at most 200 ppm/C | 1367 ppm/C | schematic | pending (tool) |
+| iout_trimmed_rtc | as iout_trimmed, the kit's original card TC restored | at most 6% | 3.79% | schematic | met |
+| drift_rtc | as drift, original card TC restored | at most 200 ppm/C | 163 ppm/C | schematic | met |
+| drift_rtc_stretch | stretch | at most 100 ppm/C | 163 ppm/C | schematic | missed (stretch) |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | MC_FIGURE | schematic | MC_STATUS |
+| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.28% | schematic | met |
+| wakeup | PD release to every output within 1% | at most 5 us | 3.23 us | schematic | met |
+| wakeup_stretch | stretch | at most 2 us | 3.23 us | schematic | missed (stretch) |
+| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | WMC_FIGURE | schematic | WMC_STATUS |
+| ramp_fast | 1 us supply ramp | at most 5 us | 5.61 us | schematic | pending |
+| ramp_slow | 100 us supply ramp | at most 5 us | 2.58 us | schematic | met |
+| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | RMC_FIGURE | schematic | RMC_STATUS |
+| loop_pm | negative loop, Tian | at least 45 deg | 70.4 deg | schematic | met |
+| loop_gain | positive loop, Tian | at most 0.5 | 0.215 | schematic | met |
+| iq | supply, PD low, tt | at most 60 uA | 53.5 uA | schematic | met |
+| ipd | supply, PD high, ff_hot | at most 1 uA | 0.063 uA | schematic | met |
+| trim rows | trim_error, trim_monotonic, trim_span, trim_lsb at tt, nominal netlist only | | 0.10%, 0, 50.21%, 0.797% | schematic | not rerun on samples or at ss_cold and ff_hot |
 | model_agreement | Verilog-A model against transistors | at most 1.5% | not built | model | pending |
-| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | 13.5 us | schematic | pending |
-| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | 1.40 us | schematic | met |
 
-ngspice drops the res_xhigh_po body's temperature coefficients, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit card's coefficients and is judged with them restored (rows ending in _rtc). No release can be cut while ngspice drops the TC. Every row still open is listed, with its reason, in `signoff/pending`, which CI prints.
+ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); the accuracy bench also prints the combined card's TC restored as written, with no limit. No release can be cut while ngspice drops the TC. Every row still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Using the project
 
