@@ -109,6 +109,13 @@ entries after them were met during that redesign.
    * - Two devices of the start-up had the same instance name, xmfy.
      - A copy and edit slip.
      - Renamed; ngspice does not stop on it.
+   * - On 1 of 10 samples at ss_cold the 100 us ramp never started the
+       core (ramp_slow_mc, 15 us).
+     - The transient's first solve, at 0 V of supply, landed on the
+       resistor's false point with 2.3 kV across R_PTAT, and the transient
+       stayed there.
+     - Both ramp benches start their transients from every node at 0 V
+       (uic), which is exact at 0 V of supply.
 
 Temperature weighting
 ---------------------
@@ -491,10 +498,10 @@ rows. It still misses:
   overshoots by 110% to 135% at every corner, as it did in the first cut, and
   at ff_hot the last approach of the negative loop is slow (a time constant
   near 1.3 us, read from the transient) and takes the rest.
-- The overshoot rule: 53% on the wake bench at ss_cold and 110% to 135% on
-  ramp_fast, against 50%.
-- The re-arm rule: after release at ss_cold the drop dips to 13.9 mV (8.4 to
-  16.7 mV on the samples), under the re-arm level near 18 mV, although the
+- The overshoot rule: 53% on the wake bench at ss_cold (48% to 58% on the 10
+  samples) and 110% to 135% on ramp_fast, against 50%.
+- The re-arm rule: after release at ss_cold the drop dips to 13.9 mV (9.9 to
+  18.3 mV on the 10 samples), under the re-arm level near 18 mV, although the
   start-up does not fire again in these runs.
 - The stretch row, 2 us: 2.35 to 3.23 us.
 - The loop budget of 400 kHz with 60 degrees and 10 dB was not worked on. The
