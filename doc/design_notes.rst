@@ -178,7 +178,7 @@ larger pair needs the faster loop of the wake-up redesign first.
      - 0.252 (mismatch row, 30 samples, tt)
    * - Trimmed worst, 10 mismatch samples (iout_trimmed_rtc_mc)
      - 6.55 before the fix, 5.75 after
-     - 4.26 at ss_cold, 4.83 at ff_hot
+     - 4.26 at ss_cold, 4.83 at ff_hot (run before the start-up redesign)
 
 The circuit wins 0.8% of the budget: about 0.45% from tilting between the
 corner ends and 0.4% from the larger sinks. The budget's linear sum is

@@ -40,14 +40,14 @@ All figures come from the schematic (no layout is drawn yet), from `signoff sim 
 | iout_trimmed_rtc | as iout_trimmed, the kit's original card TC restored | at most 6% | 3.79% | schematic | met |
 | drift_rtc | as drift, original card TC restored | at most 200 ppm/C | 163 ppm/C | schematic | met |
 | drift_rtc_stretch | stretch | at most 100 ppm/C | 163 ppm/C | schematic | missed (stretch) |
-| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | MC_FIGURE | schematic | MC_STATUS |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | 4.26% at ss_cold, 4.83% at ff_hot, run with the first cut's start-up; the rerun after the redesign did not finish | schematic | met before the redesign |
 | mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.28% | schematic | met |
 | wakeup | PD release to every output within 1% | at most 5 us | 3.23 us | schematic | met |
 | wakeup_stretch | stretch | at most 2 us | 3.23 us | schematic | missed (stretch) |
-| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | WMC_FIGURE | schematic | WMC_STATUS |
+| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | 3.71 us | schematic | met |
 | ramp_fast | 1 us supply ramp | at most 5 us | 5.61 us | schematic | pending |
 | ramp_slow | 100 us supply ramp | at most 5 us | 2.58 us | schematic | met |
-| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | RMC_FIGURE | schematic | RMC_STATUS |
+| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | 0.93 us | schematic | met |
 | loop_pm | negative loop, Tian | at least 45 deg | 70.4 deg | schematic | met |
 | loop_gain | positive loop, Tian | at most 0.5 | 0.215 | schematic | met |
 | iq | supply, PD low, tt | at most 60 uA | 53.5 uA | schematic | met |
