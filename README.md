@@ -40,7 +40,7 @@ All figures come from the schematic (no layout is drawn yet), from `signoff sim 
 | iout_trimmed_rtc | as iout_trimmed, the kit's original card TC restored | at most 6% | 3.79% | schematic | met |
 | drift_rtc | as drift, original card TC restored | at most 200 ppm/C | 163 ppm/C | schematic | met |
 | drift_rtc_stretch | stretch | at most 100 ppm/C | 163 ppm/C | schematic | missed (stretch) |
-| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | 4.26% at ss_cold, 4.83% at ff_hot, run with the first cut's start-up; the rerun after the redesign did not finish | schematic | met before the redesign |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | 4.26% at ss_cold, 4.83% at ff_hot with the first cut's start-up; after the redesign one ss_cold sample's DC solve lands on the resistor's false point | schematic | pending |
 | mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.28% | schematic | met |
 | wakeup | PD release to every output within 1% | at most 5 us | 3.23 us | schematic | met |
 | wakeup_stretch | stretch | at most 2 us | 3.23 us | schematic | missed (stretch) |
