@@ -7,6 +7,20 @@ vdd vdd 0 {vdd}
 
 .control
 op
+* repeat a solve that landed off the operating point: with finer gmin steps, then reset
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  option gminsteps=50
+  op
+  option gminsteps=10
+end
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  reset
+  op
+end
 
 * check the core is at its operating point
 let ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)

@@ -23,6 +23,20 @@ rt5 ts5 tr5 10k
 .control
 * separately solved operating point, full supply
 op
+* repeat a solve that landed off the operating point: with finer gmin steps, then reset
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  option gminsteps=50
+  op
+  option gminsteps=10
+end
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  reset
+  op
+end
 let d0 = -i(vo0)
 let d1 = -i(vo1)
 let d2 = -i(vo2)
@@ -34,9 +48,11 @@ let d7 = -i(vo7)
 let d8 = v(xdut.xopen.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)) / (v(rep_ptat) / 1.2u)
 wrdata settle_dc.txt d0 d1 d2 d3 d4 d5 d6 d7 d8
 
-* supply ramp
+* supply ramp from every node at 0 V, which is exact at 0 V of supply
+* A solved start here once landed on the resistor's false point, thousands of volts
+* across R_PTAT, and the core never started.
 save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xopen.xcore.b) v(xdut.xopen.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_source) v(xdut.xopen.xcore.startup_decision)
-tran 10n 16u 0 10n
+tran 10n 16u 0 10n uic
 let io0 = -i(vo0)
 let io1 = -i(vo1)
 let io2 = -i(vo2)

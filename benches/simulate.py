@@ -10,11 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 
-# Seed every solve at the core's operating point with the start-up released. Unseeded, a
+# Seed every solve at the operating point, the start-up released and the sinks on. Unseeded, a
 # solve at a corner can land on the false point of the res_xhigh_po body, hundreds of
 # volts across R_PTAT.
 NODESET = (".nodeset v(xdut.xopen.xcore.a)=0.65 v(xdut.xopen.xcore.b)=0.65 v(xdut.xopen.xcore.e8)=0.6 "
-           "v(xdut.xopen.xcore.startup_decision)=0")
+           "v(xdut.xopen.xcore.startup_decision)=0 v(xdut.xopen.nb)=1.35 v(xdut.xopen.xtrim.unit_gate)=3.5 "
+           "v(xdut.xopen.xtrim.cascode)=1.9 v(xdut.xopen.xtrim.relay)=1.35")
 
 
 def environment():
@@ -61,9 +62,27 @@ def set_inputs(code, vdd):
     return lines
 
 
-def solve_lines(tag):
-    """op and the echo lines of one solve: eight output currents, the PTAT drop and its window."""
-    lines = ["op"]
+def solve_lines(tag, setup):
+    """op and the echo lines of one solve: eight output currents and the PTAT drop.
+
+    setup holds the lines that set this solve's temperature and inputs. A solve whose
+    Newton iterations fail falls back to a transient one, which can leave the trim
+    mirror's self-biased loop off or land on the resistor's false point, and a new
+    solve from there returns to it. Such a solve is repeated, up to four times: with
+    finer gmin steps, from a reset circuit, from a reset circuit with finer gmin
+    steps, and from a reset circuit solved first at 27 C and then stepped to its own
+    temperature. setup, whose first line sets the temperature, is issued again after
+    a reset, which drops every set and alter.
+    """
+    if not setup or not setup[0].startswith("set temp = "):
+        raise ValueError("setup must start by setting the temperature")
+    check = ["let retry = -i(vo0)", "let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)",
+             "if (retry < 2e-6) | (retry_ptat > 0.2)"]
+    lines = list(setup) + ["op"]
+    lines += check + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
+    lines += check + ["reset"] + list(setup) + ["op", "end"]
+    lines += check + ["reset"] + list(setup) + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
+    lines += check + ["reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0], "op", "end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')

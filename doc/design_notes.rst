@@ -8,6 +8,10 @@ fix that is now in the cells. Figures are from the schematic, run with
 Core and start-up
 -----------------
 
+The first eight entries concern the first cut's start-up (a 2:1 PMOS pair in weak
+inversion and a weak injector), which the wake-up redesign below replaced. The
+entries after them were met during that redesign.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -66,6 +70,52 @@ Core and start-up
      - The injector's loop through the core has high gain near the trip
        point.
      - Hysteresis as above, and a weaker injector (W 0.42 um, L 15 um).
+   * - The redesigned start-up's first clamp, a diode-connected copy of the
+       VP stage on the error node, held the core at 0.75 to 0.9 of its
+       current with the decision half on (iout bench, tt, DC solve).
+     - A clamp that sinks pulls the error node down as well as up, and with
+       the decision in its linear region it settles where the PTAT drop sits
+       just under the threshold.
+     - The error node gets a floor instead: an NMOS follower whose gate is
+       a replica (follower diode on a VP-stage copy) fed with about 0.9 of
+       the VP stage's current. It only sources, so it never holds the core
+       below its operating point.
+   * - A precharge current into the NMOS pair's gate line (Y) alone gave a
+       DC state 31% low with the start-up half on.
+     - Current into Y is extra right-branch current, an offset of the loop.
+     - Replaced by a follower floor on Y, a threshold below the error-node
+       floor.
+   * - The error node jumped 1.3 V at PD release at ss_cold before the
+       start-up acted, and the core overshot by 250% (wake, ss_cold).
+     - The far plate of the compensation (zc) floated in power-down and its
+       zero device pulled it to VDD at release.
+     - A PMOS holds zc at VDD in power-down; it draws no current.
+   * - Removing the power-down kick capacitor on the error node made the
+       loop bench fail at tt: its sweep, which starts at 10 Hz, no longer
+       reached below the loop's first pole.
+     - The kick device's leakage is the largest conductance on the error
+       node at tt. Without it the negative loop's DC gain rises far above
+       the 103 measured with it.
+     - The kick capacitor stays. The loop bench should start its sweep lower.
+   * - DC solves of the whole macro failed at ss_cold (gmin and source
+       stepping) and fell back to a transient solve with the outputs off,
+       and the accuracy sweep found a PTAT drop of 344 to 353 V.
+     - The start-up's comparator and hysteresis make the solve harder, and
+       the res_xhigh_po body has a false solution at hundreds of volts.
+     - itl1=1000 in the sign-off configuration, a drain junction on B (to
+       the VDD well) and on E8 (to the substrate), DC solves in the command
+       benches seeded at the operating point, and every bench refuses a
+       PTAT drop above 0.2 V.
+   * - Two devices of the start-up had the same instance name, xmfy.
+     - A copy and edit slip.
+     - Renamed; ngspice does not stop on it.
+   * - On 1 of 10 samples at ss_cold the 100 us ramp never started the
+       core (ramp_slow_mc, 15 us).
+     - The transient's first solve, at 0 V of supply, landed on the
+       resistor's false point with 2.3 kV across R_PTAT, and the transient
+       stayed there.
+     - Both ramp benches start their transients from every node at 0 V
+       (uic), which is exact at 0 V of supply.
 
 Temperature weighting
 ---------------------
@@ -128,7 +178,7 @@ larger pair needs the faster loop of the wake-up redesign first.
      - 0.252 (mismatch row, 30 samples, tt)
    * - Trimmed worst, 10 mismatch samples (iout_trimmed_rtc_mc)
      - 6.55 before the fix, 5.75 after
-     - 4.26 at ss_cold, 4.83 at ff_hot
+     - 4.26 at ss_cold, 4.83 at ff_hot (run before the start-up redesign)
 
 The circuit wins 0.8% of the budget: about 0.45% from tilting between the
 corner ends and 0.4% from the larger sinks. The budget's linear sum is
@@ -336,13 +386,13 @@ with the start-up's bound under 0.04% of the core current at the end
 (``signoff run signoff/gb_core.toml``, 2026-12-25). The netlist in ``cells/``
 has no startup_floor net, so the bench cannot run on it.
 
-Wake-up attempts
-----------------
+Wake-up attempts on the first cut
+---------------------------------
 
-The wake-up row (PD release to every output within 1% of its DC operating
-point, 5 us) is not met. Each attempt below was run with the wake bench at the
-three corners on the schematic; ramp_fast was checked with it, since a change
-on the error node moves both.
+These attempts tuned the first cut's start-up and missed the wake-up row (PD
+release to every output within 1% of its DC operating point, 5 us). Each was
+run with the wake bench at the three corners on the schematic; ramp_fast was
+checked with it, since a change on the error node moves both.
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +446,35 @@ restored-TC view through ``benches/restored.py``, which builds the same deck on
 a copy of the cells with the kit card's tc1 and tc2 restored. The plain view
 through that script gives exactly the deck bench's figures (loop, iq and iout
 at ss_cold, checked once).
+Start-up and wake-up redesign
+-----------------------------
+
+The start-up decides on the drop across R_PTAT against the delta-VBE of its own
+1:6 PNP pair, fed with equal currents, so the threshold is VT ln 6, 0.86 of the
+final drop at every corner and temperature. Two PMOS pairs in weak inversion,
+on tails matched at W L 100 um^2 per unit, compare the two differences into one
+NMOS mirror; a gain stage and two inverters make the decision S (high while the
+start-up acts) and its complement K. Once released, half of the threshold
+pair's tail drops out, so the start-up re-arms only below about half the drop.
+All of it runs from a trickle of 1.2 to 1.5 uA that is off in power-down, and
+PD release kicks its bias line to its level.
+
+While S is high, the start-up puts a floor under two nodes instead of injecting
+a current:
+
+- The error node cannot fall below the level at which the VP stage sinks about
+  0.9 of its operating current. An NMOS follower from VDD sets this floor; its
+  gate comes from a replica (a follower diode on a copy of the VP-stage device
+  and its degeneration) fed with six times the trickle. The follower only
+  sources, so the loop still lifts the error node and the floor never holds the
+  core below its operating point.
+- The NMOS pair's gate line Y cannot fall below the replica's middle node less a
+  threshold, through a weak follower. Without it the right branch charges that
+  line for most of a microsecond with the left branch off, and the error node
+  winds up meanwhile.
+
+The benches read the start-up through gb_core-level nets only, which the layout
+labels with these names.
 
 .. list-table::
    :header-rows: 1
@@ -651,6 +730,180 @@ bench found no reversal at any corner. What failed:
        unit prefix.
      - The crossings configuration lists idd_ua in the ipd bench's
        as_printed. Rerun at those two corners, the row is met.
+   * - Net
+     - Meaning
+     - Read by
+   * - B, E8
+     - R_PTAT ends
+     - every bench (core current, PTAT check)
+   * - A
+     - Q1 emitter
+     - nodesets of the command benches
+   * - startup_decision
+     - S, high while the start-up acts
+     - wake and ramp benches (release time, drop after release)
+   * - startup_gate
+     - gate of the follower into the error node
+     - wake and ramp benches (injection bound)
+   * - startup_floor
+     - gate of the follower into Y
+     - wake and ramp benches (injection bound)
+
+The core current is taken from the R_PTAT and R_VBE drops, with each resistor's
+value read from a replica of the same size in the bench at the same corner and
+temperature. The start-up's last injection is bounded by replicas of its two
+followers at their own gate voltages with the source at VSS, the worst case;
+each replica gate is fed through 1 Mohm, because an ideally driven gate gave the
+integrator's ringing of plus and minus 2 uA in the replica's current.
+
+Part times are measured from the start of the record (PD released at 1.02 us),
+with a transient of the wake bench's deck that saves the inner nodes (schematic,
+2026-12-25). The wake figure is the wake bench's t_settle_us, counted from
+release.
+
+.. list-table:: Part times of the redesign (schematic, 2026-12-25)
+   :header-rows: 1
+   :widths: 10 10 14 16 12 14 12 12
+
+   * - Attempt
+     - Corner
+     - VP within 50 mV
+     - Unit gate line within 50 mV
+     - NB within 20 mV
+     - IOUT0 within 1%
+     - Wake bench
+     - Core overshoot
+   * - 1
+     - tt
+     - 2.43 us
+     - 2.72 us
+     - 3.22 us
+     - 4.51 us
+     - 3.49 us
+     - 69%
+   * - 1
+     - ss_cold
+     - 3.13 us
+     - 3.07 us
+     - 3.37 us
+     - 4.51 us
+     - 3.44 us
+     - 55%
+   * - 1
+     - ff_hot
+     - 2.77 us
+     - 2.48 us
+     - 4.84 us
+     - 7.00 us
+     - 5.98 us
+     - 64%
+   * - 2
+     - tt
+     - 2.65 us
+     - 3.35 us
+     - 3.86 us
+     - 4.23 us
+     - 3.21 us
+     - 17%
+   * - 2
+     - ss_cold
+     - 3.45 us
+     - 3.60 us
+     - 4.23 us
+     - 4.61 us
+     - 3.58 us
+     - 34%
+   * - 2
+     - ff_hot
+     - 2.45 us
+     - 3.17 us
+     - 3.78 us
+     - 4.67 us
+     - 3.64 us
+     - 4%
+   * - 3
+     - tt
+     - 2.54 us
+     - 2.62 us
+     - 3.13 us
+     - 4.26 us
+     - 3.23 us
+     - 31%
+   * - 3
+     - ss_cold
+     - 2.74 us
+     - 2.83 us
+     - 3.69 us
+     - 4.20 us
+     - 3.18 us
+     - 53%
+   * - 3
+     - ff_hot
+     - 1.87 us
+     - 2.56 us
+     - 3.10 us
+     - 3.37 us
+     - 2.35 us
+     - 8%
+
+.. list-table:: Attempts of the redesign
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Start-up
+     - Other rows
+   * - 1
+     - 1:7 PNP threshold with hysteresis; a current injector of 16 bias
+       units into the error node with a clamp of two VP-stage copies; a
+       balanced precharge current into Y and the error node
+     - ramp_fast 3.25 to 5.62 us (ff_hot missed); iq 59.5 uA
+   * - 2
+     - Trickle mirrored 1:3 to cut iq, a kick on the bias line, the clamp
+       replaced by the follower floor on the error node, a follower floor on
+       Y, the compensation's far plate held at VDD in power-down
+     - wake_mc 3.50 to 14.98 us (one sample stuck); ramp_fast 5.65 us at
+       ff_hot; DC solves fell on false points
+   * - 3
+     - 1:6 threshold on 200 um^2 pairs and 100 um^2 tail units, the decision
+       buffered by two inverters, the floor fed from a light line of its own
+       (six times the trickle), junction clamps on B and E8
+     - wake_mc 3.06 to 3.71 us; ramp_fast 5.61 us at ff_hot; iq 53.5 uA
+
+
+Attempt 1 met 5 us at tt and ss_cold but overshot by 55% to 69%, and at ss_cold
+the PTAT drop fell to 8 mV after release, below the re-arm level. A current
+injector into the error node with a clamp made of two VP-stage copies wound the
+error node up above its operating level while the NMOS pair's gate line was
+still charging, and the trim's extra start-up bias took iq to 59.5 uA.
+
+Attempt 2 met 5 us at all three corners on the nominal netlist but not on
+mismatch samples: with a 1:7 threshold (2.7 mV below the final drop at -40 C)
+and a comparator offset near 3 mV sigma (two 80 um^2 pairs and 32 um^2 tails),
+one ss_cold sample never released. Its DC solves also fell on false points (the
+mismatch bench read 0.85% sigma and the accuracy bench 99.999%).
+
+Attempt 3 (in the cells) meets the wake-up row at every corner and on 10
+mismatch samples at ss_cold, and keeps ramp_slow, loop, iq, ipd and the accuracy
+rows. It still misses:
+
+- ramp_fast at ff_hot, 5.61 us against 5 us. On the 1 us supply ramp the core
+  overshoots by 110% to 135% at every corner, as it did in the first cut, and
+  at ff_hot the last approach of the negative loop is slow (a time constant
+  near 1.3 us, read from the transient) and takes the rest.
+- The overshoot rule: 53% on the wake bench at ss_cold (48% to 58% on the 10
+  samples) and 110% to 135% on ramp_fast, against 50%.
+- The re-arm rule: after release at ss_cold the drop dips to 13.9 mV (9.9 to
+  18.3 mV on the 10 samples), under the re-arm level near 18 mV, although the
+  start-up does not fire again in these runs.
+- The stretch row, 2 us: 2.35 to 3.23 us.
+- The loop budget of 400 kHz with 60 degrees and 10 dB was not worked on. The
+  loop is unchanged (phase margin 70 to 80 degrees at the three corners); a
+  degeneration halved to raise the unity gain left 8.7 degrees at tt.
+
+In attempt 3 the trim's unit gate line settles 0.1 to 0.7 us after VP and NB
+0.6 to 1.2 us after it, against their 0.5 us line. No precharge of the trim was
+tried, so the trim takes no new signal from the core.
 
 Run times
 ---------

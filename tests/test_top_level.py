@@ -86,16 +86,19 @@ def instances(statements_list):
     return found
 
 
+KIT_PREFIX = "sky130_fd_pr__"
+
+
 def top_level_problems(lines, leaves):
     """What is wrong with a whole-macro deck's top level, as a list of messages."""
     top, subcircuits = split_netlist(lines)
     problems = [f"deck defines its own subcircuit {name}" for name in subcircuits
                 if name not in ("grove_bias", "grove_bias_open")]
-    cells = [cell for _, _, cell in instances(top)]
+    cells = [cell for _, _, cell in instances(top) if not cell.startswith(KIT_PREFIX)]
     for name, _, cell in instances(top):
         if cell in leaves:
             problems.append(f"{name} instantiates the leaf block {cell} directly")
-        elif cell not in ("grove_bias", "grove_bias_open"):
+        elif cell not in ("grove_bias", "grove_bias_open") and not cell.startswith(KIT_PREFIX):
             problems.append(f"{name} instantiates {cell}, not a top-level cell")
     if len(cells) != 1:
         problems.append(f"expected one instance of the macro, found {cells}")
@@ -194,7 +197,7 @@ def test_deck_instantiates_the_top_level(deck):
 
     # the macro's outputs are the loaded pins
     top, _ = split_netlist(lines)
-    (_, nodes, _), = instances(top)
+    (_, nodes, _), = [found for found in instances(top) if not found[2].startswith(KIT_PREFIX)]
     assert nodes[len(MACRO_PORTS) - 8:len(MACRO_PORTS)] == [f"o{output}" for output in range(8)]
 
 
