@@ -5,9 +5,10 @@
 * The units mirror a diode of 63 units, not VP. A 0.5 um PMOS at L=20 carries 1.38 times
 * its width share of the 31.5 um branch device, and that ratio moves by 19% from -40 to 125 C.
 * copy the core current onto the unit gate line
+* The copy feeds the relay directly. A cascode on the section cascode line here closed a
+* loop with a second, zero-current state, which a 100 us supply ramp found.
 xcopy copy_top VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ same self-cascoded pair as a core branch, so the ratio holds over corners
-xcopy_bottom copy VP copy_top VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to the core's xmp1c
-xcopy_cascode relay cascode copy VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=63.6 ps=63.6 $ 63 LSB at the section cascode density, so VSD matches the units
+xcopy_bottom relay VP copy_top VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to the core's xmp1c; its drain sits near the core's Y side
 xrelay_in relay_mid relay VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=10 ad=1.05 as=1.05 pd=7.6 ps=7.6 $ sink mirror density at 5 uA
 xrelay_in_cascode relay NC relay_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.5 ad=1.5 as=1.5 pd=10.6 ps=10.6 $ sink cascode density at 5 uA
 xrelay_out relay_out_mid relay VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=10 ad=1.05 as=1.05 pd=7.6 ps=7.6 $ matched to xrelay_in
