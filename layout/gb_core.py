@@ -26,7 +26,7 @@ MET3_LABEL = (70, 5)
 
 # drawing rules used here, um
 FINGER_W_MAX = 16.0
-SEGMENT_L_MAX = 45.0
+SEGMENT_L_MAX = 1000.0
 TRACK_W, TRACK_PITCH = 0.36, 0.9
 VIA2_PAD_W, VIA2_PAD_H, MET2_SPACE = 0.28, 0.37, 0.14
 STRAP_W = 0.2
@@ -117,7 +117,8 @@ def generator_cells(devices):
         elif device.kind == "res":
             length = device.params["l"]
             segments = max(1, math.ceil(length / SEGMENT_L_MAX - 1e-9))
-            segments += segments % 2
+            if segments > 1:
+                segments += segments % 2
             segment_l = round(length / segments / 0.005) * 0.005
             cell = f"{device.model.split('__')[1]}_l{segment_l:g}".replace(".", "p")
             cells[cell] = (device.model, f"l {segment_l:g}")
