@@ -905,6 +905,123 @@ In attempt 3 the trim's unit gate line settles 0.1 to 0.7 us after VP and NB
 0.6 to 1.2 us after it, against their 0.5 us line. No precharge of the trim was
 tried, so the trim takes no new signal from the core.
 
+Supply-ramp attempts
+--------------------
+
+On the 1 us supply ramp with PD low (ramp_fast), the core overshoots its final
+current by 110% to 130% at every corner, and at ff_hot the negative loop then
+takes until 5.73 us to bring the outputs into their 1% band. The cause is the
+compensation, not the start-up. Its far plate (zc) is held at VDD, so the 2 pF
+gate capacitor couples the supply ramp into the error node, whose operating
+level is referred to VSS. In a transient of the ramp_fast deck that saves the
+inner nodes (extracted core, ff_hot), the error node follows the supply to
+4.6 V by the end of the ramp and 5.4 V at 1.2 us, against its operating level of
+2.55 V, before the start-up's decision rises at 1.0 us. The VP stage then pulls
+VP 1.3 V below VDD while the NMOS pair's gate line (Y) is still at 0.4 V, so the
+left branch's PMOS current winds the error node up further. The core peaks at
+2.05 times its final current at 1.6 us, and the loop then discharges the error
+node from 2.9 V with a time constant near 1.2 us (5.26 uA at 5.0 us against
+5.11 uA final).
+
+The attempts below were run with ``signoff sim`` at each corner with
+``--samples 0`` on the extracted core (``make layout`` before each run),
+2026-12-25. Times are in us, and "DC" means that the bench's DC solve failed, so
+no figure was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 10 10 10 10 10
+
+   * - Attempt
+     - Change
+     - ramp_fast tt
+     - ramp_fast ss_cold
+     - ramp_fast ff_hot
+     - wake tt
+     - wake ss_cold
+     - wake ff_hot
+   * - 0
+     - None (the cells as merged)
+     - 3.54
+     - DC
+     - 5.73
+     - 4.10
+     - DC
+     - 4.60
+   * - 1
+     - Compensation referred to VSS: NMOS gate capacitors, an NMOS triode
+       zero device (W 0.42 um, L 16 um) gated by PWRDN_B, and the plate held
+       at VSS in power-down
+     - 3.17
+     - 7.24
+     - 3.43
+     - 3.21
+     - 5.31
+     - 3.19
+   * - 2
+     - Compensation split, 1 pF to VDD and 1 pF to VSS, each half with its
+       own zero device at twice the resistance, so that the ramp divides the
+       error node up to about 0.46 VDD
+     - 3.48
+     - 5.24
+     - 5.08
+     - 4.19
+     - 4.47
+     - 4.34
+   * - 3
+     - As 1, with three bias units instead of one as the load of the
+       start-up's gain stage (Sa), to raise the decision sooner
+     - DC
+     - 7.85
+     - 2.54
+     - DC
+     - 7.21
+     - 3.01
+
+With ``--schematic`` the cells as merged read 3.57 us on ramp_fast and 3.33 us
+on wake at ss_cold. None of the attempts is kept, because each breaks the
+wake-up row or ramp_fast at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ramp_fast misses 5 us at ff_hot (5.73 us); the core overshoots by
+       110% to 130% on the 1 us ramp at every corner.
+     - The compensation's far plate is held at VDD, so the supply ramp drags
+       the error node to near VDD before the start-up acts, as above.
+     - Open. Referring the capacitor to VSS (attempt 1) cuts the overshoot
+       to 5.8% and meets ff_hot (3.43 us), but see the next entry.
+   * - With the compensation referred to VSS, ramp_fast at ss_cold rose to
+       7.24 us and wake at ss_cold to 5.31 us.
+     - The error node no longer rises with the ramp, so the core waits for
+       the start-up. Its decision S rises only 1 us after the ramp and
+       after PD release, because the gain stage's output Sa starts below
+       VSS and is pulled up by one bias unit. The floor then holds the error
+       node at 1.6 to 1.75 V, the core overshoots by 60%, and after release
+       the PTAT drop dips to 9 mV, under the re-arm level, so the start-up
+       fires a second time on the ramp (5.0 to 7.5 us).
+     - Open. The decision must be up at release and during the ramp
+       without a stronger static load on Sa (attempt 3), for example a
+       kick on Sa from the power-down line.
+   * - Three bias units on Sa (attempt 3) made the DC solves of ramp_fast
+       and wake land at tt with the outputs off (final deviation 1.5e7%)
+       and slowed ss_cold to 7.2 to 7.9 us.
+     - Not analysed. The stronger load moves the gain stage's trip point,
+       and the whole macro's DC solve is fragile near the start-up's
+       decision.
+     - Taken out.
+   * - With the cells as merged, the wake and ramp_fast runs at ss_cold on
+       the extracted core stop in their first DC solve (ngspice: "out of
+       range for ^"). The schematic solves.
+     - A solve that lands on the res_xhigh_po body's false point, where the
+       model overflows, as in the accuracy sweep's failures. The attempts
+       above solve at ss_cold.
+     - Open.
+
 Run times
 ---------
 
