@@ -1014,12 +1014,18 @@ wake-up row or ramp_fast at ss_cold.
        and the whole macro's DC solve is fragile near the start-up's
        decision.
      - Taken out.
-   * - With the cells as merged, the wake and ramp_fast runs at ss_cold on
-       the extracted core stop in their first DC solve (ngspice: "out of
-       range for ^"). The schematic solves.
-     - A solve that lands on the res_xhigh_po body's false point, where the
-       model overflows, as in the accuracy sweep's failures. The attempts
-       above solve at ss_cold.
+   * - With the cells as merged, the wake, ramp_fast and ramp_slow runs at
+       ss_cold on the extracted core print an ngspice error in their first
+       DC solve ("out of range for ^", in the body of an R_PTAT segment next
+       to E8), and signoff takes each run as not measured. The schematic
+       runs. On 10 mismatch samples at ss_cold the extracted core solves
+       (wakeup_mc 3.41 to 4.18 us, ramp_slow_mc 0.76 to 0.91 us).
+     - The drawn R_PTAT is split into segments, and the joints between them
+       have no junction clamp, so a Newton step can put hundreds of volts on
+       a segment, where the res_xhigh_po body overflows. The solve goes on
+       and lands on the operating point (ramp_slow's DC outputs read 9.48 uA,
+       the transient's final value), but the error line stays in the log.
+       The attempts above print no such error at ss_cold.
      - Open.
 
 Run times
