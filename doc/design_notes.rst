@@ -332,6 +332,21 @@ extracted core unless a line says otherwise.
      - The script drew every PNP in one array, the core's Q1 in the centre
        and the rest in schematic order around it.
      - Each subcircuit's PNPs get their own 5 x 5 array (below).
+   * - On the extracted core, ngspice printed "out of range for ^" in
+       R_VBE and R_PTAT segments and voided runs: wake, ramp_fast and
+       ramp_slow at ss_cold, and 7 of 10 accuracy samples at ss_cold. The
+       schematic solved every one of them.
+     - Series segments of res_xhigh_po leave joints that only the
+       resistors' behavioural bodies reach. During gmin stepping a joint
+       can be thrown to 1e180 V, and the body expression overflows or the
+       solve lands on the model's false point, hundreds of volts across a
+       segment. Segments of 130 um instead of 45 um still failed 7 of 10
+       samples.
+     - Each resistor as one straight body, as in the schematic, solved 9 of
+       10 samples, but the 675 um tall cell's long spines slowed the wake-up
+       to 5.10 us and ramp_fast to 6.39 us at ss_cold. Segments of at most
+       130 um are kept: the wake-up is met at ss_cold (3.84 us), and the
+       accuracy samples that still stop are listed in signoff/pending.
 
 Matching is built in as follows. The PNPs of each subcircuit form their own
 common-centroid array inside a substrate tap ring, 2 um from the next. The
@@ -341,10 +356,9 @@ around it in pairs mirrored through the centre, edge slots before corners.
 The core's eight Q8 units fill the first ring. The start-up's six units are
 placed left, right, above, below and at two opposite corners, with dummies at
 the other two. A ring of sixteen dummies, emitter, base and collector on VSS,
-closes each 5 x 5 array. The R_VBE pair is interleaved
-in equal segments of at most 45 um (A B B A B A A B and so on) with a dummy
-segment at each end, and R_PTAT stands beside it in its own segments with its
-own dummies.
+closes each 5 x 5 array. The R_VBE pair is interleaved in equal segments of
+at most 130 um (A B B A) with a dummy segment at each end, and R_PTAT stands
+beside it in one segment with its own dummies.
 The PMOS and NMOS pairs and their cascodes are each split into fingers in a
 common-centroid line with a dummy at each end, all in one orientation.
 Devices that the script does not know by name are placed in schematic order
@@ -369,6 +383,14 @@ in rows of their own type.
      - one, 7 x 7
      - 283.1 um x 188.8 um
      - 53,440 um^2
+   * - final netlist, each resistor one body (not kept)
+     - two, 5 x 5 each
+     - 177.0 um x 674.6 um
+     - 119,404 um^2
+   * - final netlist, resistor segments of at most 130 um
+     - two, 5 x 5 each
+     - 177.4 um x 299.0 um
+     - 53,043 um^2
 
 The second array costs about 5% of area, because the resistor row that it
 leads sets the cell's width.

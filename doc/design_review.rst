@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation. The table keeps each fault that held for the plan, how bad it
 was, what was done about it, and the test or run that covers it now. Rows
-R1 to R11 come from the first review, rows S1 to S5 from a second one.
+R1 to R11 come from the first review, rows S1 to S5 from a second reading of the
+plan, and rows R12 to R23 from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +119,95 @@ R1 to R11 come from the first review, rows S1 to S5 from a second one.
      - Settling is the last entry into a 1% band around the separately
        solved DC point, and an output outside it at the end fails.
      - benches/settle.py, tests/test_measure.py
+   * - R12
+     - PD release to every output within 1% took 6.7 to 7.4 us at the three
+       corners and up to 13.5 us on mismatch samples at ss_cold. The error
+       node climbed from 0 V, VP slewed, the gate lines followed, and the
+       core overshot and rang.
+     - blocks the specification
+     - Start-up redesigned: a threshold from a second PNP pair's delta-VBE,
+       floors on the error node and the NMOS gate line released by the
+       PTAT decision, and a part-time table for each attempt in
+       doc/design_notes.rst.
+     - rows wakeup and wakeup_mc; core_wake on the extracted core
+   * - R14
+     - The first cut was centred on the combined card's -2470 ppm/C, and
+       with the original card's TC it read +4.2% at -40 C and -14% at
+       125 C.
+     - blocks the specification
+     - The restored view carries the original card, tc1 = -1.47e-3 -
+       5e-7 (Rs - 2000) and tc2 = 2.7e-6. R_PTAT and R_VBE re-sized for
+       the smallest worst deviation from 27 C. The combined card's reading
+       is printed beside it with no limit.
+     - accuracy bench in three views; rows iout_trimmed_rtc and drift_rtc
+   * - R15
+     - The trim's unit gate line carries 4.2 pF on a diode of about 21 uS,
+       after a 1.37 V slew from VDD.
+     - blocks the specification
+     - Not changed. With the core's floors the whole wake-up meets 5 us, and
+       the line settles 0.1 to 0.7 us after VP against its own 0.5 us line.
+       The part-time tables in doc/design_notes.rst keep the figures.
+     - row wakeup; the part-time tables
+   * - R16
+     - The core loop crossed unity near 160 kHz with 8.7 dB of gain margin.
+     - costs margin
+     - The loop bench prints the gain margin, loop.gm_db, beside the phase
+       margin. The loop was not reworked for 400 kHz, and the gap stands in
+       signoff/pending.
+     - loop bench (pm_deg, gm_db)
+   * - R17
+     - The loop bench was a hand-wired copy of the top level.
+     - costs a row
+     - cells/grove_bias.sp holds grove_bias_open, with both break pairs as
+       ports and every wire load, and grove_bias only joins the pairs. The
+       loop bench instantiates grove_bias_open under the same output loads
+       as every other bench.
+     - loop bench; tests/test_top_level.py
+   * - R18
+     - A real part adds its trim error and the other outputs' mismatch to
+       the nominal trimmed figure.
+     - costs a row
+     - The project's row iout_trimmed_rtc_mc runs the accuracy bench on 10
+       mismatch samples at ss_cold and ff_hot with the same 6% limit.
+     - row iout_trimmed_rtc_mc
+   * - R19
+     - The iq row passed with the core off.
+     - costs a row
+     - iq, iout, mismatch and the command benches compare the R_PTAT drop
+       with VT ln 8 at the bench's temperature and stop outside 0.75 to
+       1.25 of it.
+     - benches/ptat.sp; fault startup_cut
+   * - R20
+     - The accuracy budget summed to 6.55% against 6% at ff_hot.
+     - costs a row
+     - The weighting is tilted between the ss_cold and ff_hot ends, and the
+       sinks are sized for 0.25% sigma. The budget against measured
+       figures is in doc/design_notes.rst.
+     - rows iout_trimmed_rtc and iout_trimmed_rtc_mc
+   * - R21
+     - No fixed threshold on the R_PTAT drop releases near the operating
+       point at both ends of the range.
+     - blocks the specification
+     - The threshold is the delta-VBE of a second PNP pair, so it scales
+       with VT, with hysteresis so that it re-arms only well below the
+       drop.
+     - rows wakeup_mc and ramp_slow_mc; the crossings run
+   * - R22
+     - A capacitor precharge held at a rail lands at a fixed fraction of
+       VDD, wrong at one end of the supply range.
+     - costs margin
+     - The error node gets a floor from a follower whose gate is a replica
+       of the VP stage, released by the PTAT decision.
+     - rows wakeup and ramp_fast
+   * - R23
+     - Extraction renumbers devices, so benches that probe @m...[id] cannot
+       run on the extracted core, and a slip in the schematic would not
+       reach the simulated netlist.
+     - costs rows
+     - layout/gb_core.py reads every size from the schematic. Benches read
+       only node voltages of nets at gb_core's own level, and every such
+       net is labelled in the layout.
+     - every wake and ramp row on the extracted core; fault dummy_joined
 
 Branch-imbalance budget
 -----------------------
