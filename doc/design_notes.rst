@@ -274,7 +274,7 @@ Layout
 
 The drawn core is written by ``layout/gb_core.py`` (``make layout``), which
 reads every size from the schematic, has Magic's kit generators draw each MOS
-finger and resistor segment, and places them in rows with one metal-3 track
+finger and each resistor, and places them in rows with one metal-3 track
 per net above each row and a metal-4 spine joining a net's tracks. Figures
 below come from ``signoff run signoff/gb_core.toml`` or ``signoff sim`` on the
 extracted core unless a line says otherwise.
@@ -342,11 +342,14 @@ extracted core unless a line says otherwise.
        solve lands on the model's false point, hundreds of volts across a
        segment. Segments of 130 um instead of 45 um still failed 7 of 10
        samples.
-     - Each resistor as one straight body, as in the schematic, solved 9 of
-       10 samples, but the 675 um tall cell's long spines slowed the wake-up
-       to 5.10 us and ramp_fast to 6.39 us at ss_cold. Segments of at most
-       130 um are kept: the wake-up is met at ss_cold (3.84 us), and the
-       accuracy samples that still stop are listed in signoff/pending.
+     - Each resistor is one straight body, as in the schematic. The whole
+       sign-off then solves every nominal run and 18 of 20 accuracy samples,
+       but the 675 um tall cell's long spines slow the wake-up to 5.10 us
+       and ramp_fast to 6.39 us at ss_cold (listed in signoff/pending).
+       Segments of at most 130 um met those two at ss_cold (3.84 and
+       4.24 us), but in the whole sign-off they voided the nominal accuracy
+       run at tt, 2 of 30 trim and mismatch samples and 15 of 20 accuracy
+       samples, so they were not kept.
 
 Matching is built in as follows. The PNPs of each subcircuit form their own
 common-centroid array inside a substrate tap ring, 2 um from the next. The
@@ -356,9 +359,10 @@ around it in pairs mirrored through the centre, edge slots before corners.
 The core's eight Q8 units fill the first ring. The start-up's six units are
 placed left, right, above, below and at two opposite corners, with dummies at
 the other two. A ring of sixteen dummies, emitter, base and collector on VSS,
-closes each 5 x 5 array. The R_VBE pair is interleaved in equal segments of
-at most 130 um (A B B A) with a dummy segment at each end, and R_PTAT stands
-beside it in one segment with its own dummies.
+closes each 5 x 5 array. R_VBE1, R_VBE2 and R_PTAT are each drawn as one
+straight body, side by side in one orientation with a dummy at each end of
+the row. The pair is therefore not interleaved, so a gradient along the row
+shows up as R_VBE mismatch (failure table above).
 The PMOS and NMOS pairs and their cascodes are each split into fingers in a
 common-centroid line with a dummy at each end, all in one orientation.
 Devices that the script does not know by name are placed in schematic order
@@ -383,11 +387,11 @@ in rows of their own type.
      - one, 7 x 7
      - 283.1 um x 188.8 um
      - 53,440 um^2
-   * - final netlist, each resistor one body (not kept)
+   * - final netlist, each resistor one body (kept)
      - two, 5 x 5 each
      - 177.0 um x 674.6 um
      - 119,404 um^2
-   * - final netlist, resistor segments of at most 130 um
+   * - final netlist, resistor segments of at most 130 um (not kept)
      - two, 5 x 5 each
      - 177.4 um x 299.0 um
      - 53,043 um^2
