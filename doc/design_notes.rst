@@ -1068,15 +1068,22 @@ Run times
      - about 5 s
    * - The 115 us supply-ramp transient (ramp_slow, tt)
      - about 17 s
-   * - ``signoff run signoff/grove_bias.toml``, whole, 8 cores
+   * - ``signoff run signoff/grove_bias.toml``, whole, 8 cores, first cut
      - 4.5 to 6.2 minutes, 33 to 46 CPU-minutes
+   * - The same on the redesigned, extracted core with iout_trimmed_rtc_mc
+     - 14 to 16 minutes, about 110 CPU-minutes; the accuracy bench's 23
+       runs take most of it
    * - ``make layout``
      - about 2 s
    * - ``signoff run signoff/gb_core.toml``, whole (drawn checks, core_wake
        at three corners, the layout fault)
      - 11 to 19 s
-   * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores
+   * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, first cut
      - 4.5 minutes, 30 CPU-minutes
+   * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, drawn core
+       (run of 2026-12-25)
+     - 17.5 minutes, 123 CPU-minutes
 
-The trim bench dominates the CPU time: 64 DC solves in one ngspice run per
-sample, 33 runs in all.
+In the first cut the trim bench dominated the CPU time (64 DC solves in one
+ngspice run per sample, 33 runs in all). Now the accuracy bench does: three
+views of 25 solves each, for 3 nominal parts and 20 samples.

@@ -30,44 +30,45 @@ grove_bias is a bias-current macro in SKY130 for an automotive sensor interface 
 
 ## Results
 
-All figures in this table come from the schematic (the whole-macro benches do not simulate the drawn core yet), from `signoff run signoff/grove_bias.toml` on 2026-12-25, which ended SIGNOFF OPEN (4.5 minutes on 8 cores). Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst means the worst corner and, where the row has samples, the worst sample.
-All figures come from the schematic (no layout is drawn yet), from `signoff sim signoff/grove_bias.toml BENCH --corner CORNER` runs of single benches on 2026-12-25; the whole `signoff run` was not repeated after the redesign. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst means the worst corner and, where the row has samples, the worst sample.
+Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-25, which ended SIGNOFF OPEN (17.5 minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst is the worst corner and, where the row has samples, the worst sample; a row with samples that gave no value reads its worst measured sample, and the pending list says why.
 
-| Row | Figure | Limit | Worst | Source | Status |
+| Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| iout_typical | worst output against 10 uA, code 32, tt | at most 6% | 0.10% | schematic | met |
-| iout_trimmed | after trim, over -40 to 125 C and 4.5 to 5.5 V, resistor as ngspice reads the combined card | at most 6% | 14.05% | schematic | pending (tool) |
-| drift | box drift, tt, as ngspice reads it | at most 200 ppm/C | 1367 ppm/C | schematic | pending (tool) |
-| iout_trimmed_rtc | as iout_trimmed, the kit's original card TC restored | at most 6% | 3.79% | schematic | met |
-| drift_rtc | as drift, original card TC restored | at most 200 ppm/C | 163 ppm/C | schematic | met |
-| drift_rtc_stretch | stretch | at most 100 ppm/C | 163 ppm/C | schematic | missed (stretch) |
-| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | 4.26% at ss_cold, 4.83% at ff_hot with the first cut's start-up; after the redesign one ss_cold sample's DC solve lands on the resistor's false point | schematic | pending |
-| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.28% | schematic | met |
-| wakeup | PD release to every output within 1% | at most 5 us | 3.23 us | schematic | met |
-| wakeup_stretch | stretch | at most 2 us | 3.23 us | schematic | missed (stretch) |
-| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | 3.71 us | schematic | met |
-| ramp_fast | 1 us supply ramp | at most 5 us | 5.61 us | schematic | pending |
-| ramp_slow | 100 us supply ramp | at most 5 us | 2.58 us | schematic | met |
-| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | 0.93 us | schematic | met |
-| loop_pm | negative loop, Tian | at least 45 deg | 70.4 deg | schematic | met |
-| loop_gain | positive loop, Tian | at most 0.5 | 0.215 | schematic | met |
-| iq | supply, PD low, tt | at most 60 uA | 53.5 uA | schematic | met |
-| ipd | supply, PD high, ff_hot | at most 1 uA | 0.063 uA | schematic | met |
-| trim rows | trim_error, trim_monotonic, trim_span, trim_lsb at tt, nominal netlist only | | 0.10%, 0, 50.21%, 0.797% | schematic | not rerun on samples or at ss_cold and ff_hot |
-| model_agreement | Verilog-A model against transistors | at most 1.5% | not built | model | pending |
+| iout_typical | worst output against 10 uA, code 32, tt | at most 6% | 0.54% | tt | met |
+| iout_trimmed | after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as ngspice reads the combined card | at most 6% | 14.0% | tt | pending (tool) |
+| drift | box drift at tt, as ngspice reads it | at most 200 ppm/C | 1362 ppm/C | tt | pending (tool) |
+| iout_trimmed_rtc | as iout_trimmed, the original card's TC restored | at most 6% | 3.65% | ss_cold | met |
+| drift_rtc | as drift, the original card's TC restored | at most 200 ppm/C | 163 ppm/C | tt | met |
+| drift_rtc_stretch | stretch | at most 100 ppm/C | 163 ppm/C | tt | stretch |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | 5.08% over the 18 samples that solved; 2 gave no value | ss_cold sample 8 | pending |
+| trim_error | after one trim, 10 samples per corner | at most 1% | 0.55% | ff_hot sample 8 | met |
+| trim_monotonic | reversals over codes 0 to 63, 10 samples per corner | 0 | 1 | tt sample 9 | pending |
+| untrimmed_spread | code 32 against 10 uA, 10 samples per corner (reported) | none | 20.6% | ff_hot sample 8 | reported |
+| trim_span | code 63 less code 0 over their mean | at least 50% | 50.21% | ss_cold | met |
+| trim_lsb | mean step | at most 0.8% | 0.797% | ff_hot | met |
+| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.251% | tt, sigma of 30 samples | met |
+| wakeup | PD release to every output within 1% | at most 5 us | 5.10 us | ss_cold | pending |
+| wakeup_stretch | stretch | at most 2 us | 5.10 us | ss_cold | stretch |
+| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | 14.48 us | ss_cold sample 9 | pending |
+| ramp_fast | 1 us supply ramp | at most 5 us | 6.39 us | ss_cold | pending |
+| ramp_slow | 100 us supply ramp | at most 5 us | 2.58 us | ff_hot | met |
+| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | 0.87 us | ss_cold sample 9 | met |
+| loop_pm | negative loop, Tian | at least 45 deg | 67.4 deg | ss_cold | met |
+| loop_gain | positive loop, Tian | at most 0.5 | 0.215 | ff_hot | met |
+| iq | supply, PD low, tt | at most 60 uA | 53.6 uA | tt | met |
+| ipd | supply, PD high, ff_hot | at most 1 uA | 0.063 uA | ff_hot | met |
+| model_agreement | Verilog-A model against transistors | at most 1.5% | not built | | pending |
 
 ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); the accuracy bench also prints the combined card's TC restored as written, with no limit. No release can be cut while ngspice drops the TC. Every row still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Drawn core
 
-gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic, and is judged alone by `signoff run signoff/gb_core.toml`. On 2026-12-25 that run ended SIGNOFF OPEN in 11 s on 8 cores: DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction passed, and the planted layout fault was caught. The whole-macro rows above still simulate the core's schematic.
+gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic, and is judged alone by `signoff run signoff/gb_core.toml`, which ended SIGNOFF PASS in the same CI run: DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen), capacitance extraction, core_wake on the extracted core, and the planted layout fault caught by LVS.
 
-| Item | Figure | Limit | Worst | Source | Status |
-|---|---|---|---|---|---|
-| gb_core.area_um2 | drawn core, 249.2 um x 150.1 um | none | 37,407 um^2 | layout | reported |
-| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro | at most 5 us | not run: the bench reads startup_floor, which this netlist lacks | extracted | pending |
-
-With the start-up redesign's netlist (83 devices) the drawn core is 305.7 um x 183.3 um (56,030 um^2), and core_wake on its extraction gives 4.33 us worst at ff_hot (tt 3.91, ss_cold 3.62), run of 2026-12-25.
+| Item | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro (extracted) | at most 5 us | 3.71 us | 4.76 us | 2.82 us | met |
+| gb_core.area_um2 | drawn core, 177.0 um x 674.6 um | none | 119,440 um^2 | | | reported |
 
 ![gb_core layout](doc/gb_core_layout.png)
 
