@@ -200,14 +200,8 @@ def _run_pair(run, name):
     return voltage, current
 
 
-def phase_margin_deg(freqs, T):
-    """Phase margin of a negative loop at the unity crossings of |T|, in degrees.
-
-    The phase is unwrapped from the lowest frequency, where T must be
-    positive (within 90 degrees of the real axis). The phase at each
-    crossing is interpolated on log |T| between the two samples around it,
-    and the smallest margin over all crossings is returned.
-    """
+def _negative_loop(freqs, T):
+    """Checked frequencies, return ratio and its phase unwrapped from the lowest frequency."""
     frequency = _vector(freqs, "frequencies")
     ratio = _vector(T, "return ratio", complex_ok=True)
     _same_length(frequency, ratio, ("frequencies", "return ratio"))
@@ -221,6 +215,18 @@ def phase_margin_deg(freqs, T):
         raise ValueError(
             f"return ratio at the lowest frequency is {ratio[0]:.4g}, not positive, "
             "so the loop is not a negative loop")
+    return frequency, ratio, phase
+
+
+def phase_margin_deg(freqs, T):
+    """Phase margin of a negative loop at the unity crossings of |T|, in degrees.
+
+    The phase is unwrapped from the lowest frequency, where T must be
+    positive (within 90 degrees of the real axis). The phase at each
+    crossing is interpolated on log |T| between the two samples around it,
+    and the smallest margin over all crossings is returned.
+    """
+    frequency, ratio, phase = _negative_loop(freqs, T)
 
     # find every crossing of |T| = 1
     log_gain = np.log(np.abs(ratio))
@@ -249,19 +255,8 @@ def gain_margin_db(freqs, T):
     the two samples around it, and the smallest margin, -20 log10 |T|, over
     all crossings is returned. It is negative where |T| exceeds 1 there.
     """
-    frequency = _vector(freqs, "frequencies")
-    ratio = _vector(T, "return ratio", complex_ok=True)
-    _same_length(frequency, ratio, ("frequencies", "return ratio"))
-    _increasing(frequency, "frequencies")
-    if frequency[0] <= 0:
-        raise ValueError("frequencies must be positive")
-    if np.any(ratio == 0):
-        raise ValueError("return ratio is zero at some frequency")
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
-    if abs(phase[0]) >= 90:
-        raise ValueError(
-            f"return ratio at the lowest frequency is {ratio[0]:.4g}, not positive, "
-            "so the loop is not a negative loop")
+    frequency, ratio, phase = _negative_loop(freqs, T)
+    phase = np.degrees(phase)
 
     # count half turns: T is real and negative where this index changes
     turn = np.floor((phase + 180) / 360)
