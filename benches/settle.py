@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from grove_bias.measure import SettleError, settling_time  # noqa: E402
+from grove_bias.measure import SettleError, injection_share_pct, settling_time  # noqa: E402
 
-LEAK_LIMIT = 1e-3
+LEAK_LIMIT_PCT = 0.1
 COLUMNS = ("io0", "io1", "io2", "io3", "io4", "io5", "io6", "io7", "iinj", "icore", "ptat", "decision")
 
 
@@ -29,14 +29,17 @@ def main():
         return
 
     # read the start-up's injection bound against the core current at the end
-    tail = time >= time[-1] - 0.5e-6
-    injected = float(np.mean(waves["iinj"][tail]))
-    core = float(np.mean(waves["icore"][tail]))
-    leak_pct = 100 * injected / core
-    print(f"startup_leak_pct = {leak_pct:.6g}")
-    held = injected > LEAK_LIMIT * core
+    # A core that never started has no current to hold the injection against,
+    # so the run counts as held rather than stopping here.
+    try:
+        leak_pct = injection_share_pct(time, waves["iinj"], waves["icore"])
+        print(f"startup_leak_pct = {leak_pct:.6g}")
+    except ValueError as error:
+        print(f"settle: no injection share: {error}")
+        leak_pct = float("inf")
+    held = leak_pct > LEAK_LIMIT_PCT
     if held:
-        print(f"settle: start-up still injects up to {injected:.3g} A at the end, over 0.1% of the core's {core:.3g} A")
+        print(f"settle: start-up still injects {leak_pct:.3g}% of the core current at the end, over {LEAK_LIMIT_PCT}%")
 
     # report the core's overshoot and the PTAT drop's low point after the last release
     after = time > t0

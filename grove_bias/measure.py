@@ -140,6 +140,29 @@ def settling_time(t, y, final, band=0.01, t0=0.0):
     return float(max(entry - t0, 0.0))
 
 
+def injection_share_pct(t, injected, core, tail=0.5e-6):
+    """Start-up injection against the core current over the end of a record, in percent.
+
+    Both currents are averaged over the last tail seconds of the record. A
+    core current that is not positive there is refused, since no share can
+    be read against it.
+    """
+    time = _vector(t, "time")
+    injection = _vector(injected, "injected current")
+    current = _vector(core, "core current")
+    _same_length(time, injection, ("time", "injected current"))
+    _same_length(time, current, ("time", "core current"))
+    _increasing(time, "time")
+    tail = _scalar(tail, "tail")
+    if not 0 < tail < time[-1] - time[0]:
+        raise ValueError(f"tail {tail!r} must be positive and shorter than the record")
+    end = time >= time[-1] - tail
+    core_mean = float(np.mean(current[end]))
+    if core_mean <= 0:
+        raise ValueError(f"core current at the end of the record is {core_mean:.3g} A, not positive")
+    return 100 * float(np.mean(injection[end])) / core_mean
+
+
 # loops
 
 def tian_return_ratio(run_v, run_i):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from grove_bias.measure import (SettleError, box_drift_ppm_c, deviation_pct, mean_step_pct,
+from grove_bias.measure import (SettleError, box_drift_ppm_c, deviation_pct, injection_share_pct, mean_step_pct,
                                 reversals, settling_time, span_pct, worst_error_pct)
 
 GARBLED_VECTORS = [None, [], [1.0, math.nan], [1.0, math.inf], "abc", [[1.0, 2.0], [3.0, 4.0]]]
@@ -227,3 +227,29 @@ def test_trim_transfer_garbled(codes):
     for function in (span_pct, mean_step_pct, reversals):
         with pytest.raises(ValueError):
             function(codes)
+
+
+def test_injection_share_known_answer():
+    print("measure: injection share over the end of a record")
+    time = np.linspace(0, 10e-6, 1001)
+    core = np.full_like(time, 5e-6)
+    injected = np.where(time > 9e-6, 5e-9, 1e-6)
+    assert injection_share_pct(time, injected, core) == pytest.approx(0.1)
+    assert injection_share_pct(time, 2 * injected, core) == pytest.approx(0.2)
+    assert injection_share_pct(time, injected, core, tail=5e-6) > 1
+
+
+@pytest.mark.parametrize("case", ["dead core", "short", "nan", "tail"])
+def test_injection_share_refuses_garbled_input(case):
+    print(f"measure: injection share with {case}")
+    time = np.linspace(0, 10e-6, 101)
+    core = np.full_like(time, 5e-6)
+    injected = np.zeros_like(time)
+    if case == "dead core":
+        core = np.zeros_like(time)
+    elif case == "short":
+        injected = injected[:-1]
+    elif case == "nan":
+        injected[-1] = np.nan
+    with pytest.raises(ValueError):
+        injection_share_pct(time, injected, core, tail=20e-6 if case == "tail" else 0.5e-6)
