@@ -43,28 +43,40 @@ def predicted_current(i_code32, code):
     return i_code32 * (FIXED_LSB + code) / (FIXED_LSB + CENTRE_CODE)
 
 
+def trim_range(target=TARGET_AMPS):
+    """Lowest and highest current at code 32, in amperes, that trim to 0..63.
+
+    The ends are half an LSB outside the last codes: the low end trims to
+    code 63 and the high end to code 0, both included.
+    """
+    target = _positive_current(target, "target current")
+    low = target * (FIXED_LSB + CENTRE_CODE) / (FIXED_LSB + CODE_COUNT - 0.5)
+    high = target * (FIXED_LSB + CENTRE_CODE) / (FIXED_LSB - 0.5)
+    return low, high
+
+
 def trim_code(i_code32_amps, target=TARGET_AMPS):
     """Code whose predicted output is nearest the target.
 
     i_code32_amps is one output's current in amperes, measured at code 32,
-    27 C and 5.0 V. A measurement whose nearest code falls outside 0..63 is
-    rejected rather than clamped, because a clamped code would leave the
-    part out of its trim window without notice.
+    27 C and 5.0 V. A measurement outside trim_range(target) is rejected
+    rather than clamped, because a clamped code would leave the part out of
+    its trim window without notice.
     """
     i_code32 = _positive_current(i_code32_amps, "current at code 32")
-    target = _positive_current(target, "target current")
+    low, high = trim_range(target)
 
-    # solve the DAC ratio for the ideal code
+    # reject outside the range, in the measured unit
+    if not low <= i_code32 <= high:
+        hint = ""
+        if i_code32 > 1e3 * high:
+            hint = " (the current is read in amperes; a value in uA or nA is far out of range)"
+        raise ValueError(
+            f"current at code 32 of {i_code32:.6g} A is outside the trim range "
+            f"{low:.6g} to {high:.6g} A for a {target:.6g} A target, codes 0..{CODE_COUNT - 1}{hint}")
+
+    # solve the DAC ratio for the ideal code, round half up, keep the included ends
     lsb = i_code32 / (FIXED_LSB + CENTRE_CODE)
     ideal = target / lsb - FIXED_LSB
-
-    # round to the nearest code, half up
     code = math.floor(ideal + 0.5)
-    if not 0 <= code < CODE_COUNT:
-        low = target * (FIXED_LSB + CENTRE_CODE) / (FIXED_LSB + CODE_COUNT - 0.5)
-        high = target * (FIXED_LSB + CENTRE_CODE) / (FIXED_LSB - 0.5)
-        raise ValueError(
-            f"current at code 32 of {i_code32:.6g} A needs code {ideal:.2f}, "
-            f"outside 0..{CODE_COUNT - 1}; the trim range for a "
-            f"{target:.6g} A target is {low:.6g} to {high:.6g} A")
-    return int(code)
+    return int(min(max(code, 0), CODE_COUNT - 1))

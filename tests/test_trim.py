@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from grove_bias.trim import predicted_current, trim_code
+from grove_bias.trim import predicted_current, trim_code, trim_range
 
 TARGET = 10e-6
 
@@ -54,12 +54,28 @@ def test_predicted_current():
 def test_out_of_range_is_rejected():
     print("trim: out-of-range currents rejected, not clamped")
     for ideal in (-0.6, -5, 63.6, 80):
-        with pytest.raises(ValueError, match="outside 0..63"):
+        with pytest.raises(ValueError, match="outside the trim range"):
             trim_code(current_for(ideal))
 
-    # a current given in microamperes is far out of range
-    with pytest.raises(ValueError, match="outside"):
-        trim_code(10.0)
+
+def test_range_ends_exactly():
+    print("trim: both ends of the documented range, and one step beyond each")
+    low, high = trim_range()
+    assert low == pytest.approx(8.0e-6, rel=1e-12)
+    assert high == pytest.approx(TARGET * 126 / 93.5, rel=1e-12)
+    assert trim_code(low) == 63
+    assert trim_code(high) == 0
+    with pytest.raises(ValueError, match="outside the trim range"):
+        trim_code(math.nextafter(low, 0.0))
+    with pytest.raises(ValueError, match="outside the trim range"):
+        trim_code(math.nextafter(high, 1.0))
+
+
+@pytest.mark.parametrize("value", [9.62, 12.0, 9620.0, 8.0])
+def test_wrong_unit(value):
+    print(f"trim: {value} given in uA or nA instead of amperes")
+    with pytest.raises(ValueError, match="amperes"):
+        trim_code(value)
 
 
 @pytest.mark.parametrize("value", [None, "10e-6", [10e-6], True, math.nan, math.inf, -math.inf,
