@@ -412,7 +412,9 @@ def main():
             index = chain.index(len(res_units))
             ends = [device.nodes[0]] + [f"{device.name}_{i}" for i in range(1, device.count)] + [device.nodes[1]]
             low, high = ends[index], ends[index + 1]
-            nets = {"bottom": low, "top": high} if index % 2 == 0 else {"bottom": high, "top": low}
+            # A grounded resistor's VSS end goes down, so that its signal end meets the channel.
+            upright = (index % 2 == 0) != (device.nodes[1] == vss)
+            nets = {"bottom": low, "top": high} if upright else {"bottom": high, "top": low}
             nets["b"] = device.nodes[2]
         res_units.append((cell, x, nets))
     res_row.units = res_units
@@ -554,28 +556,40 @@ def main():
 
 
     # place the rows bottom up, each with its channel above; the array leads the resistor row
-    def draw_arrays(base_y):
-        terms, top = [], base_y
+    def array_height(array):
+        side = array[0]
+        return (PNP_RING_IN + PNP_RING_W + 0.5) + (side - 1) * PNP_PITCH + 6.7 + PNP_RING_IN + PNP_RING_W
+
+    def draw_arrays(top_y):
+        terms, top = [], top_y
         for array, x in zip(arrays, array_x):
-            array_terms, array_top = draw_array(array, x, base_y)
+            array_terms, array_top = draw_array(array, x, top_y - array_height(array))
             terms += array_terms
             top = max(top, array_top)
         return terms, top
 
+    # The arrays and the resistors hang from the top of their row, so that their
+    # terminals, the start-up's threshold emitters among them, meet the channel
+    # with short straps rather than ones as long as R_VBE.
     y = 0.0
     if arrays and not res_row.units:
-        terms, top = draw_arrays(0.0)
+        terms, top = draw_arrays(max(array_height(array) for array in arrays))
         y = route_channel(top, terms) + ROW_GAP
     for row in all_rows:
         bottom = y + ROW_GAP
-        top = bottom + max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
+        height = max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
+        if arrays and row is res_row:
+            height = max([height] + [array_height(array) for array in arrays])
+        top = bottom + height
         terms = []
         if arrays and row is res_row:
-            terms, array_top = draw_arrays(bottom)
+            terms, array_top = draw_arrays(top)
             top = max(top, array_top)
         for cell, x, nets in row.units:
             box = terminals[cell]["box"]
             x0, y0 = x, bottom - box.bottom
+            if row is res_row:
+                y0 += height - box.height()
             drawing.top.insert(db.DCellInstArray(layout.cell(cell).cell_index(), db.DTrans(db.DVector(x0, y0))))
             for key, net in nets.items():
                 point = terminals[cell][key]
