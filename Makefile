@@ -8,8 +8,10 @@ CROSSINGS := benches/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_4v5 ss_hot_4v5 ff_cold_5v5 ss_res_low ff_res_high ff_hot
 CROSSING_BENCHES := iout iq ipd loop wake ramp_fast ramp_slow trim \
 	iout_rtc iq_rtc loop_rtc wake_rtc ramp_fast_rtc ramp_slow_rtc
+PLOTS_VENV := build/venv-plots
+PLOT_RUN ?= build/signoff/grove_bias
 
-.PHONY: all deps typical test check layout plot crossings clean
+.PHONY: all deps typical test check layout plot plots crossings clean
 
 all: deps typical
 
@@ -55,6 +57,16 @@ crossings: deps
 	done; \
 	echo "crossings: $$(( ($$(date +%s) - start) / 60 )) minutes, logs in build/crossings"; \
 	if [ -n "$$failed" ]; then echo "crossings: a row missed or a run failed at$$failed"; exit 1; fi
+
+# datasheet plots from a sign-off run (PLOT_RUN), with matplotlib in a venv of its own
+$(PLOTS_VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet $$($(PYTHON) -c "import tomllib; \
+		print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['optional-dependencies']['plots']))")
+	touch $@
+
+plots: $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python doc/plots.py $(PLOT_RUN)
 
 clean:
 	rm -rf build
