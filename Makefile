@@ -10,8 +10,9 @@ CROSSING_BENCHES := iout iq ipd loop wake ramp_fast ramp_slow trim \
 	iout_rtc iq_rtc loop_rtc wake_rtc ramp_fast_rtc ramp_slow_rtc
 PLOTS_VENV := build/venv-plots
 PLOT_RUN ?= build/signoff/grove_bias
+DUTY_FITS ?=
 
-.PHONY: all deps typical test check layout plot plots crossings clean
+.PHONY: all deps typical test check layout plot plots duty crossings clean
 
 all: deps typical
 
@@ -67,6 +68,11 @@ $(PLOTS_VENV)/installed: pyproject.toml
 
 plots: $(PLOTS_VENV)/installed
 	$(PLOTS_VENV)/bin/python doc/plots.py $(PLOT_RUN)
+
+# PD duty cycling on the model at each corner, outside CI; DUTY_FITS points at model bench runs
+# with {corner} in the path, else the model bench is run first
+duty: deps
+	$(PYTHON) scripts/duty.py $(if $(DUTY_FITS),--fits '$(DUTY_FITS)')
 
 clean:
 	rm -rf build
