@@ -34,6 +34,7 @@ OUTPUTS = 8
 MAX_STEP = 20e-9
 
 CARD = re.compile(r"^\.model\s+gbm\s+grove_bias(\s+\w+\s*=\s*\S+)+\s*$", re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", re.MULTILINE)
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 RECORD_NAMES = ["supply"] + [f"io{output}" for output in range(OUTPUTS)]
 
@@ -57,11 +58,11 @@ class CycleResult:
     charge: float
 
 
-def schedule(count=CYCLES):
+def schedule(count=None):
     """Cycles of the PD drive, each from the start of its falling edge to the next one's."""
     cycles = []
     start = LEAD_IN
-    for index in range(count):
+    for index in range(CYCLES if count is None else count):
         release = start + EDGE
         on_end = release + ON_TIMES[index % len(ON_TIMES)]
         end = on_end + EDGE + OFF_TIMES[index % len(OFF_TIMES)]
@@ -115,13 +116,24 @@ def deck(card, cycles, vdd, temp):
 
 # records
 
-def read_card(path):
-    """The one .model line of a fitted card."""
+def model_parameters(source):
+    """Parameter names declared in the Verilog-A source."""
+    return set(PARAMETER.findall(source))
+
+
+def read_card(path, known):
+    """The one .model line of a fitted card, every parameter of it declared in the model."""
     if not path.is_file():
         raise RecordError(f"no fitted card at {path}")
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
     if len(lines) != 1 or not CARD.match(lines[0]):
         raise RecordError(f"{path} is not one '.model gbm grove_bias name=value ...' line")
+
+    # refuse names the model lacks, which ngspice would ignore with a warning
+    names = re.findall(r"(\w+)\s*=", lines[0])
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise RecordError(f"{path} sets {', '.join(unknown)}, which model/grove_bias.va does not declare")
     return lines[0]
 
 
@@ -299,7 +311,8 @@ def simulate(corner, card, osdi, cycles, vdd, temp):
     result = subprocess.run(["ngspice", "-b", "duty.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "duty.out").write_text(log)
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE) or "duty_done = 1" not in log:
+    failed = re.search(r"\berror\b|model issue|unrecognized", log, re.IGNORECASE)
+    if result.returncode != 0 or failed or "duty_done = 1" not in log:
         raise RecordError(f"ngspice failed at {corner}, see {show(folder / 'duty.out')}")
     finals = read_finals(log)
     time, vectors = read_raw(raw)
@@ -309,7 +322,7 @@ def simulate(corner, card, osdi, cycles, vdd, temp):
 
 
 def run_corner(corner, card_path, osdi, vdd, temp):
-    card = read_card(card_path)
+    card = read_card(card_path, model_parameters((ROOT / "model/grove_bias.va").read_text()))
     cycles = schedule()
     time, vectors, finals = simulate(corner, card, osdi, cycles, vdd, temp)
     outputs = [vectors[f"io{output}"] for output in range(OUTPUTS)]

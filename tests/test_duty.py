@@ -118,17 +118,20 @@ def test_finals_garbled(log):
 
 
 def test_card(tmp_path):
-    print("duty: a fitted card is one .model line")
+    print("duty: a fitted card is one .model line of parameters the model declares")
+    known = duty.model_parameters((duty.ROOT / "model/grove_bias.va").read_text())
+    assert {"i0", "tc1", "tau1", "w0", "iq", "qwake"} <= known
     path = tmp_path / "model_params.spice"
-    path.write_text(".model gbm grove_bias i0=4.8e-6 tc1=1.2e-4 tau1=3e-7\n")
-    assert duty.read_card(path).startswith(".model gbm grove_bias")
+    path.write_text("* card\n.model gbm grove_bias i0=4.8e-6 tc1=1.2e-4 tau1=3e-7\n")
+    assert duty.read_card(path, known).startswith(".model gbm grove_bias")
     for text in ("", ".model gbm grove_bias\n", ".model other grove_bias i0=1\n",
-                 ".model gbm grove_bias i0=1\n.model gbm grove_bias i0=2\n"):
+                 ".model gbm grove_bias i0=1\n.model gbm grove_bias i0=2\n",
+                 ".model gbm grove_bias i0=1 spare_gain=2\n"):
         path.write_text(text)
         with pytest.raises(duty.RecordError):
-            duty.read_card(path)
+            duty.read_card(path, known)
     with pytest.raises(duty.RecordError, match="no fitted card"):
-        duty.read_card(tmp_path / "absent.spice")
+        duty.read_card(tmp_path / "absent.spice", known)
 
 
 # per-cycle figures
