@@ -54,6 +54,17 @@ xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd
 xcc1 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor to VDD, 1 pF, inverted over the error node's whole swing
 xcc2 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor, 1 pF
 xmrz zc PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=16 ad=0.38 as=0.38 pd=3.1 ps=3.1 $ triode, about 60 kohm: the zero
+* supply-ramp cancellation
+* The compensation's plate follows VDD, so a fast supply ramp drives about 2 pF times
+* dVDD/dt into the error node. A copy of that current, taken by a gate capacitor on VDD
+* into a diode, is sunk from the error node. A triode leg grounds the diode's node at a
+* steady supply, so the copy is zero there and dies within a few tenths of a microsecond
+* of the ramp's end instead of trailing off in weak inversion.
+xch h VDD h VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=12 as=12 pd=81 ps=81 $ gate capacitor on VDD, about 1.2 pF once inverted
+xmh h h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ diode for the ramp current
+xmhr h VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ triode, a few hundred kohm: takes the diode's share below about 0.5 V
+xmhm ERR h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 ad=4.2 as=4.2 pd=29 ps=29 $ 7 times the diode
+
 * positive loop copy
 xmp4 CPY VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=4 ad=0.76 as=0.76 pd=6.1 ps=6.1 $ 0.2 of the VP diode: positive loop gain 0.2, well under 1
 xmn4 CPY_IN CPY_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ copy diode

@@ -10,8 +10,8 @@ xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=8 ad=0.2 as=0.2 pd=2
 xmb1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ bias diode, unit of every source below
 xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3 as=3 pd=21 ps=21 $ PD release pulls the bias line down to its level, so the start-up wakes at once
 
-* threshold: delta-VBE of a 1:6 pair at equal currents, VT ln 6
-xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 6 and its nodes charge in 0.2 us
+* threshold: delta-VBE of a 1:5 pair at equal currents, VT ln 5
+xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 5 and its nodes charge in 0.2 us
 xmfy Y6 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xqx VSS VSS X sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqy1 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -19,9 +19,8 @@ xqy2 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqy3 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqy4 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqy5 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqy6 VSS VSS Y6 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* compare the R_PTAT drop with VT ln 6, two pairs on matched tails into one mirror
+* compare the R_PTAT drop with VT ln 5, two pairs on matched tails into one mirror
 * Half of the threshold pair's tail drops out once released, so the start-up re-arms only
 * below about half the drop and never on the core's normal undershoot.
 xmt1a t1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=11 ps=11 $ tail of the drop pair, one unit each at W L 100 um^2, so that the two tails match to 3%
@@ -34,7 +33,7 @@ xma2 R E8 t1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
 xma3 L Y6 t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
 xma4 R X t2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=12 as=12 pd=81 ps=81
 xml L L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror diode
-xmo R L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output, high once the drop exceeds VT ln 7
+xmo R L VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ mirror output, high once the drop exceeds VT ln 5
 xmpr R PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ R low in power-down, so the start-up injects from the first instant of release
 
 * full-swing decision, S high while injecting
@@ -44,6 +43,7 @@ xmpr R PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 p
 xmg Sa R VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ gain stage
 xmgl Sa pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ one bias unit as its load
 xmgpd Sa PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ no injection in power-down
+xmks Sa PWRDN_B Sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ gate capacitor, about 36 fF from the power-down line: release and a supply ramp kick the decision up at once, which one bias unit in weak inversion at ss_cold takes 0.6 us to do
 xmkn K Sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xmkp K Sa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xmsn S K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6

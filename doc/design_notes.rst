@@ -1054,6 +1054,128 @@ wake-up row or ramp_fast at ss_cold.
        The attempts above print no such error at ss_cold.
      - Open.
 
+Wake-up and supply ramps on the drawn core
+------------------------------------------
+
+On the extracted core the wake-up at ss_cold read 5.10 us against 3.33 us on the
+schematic. A probe of the start-up's nets in the wake deck (ss_cold) showed why:
+the decision S rose 0.63 us after release instead of 0.16 us, because the
+gain stage's output Sa is pulled up by one bias unit that runs at 40 to 200 nA in
+weak inversion while the bias line settles, and the PNP arrays and resistors
+stood at the bottom of a row 500 um tall, so every emitter and resistor end
+reached the routing channel through a strap as long as R_VBE. The entries below
+were run with ``signoff sim`` on the extracted core, 2026-12-25, one corner at a
+time with ``--samples 0`` unless samples are named. Times are in us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Step
+     - Change
+     - Result
+   * - 1
+     - Arrays and resistors hang from the top of their row, and a grounded
+       resistor's VSS end points down (kept)
+     - Wiring capacitance on E8 298 to 80 fF, on the start-up's Y6 242 to
+       71 fF, on X 134 to 62 fF, on B 168 to 93 fF. wake ss_cold 4.86;
+       wakeup_mc 4.49 to 5.75 (3 of 10 over). ramp_fast 6.36 at ss_cold and
+       5.71 at ff_hot, unchanged.
+   * - 2
+     - Bias-line kick xmbk W 10 to 16 um (not kept)
+     - wake ss_cold 4.62, but wakeup_mc 4.02 to 8.00: sample 1 re-fires
+       after its undershoot.
+   * - 3
+     - A 36 fF gate capacitor from PWRDN_B onto Sa (xmks), so that release
+       and a supply ramp lift the decision at once (kept)
+     - wake ss_cold 4.05, ramp_fast ss_cold 5.83; wakeup_mc 3.80 to 14.98,
+       with 2 samples whose start-up never released. At -40 C the 1:6
+       threshold is 36.0 mV against a 41.3 mV drop, and that 5.3 mV margin
+       is about two sigma of the pairs' and tails' mismatch.
+   * - 4
+     - Threshold pair 1:5, VT ln 5 (kept)
+     - wakeup_mc 3.77 to 4.29 at ss_cold; wake 4.40 tt, 4.10 ss_cold,
+       4.96 ff_hot; ramp_fast 3.56 tt, 5.08 ss_cold, 5.74 ff_hot
+   * - 5
+     - Ramp cancellation: a 0.3 pF gate capacitor on VDD into a diode,
+       mirrored 7:1 out of the error node (not kept)
+     - Overshoot on ramp_fast 122% to 58% at ss_cold and 110% to 18% at
+       ff_hot, but the outputs were still 0.33% and 0.69% off at the end of
+       the record: the diode's node decays in weak inversion, so its current
+       falls only as 1/t and the mirror unbalances the error node for
+       microseconds.
+   * - 6
+     - As 5, the diode's node grounded by the start-up's released state (not
+       kept)
+     - Nothing cancelled (ramp_fast 5.95 ss_cold, 5.81 ff_hot): the
+       released state is high at the start of a ramp, before the kick of
+       step 3 lifts the decision.
+   * - 7
+     - As 5 with a triode leg (W 0.42 um, L 20 um, gate on VDD) from the
+       diode's node to VSS, and 0.6, 0.9, then 1.2 pF (kept at 1.2 pF)
+     - ramp_fast ss_cold 4.05, 3.54, 4.07 and ff_hot 5.37, 5.15, 4.99
+       (tt 3.71 at 1.2 pF)
+
+With steps 1, 3, 4 and 7 in the cells, one run of every transient bench and the
+loop (``signoff sim`` of wake, ramp_fast, ramp_slow, loop, iq, ipd, iout and
+mismatch at the three corners, ``-j 3``, 7.7 minutes, 2026-12-25, extracted
+core) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wake, us
+     - 4.41
+     - 4.67
+     - 4.91
+   * - ramp_fast, us
+     - 3.71
+     - 4.07
+     - 4.99
+   * - ramp_slow, us
+     - 1.31
+     - 0.82
+     - 2.61
+   * - wakeup_mc on 10 samples, us
+     - 4.34 to 4.46
+     - 4.27 to 4.98
+     - 3.37 to 5.34, 3 over 5
+   * - core overshoot on wake, %
+     - 36
+     - 58
+     - 11
+   * - core overshoot on ramp_fast, %
+     - 42
+     - 59
+     - 27
+   * - PTAT drop's low point after release on wake, mV
+     - 52.8
+     - 10.5
+     - 71.1
+   * - loop phase margin, deg
+     - 73.9
+     - 68.0
+     - 78.7
+   * - loop gain margin, dB
+     - 9.3
+     - 7.8
+     - 11.4
+   * - iq, uA
+     - 53.6
+     - 50.2
+     - 55.2
+
+At ff_hot the last part of every settling is the negative loop's own approach
+from about 7% above the final current, with a time constant near 1.1 us, which
+is the loop's unity gain near 150 to 200 kHz. That is the loop-bandwidth item
+of the pending list, and it is why the ff_hot samples of wakeup_mc sit near
+5 us. The overshoot rule (under 50%) and the re-arm rule (the PTAT drop never
+below about half the threshold after release) are still missed at ss_cold.
+
 Run times
 ---------
 
