@@ -14,6 +14,9 @@ module grove_bias(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5,
     // wake-up chain: two lags, then a second-order stage
     electrical lag1, lag2, ring, ring_rate;
 
+    // supply through a lag, for the supply-rate term
+    electrical supply_lag;
+
     // core current: I_core(T, VDD) = i0 (1 + tc1 dT + tc2 dT^2 + tc3 dT^3) (1 + kv (VDD - 5))
     parameter real i0 = 4.76e-6 from (0:inf);     // A, at 27 C and 5.0 V
     parameter real tc1 = 0.0;                      // 1/C
@@ -34,6 +37,10 @@ module grove_bias(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5,
     // headroom: h = 1 / (1 + exp(-(VDD - von) / vw))
     parameter real von = 3.5 from (0:inf);         // V
     parameter real vw = 0.1 from (0:inf);          // V
+
+    // supply rate: I_out gains ksupply (VDD - supply_lag), supply_lag following VDD through tsupply
+    parameter real ksupply = 0.0;                  // 1/V
+    parameter real tsupply = 1e-6 from (0:inf);    // s
 
     // wake-up chain
     parameter real tau1 = 0.3e-6 from (0:inf);     // s, first lag
@@ -69,7 +76,9 @@ module grove_bias(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5,
              + 8 * step_up(V(TRIM3, VSS), vdd / 2, vin_w)
              + 16 * step_up(V(TRIM4, VSS), vdd / 2, vin_w)
              + 32 * step_up(V(TRIM5, VSS), vdd / 2, vin_w);
-        iunit = icore * (nfix + code) / 63.0 * ksink;
+        // supply rate: the output runs high while the supply rises
+        I(supply_lag) <+ V(supply_lag) - vdd + tsupply * ddt(V(supply_lag));
+        iunit = icore * (nfix + code) / 63.0 * ksink * (1.0 + ksupply * (vdd - V(supply_lag)));
 
         // enable: PD low and supply step_up the headroom
         on = 1.0 - step_up(V(PD, VSS), vdd / 2, vin_w);
