@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/grove_bias.toml
-BENCHES := iout trim accuracy mismatch wake ramp_fast ramp_slow loop iq ipd
+BENCHES := iout trim accuracy model mismatch wake ramp_fast ramp_slow loop iq ipd
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_4v5 ss_hot_4v5 ff_cold_5v5 ss_res_low ff_res_high ff_hot
 CROSSING_BENCHES := iout iq ipd loop wake ramp_fast ramp_slow trim \

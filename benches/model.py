@@ -310,7 +310,8 @@ def fit_dynamic(blocks, wake, ramp, kv, vdd):
     supply = np.minimum(time_ramp / RAMP_END, 1.0) * vdd
     output = ramp["outputs"][keep].mean(axis=1)
     rate = model.fit_supply_rate(time_ramp, supply, output, ramp["final"].mean(), kv=kv)
-    head = model.fit_headroom(supply, output, ramp["final"].mean(), time=time_ramp, chain=chain, kv=kv, rate=rate)
+    head = model.fit_headroom(supply, output, ramp["final"].mean(), time=time_ramp, chain=chain, kv=kv, rate=rate,
+                              full=min(SUPPLIES))
     progress(f"headroom: von {head['von']:.4g} V, vw {head['vw']:.3g} V; supply rate: ksupply "
              f"{rate['ksupply']:.4g} /V, tsupply {rate['tsupply'] * 1e6:.3g} us")
 

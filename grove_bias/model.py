@@ -403,14 +403,18 @@ def supply_lag(time, vdd, tsupply, initial=None):
     return lag
 
 
-def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None):
+def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, full=None, sag=1e-3):
     """von and vw of the headroom factor, fitted to a supply-ramp record.
 
     The record is normalised to final, the output's DC point at the ramp's
     end supply. With time and chain (tau1, tau2, w0, zeta) given, the model
     factor passes through the chain, as it does in the model; kv scales the
     current with the supply as the core fit does, and rate (ksupply, tsupply)
-    adds the supply-rate term.
+    adds the supply-rate term. With full given, the lowest supply at which the
+    macro is specified, the fit is held to headroom factors whose DC level
+    there (through the chain's reset, with the chain) is short of 1 by sag at
+    most, so that the headroom factor does not stand in for the core's own
+    supply term.
     """
     supply = _array(vdd, "supply voltages")
     values = _array(current, "ramp currents")
@@ -441,8 +445,21 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None):
             raise ValueError("rate must hold ksupply and tsupply") from None
         scale = scale * (1 + ksupply * (supply - supply_lag(t, supply, tsupply)))
 
+    # with full, x[0] is the margin m of von = full - vw (least + m) below the highest von allowed
+    if full is not None:
+        full = _scalar(full, "full supply", positive=True)
+        sag = _scalar(sag, "sag", positive=True)
+        if not sag < 0.5:
+            raise ValueError(f"sag must be below 0.5, got {sag!r}")
+        reset = 1.0 if chain is None else 1 + 2 * chain["zeta"] / (TOFF * chain["w0"])
+        least = math.log(reset / sag - 1)
+
+    def levels(x):
+        width = math.exp(x[1])
+        return (full - width * (least + x[0]) if full is not None else x[0]), width
+
     def predicted(x):
-        factor = headroom(supply, x[0], math.exp(x[1]))
+        factor = headroom(supply, *levels(x))
         if chain is not None:
             factor = chain_response(t, factor, *taus)
         return factor * scale
@@ -452,15 +469,21 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None):
     crossing = float(supply[int(np.argmax(target >= 0.5))])
     rise = supply[(target > 0.1) & (target < 0.9)]
     spread = max(float(np.ptp(rise)) / 4.4 if rise.size else 0.0, 0.02)
-    lower = [0.0, math.log(1e-3)]
-    upper = [float(supply.max()), math.log(5.0)]
-    grid = [[min(max(crossing - shift, lower[0]), upper[0]), math.log(spread * factor)]
-            for shift in (0.0, 0.25, 0.5, 0.75, 1.0) for factor in (0.5, 1.0, 2.0)]
+    widths = [math.log(spread * factor) for factor in (0.25, 0.5, 1.0, 2.0)]
+    if full is None:
+        lower, upper = [0.0, math.log(1e-3)], [float(supply.max()), math.log(5.0)]
+        grid = [[min(max(crossing - shift, 0.0), upper[0]), width]
+                for shift in (0.0, 0.25, 0.5, 0.75, 1.0) for width in widths]
+    else:
+        lower, upper = [0.0, math.log(1e-3)], [100.0, math.log(5.0)]
+        grid = [[margin, width] for margin in (0.0, 1.0, 3.0, 6.0) for width in widths]
     start = min(grid, key=lambda x: float(np.sum((predicted(x) - target) ** 2)))
+
     # steps well above the integrator's tolerance, so that the Jacobian is not its noise
     result = optimize.least_squares(lambda x: predicted(x) - target, start, bounds=(lower, upper),
                                     diff_step=1e-3, xtol=1e-10, ftol=1e-10, max_nfev=200)
-    return {"von": float(result.x[0]), "vw": float(math.exp(result.x[1]))}
+    von, vw = levels(result.x)
+    return {"von": float(von), "vw": float(vw)}
 
 
 def fit_supply_rate(time, vdd, current, final, kv=0.0, band=0.01):

@@ -183,6 +183,16 @@ def test_headroom_and_supply_rate_recovered():
     assert head["vw"] == pytest.approx(0.2, rel=0.05)
 
 
+def test_headroom_held_at_full_supply():
+    print("model: headroom held to at most 0.1% short of 1 at 4.5 V")
+    time, supply, record = ramp_record(von=1.2, vw=0.5)
+    rate = {"ksupply": 0.8, "tsupply": 0.9e-6}
+    head = model.fit_headroom(supply, record, 1.0, time=time, chain=CHAIN, kv=2e-3, rate=rate, full=4.5)
+    assert 1 - model.enabled_state(4.5, {**head, **CHAIN}) == pytest.approx(1e-3, rel=0.01)
+    free = model.fit_headroom(supply, record, 1.0, time=time, chain=CHAIN, kv=2e-3, rate=rate)
+    assert free["von"] == pytest.approx(1.2, abs=0.01)
+
+
 def test_headroom_static():
     print("model: headroom recovered from a static record without the chain")
     supply = np.linspace(0.0, 5.0, 200)

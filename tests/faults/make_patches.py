@@ -38,6 +38,19 @@ def triple_copy(lines):
     return out
 
 
+def shorten_ptat(lines):
+    """Draw R_PTAT 10 um short of its length, about 15%."""
+    out = []
+    for line in lines:
+        if line.startswith("xrptat "):
+            device = line.split(" $ ")[0]
+            if not device.endswith(" l=65"):
+                raise SystemExit("cells/gb_core.sp: xrptat is no longer l=65")
+            line = f"{device[:-len(' l=65')]} l=55 $ 10 um short of the length the weighting needs\n"
+        out.append(line)
+    return out
+
+
 def main():
     (FAULTS / "startup_cut.patch").write_text(patch(
         "cells/gb_startup.sp", cut_injection,
@@ -48,6 +61,11 @@ def main():
         "cells/gb_core.sp", triple_copy,
         "Deliberate test bug: the positive loop copy device is repeated three times, which\n"
         "triples the copy ratio. The loop_gain row must fail.\n"))
+    (FAULTS / "ptat_short.patch").write_text(patch(
+        "cells/gb_core.sp", shorten_ptat,
+        "Deliberate test bug: R_PTAT is drawn at l 55 um instead of 65 um, so the PTAT share of\n"
+        "the core current rises and the trimmed output tilts up with temperature. The model\n"
+        "bench's drift row must fail.\n"))
     print("wrote the fault patches")
 
 
