@@ -1054,6 +1054,203 @@ wake-up row or ramp_fast at ss_cold.
        The attempts above print no such error at ss_cold.
      - Open.
 
+Model
+-----
+
+The model bench (``benches/model.py``) fits ``model/grove_bias.va`` at each
+corner from block solves of the macro in the restored-TC view, compiles it
+with OpenVAF and runs it against the transistors over the temperature and
+supply sweep. The figures below are from ``signoff sim
+signoff/grove_bias.toml model`` at each corner, 2026-12-25, on the extracted
+core (capacitance only) with the trim, sinks and buffers from their
+schematics. Model figures come from the compiled model in ngspice, the others
+from the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After the 100 us supply ramp the model settled at once (0 us against
+       1.29 us at tt), so ramp_diff_us read 1.29 us.
+     - While the supply rises the transistors' outputs run 3.5% above their
+       DC point (tt) and fall back within about 1 us once it stops. The
+       model had no term for the supply's rate.
+     - A supply-rate term in the model: the output gains ksupply times VDD
+       less VDD through a lag of tsupply. It is fitted to the top of the ramp
+       record, with tsupply tied so that the term decays into the 1% band
+       when the record does. ramp_diff_us is now 0.003 us or less.
+   * - A free least-squares fit of the wake-up chain rang and settled in
+       10.7 us against the transistors' 3.2 us (tt).
+     - The transistors wait about 2 us after release and then rise within
+       0.4 us. A chain of lags and a second-order stage has no dead time, so
+       the best fit to the whole waveform trades the wait against a long
+       ring.
+     - The chain's time scale is tied so that it enters the 1% band when the
+       record does, and only its shape is fitted.
+   * - With the chain tied to enter a 0.9% band instead, the model settled
+       2.7 us early at ss_cold, and at ff_hot a fitted ring peaked at
+       1.0098, a hair inside the band.
+     - A tail that runs along the band's edge, or a ring that peaks at it,
+       moves the settling time by a whole tail or period for a change of a
+       few parts in 10^4.
+     - A shape is taken only if its entry moves by at most 5% when the band
+       is 5% wider or narrower. The fit scans 320 shapes and refines the best
+       four that pass by least squares.
+   * - At ff_hot the model's outputs were 0.9% low at 4.5 V at every
+       temperature, though the core fit matched the core.
+     - Where the headroom factor is short of 1, the chain's power-down reset
+       still pulls on its second-order stage at (1 - u) / toff, which lowers
+       the DC level by 1 + 2 zeta r, r that rate over w0.
+     - The core is fitted through the chain's DC level at each supply, and
+       the headroom fit is held to a DC level at most 0.1% short of 1 at
+       4.5 V, so that it no longer stands in for the core's supply term
+       (kv had come out at -4.4%/V).
+   * - The headroom fit stopped at von 2.78 V on a ramp made by the model
+       with von 2.6 V (Python test).
+     - The Jacobian's default steps were below the tolerance of the
+       integrated chain, so they read its noise.
+     - Steps of 1e-3, from the best of a grid of starts.
+   * - One corner took 7.8 minutes, over the 6 minutes allowed.
+     - Every DC solve starts afresh, and at ss_cold 31 of 92 solves needed
+       dynamic gmin stepping (about 1.9 s a solve on average).
+     - The core current is read from the sweep at the trimmed code instead
+       of a second sweep at code 32: it does not depend on the code (0.005%
+       from code 0 to 63 at ss_cold), because the trim steers its unused
+       sections to a dump.
+
+Two points stand out against their neighbours in the transistor sweeps. In
+the plain view at ff_hot, at -40 C and 4.5 V, every output is 1.3% below its
+5.0 V value while the core current moves by 0.04%, and the supply current is
+4.8 uA lower than at -20 C. The same solve is reached whichever point comes
+first, and the retry check does not fire. It sets err_plain_pct at ff_hot
+(1.13%). On the planted R_PTAT slip at tt, the outputs at 100 C and 4.5 V are
+1.4% low in the same way (err_pct 1.50%). Whether these are a real knee of
+the trim or sink headroom at the higher current or a second DC solution was
+not established.
+
+You can read every fitted parameter of a run in ``model_params.json`` in its
+run folder; the restored view's card is ``model_params.spice``.
+
+.. list-table:: Fitted parameters, restored-TC view
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - i0 (uA)
+     - 5.039
+     - 4.387
+     - 5.918
+   * - tc1 (ppm/C)
+     - 178.7
+     - 335.5
+     - 18.7
+   * - tc2 (1e-6/C^2)
+     - -3.13
+     - -2.83
+     - -3.40
+   * - tc3 (1e-9/C^3)
+     - -4.38
+     - -4.80
+     - -3.89
+   * - kv (%/V)
+     - 0.124
+     - 0.165
+     - 0.164
+   * - nfix (LSB)
+     - 93.99
+     - 93.98
+     - 93.99
+   * - ksink
+     - 1.001
+     - 1.002
+     - 0.9998
+   * - gout (nS)
+     - 0.52
+     - 0.37
+     - 0.75
+   * - tau1, tau2 (us)
+     - 0.540, 0.540
+     - 0.796, 0.796
+     - 0.701, 0.701
+   * - w0 (rad/us), zeta
+     - 2.02, 0.60
+     - 0.989, 0.61
+     - 1.56, 0.80
+   * - von (V), vw (V)
+     - 2.02, 0.240
+     - 2.18, 0.192
+     - 2.16, 0.216
+   * - ksupply (/V), tsupply (us)
+     - 0.735, 1.00
+     - 0.835, 0.77
+     - 0.629, 1.58
+   * - iq (uA), ipd (nA)
+     - 53.8, 1.5
+     - 45.4, 7.8
+     - 61.1, 62.6
+   * - qwake (nC)
+     - 1.34
+     - 4.29
+     - 1.81
+   * - trim code: transistors, plain view, model
+     - 31, 31, 31
+     - 49, 50, 49
+     - 13, 13, 12
+
+.. list-table:: Model bench figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - err_pct, worst output, model against transistors (%)
+     - 0.22
+     - 0.21
+     - 0.28
+     - model_agreement, at most 1.5
+   * - err_plain_pct, the same in the plain view (%)
+     - 0.15
+     - 0.16
+     - 1.13
+     - printed
+   * - t_wake_us, t_wake_tr_us (us)
+     - 3.218, 3.222
+     - 8.052, 8.068
+     - 5.509, 5.513
+     - model_wake, difference at most 0.5
+   * - t_ramp_us, t_ramp_tr_us (us)
+     - 1.295, 1.294
+     - 0.816, 0.813
+     - 2.693, 2.693
+     - model_ramp, difference at most 0.5
+   * - charge_nc, charge_tr_nc (nC)
+     - 2.103, 2.115
+     - 4.846, 4.932
+     - 2.668, 2.681
+     - model_charge, difference at most 10%
+   * - trimmed_err_pct, the model's own trim (%)
+     - 2.56
+     - 3.71
+     - 4.07
+     - model_trimmed, at most 6
+   * - drift_ppm_c, the model's own trim, 5.0 V
+     - 166
+     - 261
+     - 211
+     - model_drift, at most 200, tt only
+
+Note that the wake-up times at ss_cold and ff_hot are those of the
+restored-TC view, which the wake row does not judge. The planted fault
+ptat_short (R_PTAT drawn at l 55 um) moves the model's drift at tt to 292
+ppm/C, so model_drift fails on it.
+
 Run times
 ---------
 
@@ -1073,6 +1270,9 @@ Run times
    * - The same on the redesigned, extracted core with iout_trimmed_rtc_mc
      - 14 to 16 minutes, about 110 CPU-minutes; the accuracy bench's 23
        runs take most of it
+   * - Model bench at one corner, one core (``signoff sim``, 2026-12-25)
+     - 2.4 minutes at tt, 5.3 at ss_cold, 3.5 at ff_hot; the 180 DC solves
+       take most of it
    * - ``make layout``
      - about 2 s
    * - ``signoff run signoff/gb_core.toml``, whole (drawn checks, core_wake
