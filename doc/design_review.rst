@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation. The table keeps each fault that held for the plan, how bad it
 was, what was done about it, and the test or run that covers it now. Rows
 R1 to R11 come from the first review, rows S1 to S5 from a second reading of the
-plan, and rows R12 to R23 from the review of the first cut.
+plan, and rows R12 to R24 from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,30 @@ plan, and rows R12 to R23 from the review of the first cut.
      - layout/gb_core.py reads every size from the schematic. Benches read
        only node voltages of nets at gb_core's own level, and every such
        net is labelled in the layout.
-     - every wake and ramp row on the extracted core; fault dummy_joined
+     - every wake and ramp row on the extracted core; fault dummy_joined;
+       fault ptat_short, whose build redraws the core
+   * - R13
+     - A model fitted and compared in the plain view reproduces the
+       simulator's flat resistor, and would pass model_agreement while 20%
+       off the silicon at 125 C.
+     - costs a row
+     - The model bench fits and compares in the restored-TC view (the kit's
+       original res_xhigh_po card), and prints the plain view's agreement
+       beside it, with no limit.
+     - model bench, row model_agreement (model.err_pct), model.err_plain_pct
+   * - R24
+     - A linear supply term sinks current at 1 V where the macro sinks
+       nothing, and a single pole fitted to the settling time runs ahead of
+       the transistors' dead time, so the model could not stand in for
+       ramps or bursts.
+     - costs a row
+     - The model scales its current by a headroom factor in VDD fitted to
+       the 100 us ramp, and builds the wake-up from two lags and a
+       second-order stage through ddt, fitted to the wake record. The model
+       bench compares its settling after release and after the 100 us ramp,
+       and its charge per burst, with the transistors'.
+     - project rows model_wake, model_ramp, model_charge, model_trimmed and
+       model_drift
 
 Branch-imbalance budget
 -----------------------
