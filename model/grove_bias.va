@@ -80,7 +80,7 @@ module grove_bias(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5,
         I(supply_lag) <+ V(supply_lag) - vdd + tsupply * ddt(V(supply_lag));
         iunit = icore * (nfix + code) / 63.0 * ksink * (1.0 + ksupply * (vdd - V(supply_lag)));
 
-        // enable: PD low and supply step_up the headroom
+        // enable: PD low and supply above the headroom
         on = 1.0 - step_up(V(PD, VSS), vdd / 2, vin_w);
         head = step_up(vdd, von, vw);
         u = on * head;
