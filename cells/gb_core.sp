@@ -9,10 +9,15 @@
 *   startup_floor      gate of the start-up's follower into Y (NMOS, drain on VDD)
 
 * branch pair, self-cascoded
-xmp1 p1 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA, W L 500 um^2: 0.24% of the branch current at gm/I 3.55 /V
-xmp1c ERR VP p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ cascode half, 4x aspect, holds p1 against the error-node swing
+* The left half's gates take VP through a triode, so that the left branch's current reaches
+* the error node no sooner than the right branch's, which goes round through Y. Driven
+* directly, the left half led with the opposite sign and put a right-half-plane zero near
+* 1 MHz into the negative loop.
+xmp1 p1 vp_left VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ 5 uA, W L 500 um^2: 0.24% of the branch current at gm/I 3.55 /V
+xmp1c ERR vp_left p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ cascode half, 4x aspect, holds p1 against the error-node swing
 xmp2 p2 VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=16 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to xmp1
 xmp2c Y VP p2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=31.5 l=4 ad=9.45 as=9.45 pd=64.6 ps=64.6 $ matched to xmp1c
+xmrl vp_left VSS VP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=12 ad=0.45 as=0.45 pd=3.6 ps=3.6 $ triode, 135 to 147 kohm: with the left half's 1.4 pF a pole near 0.85 MHz, a little under the Y node's
 
 * common-gate NMOS pair, diode on the R_PTAT side
 xmn1c ERR Y n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=41 ps=41 $ cascode half, keeps n1 at the n2 level
@@ -49,17 +54,19 @@ xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 p
 xmn3 VP ERR_IN s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ VP stage, degenerated
 xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ triode, about 100 kohm: sets the stage gm, hence the loop bandwidth; a poly resistor here had a false operating point at hundreds of kV
 
-* compensation, error node dominant; the zero sits near the VP pole
+* compensation, error node dominant; the zero sits under the VP pole
 * A PMOS gate capacitor stays inverted while the error node swings low; an NMOS one collapsed there and the loop fell into a limit cycle.
-xcc1 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor to VDD, 1 pF, inverted over the error node's whole swing
-xcc2 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=41 ps=41 $ gate capacitor, 1 pF
-xmrz zc PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=16 ad=0.38 as=0.38 pd=3.1 ps=3.1 $ triode, about 60 kohm: the zero
+xcc1 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=20.6 ps=20.6 $ gate capacitor to VDD, 0.45 pF, inverted over the error node's whole swing; with the node's wiring, unity gain 250 to 650 kHz
+xmrz zc PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ triode, 330 to 400 kohm: the zero near 1 MHz
 * supply-ramp cancellation
-* The compensation's plate follows VDD, so a fast supply ramp drives about 2 pF times
-* dVDD/dt into the error node. A copy of that current, taken by a gate capacitor on VDD
+* The compensation's plate follows VDD, so a fast supply ramp drives about 0.45 pF times
+* dVDD/dt into the error node. A copy of the ramp current, taken by a gate capacitor on VDD
 * into a diode, is sunk from the error node. A triode leg grounds the diode's node at a
 * steady supply, so the copy is zero there and dies within a few tenths of a microsecond
 * of the ramp's end instead of trailing off in weak inversion.
+* The copy was sized for a 2 pF plate and now exceeds the coupled current, so it holds the
+* error node near VSS during a 1 us ramp until the start-up's floor lifts it. Copies of
+* 0.6 and 0.3 pF settled later on that ramp at ss_cold.
 xch h VDD h VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=12 as=12 pd=81 ps=81 $ gate capacitor on VDD, about 1.2 pF once inverted
 xmh h h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ diode for the ramp current
 xmhr h VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ triode, a few hundred kohm: takes the diode's share below about 0.5 V

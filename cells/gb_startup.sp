@@ -43,11 +43,18 @@ xmpr R PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 p
 xmg Sa R VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ gain stage
 xmgl Sa pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ one bias unit as its load
 xmgpd Sa PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ no injection in power-down
-xmks Sa PWRDN_B Sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ gate capacitor, about 36 fF from the power-down line: release and a supply ramp kick the decision up at once, which one bias unit in weak inversion at ss_cold takes 0.6 us to do
+xmks Sa kick Sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ gate capacitor, about 36 fF from the kick line: release and a supply ramp lift the decision to about 2 V at once, which one bias unit in weak inversion takes 1 us or more to do
 xmkn K Sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xmkp K Sa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xmsn S K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xmsp S K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* kick line for the decision
+* PWRDN_B rises a gate delay before PWRDN falls, and a kick taken from it was drained by
+* xmgpd, still on (0.2 V left on Sa at ff_hot). A local inverter of PWRDN, weak on its
+* rising edge, kicks Sa only once PWRDN is low.
+xmkdn kick PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ kick line at VSS in power-down
+xmkdp kick PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak, so that the line rises over about 10 ns once PWRDN is low
 
 * error-node floor, released by the decision
 * A follower holds the error node at least at the level where the VP stage sinks the

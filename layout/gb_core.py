@@ -29,6 +29,7 @@ FINGER_W_MAX = 16.0
 SEGMENT_L_MAX = 1000.0
 TRACK_W, TRACK_PITCH = 0.36, 0.9
 VIA2_PAD_W, VIA2_PAD_H, MET2_SPACE = 0.28, 0.37, 0.14
+VIA2_W, VIA2_SPACE = 0.2, 0.2
 STRAP_W = 0.2
 SPINE_W, SPINE_PITCH = 0.4, 0.9
 ROW_GAP = 1.5
@@ -181,7 +182,7 @@ class Drawing:
     def via2(self, x, y):
         x, y = self.snap(x), self.snap(y)
         self.rect(MET2, x, y, VIA2_PAD_W, VIA2_PAD_H)
-        self.square(VIA2, x, y, 0.2)
+        self.square(VIA2, x, y, VIA2_W)
 
     def via3(self, x, y):
         x, y = self.snap(x), self.snap(y)
@@ -485,13 +486,17 @@ def main():
             drawing.box(MET3, left, ty - TRACK_W / 2, right, ty + TRACK_W / 2)
             for px, py in nets[net]:
                 drawing.box(MET2, px - STRAP_W / 2, py, px + STRAP_W / 2, ty)
-                drawing.via2(px, ty)
             # Join landing pads of one net that stand closer than the spacing rule, as on a
             # device with neighbouring terminals on one net (a clamp or a tied-off device).
+            # A pad closer than the via spacing to the last via gets no via of its own.
             xs = sorted({px for px, _ in nets[net]})
-            for left_x, right_x in zip(xs, xs[1:]):
-                if right_x - left_x < VIA2_PAD_W + MET2_SPACE:
+            last_via = None
+            for left_x, right_x in zip([None] + xs, xs):
+                if left_x is not None and right_x - left_x < VIA2_PAD_W + MET2_SPACE:
                     drawing.box(MET2, left_x, ty - VIA2_PAD_H / 2, right_x, ty + VIA2_PAD_H / 2)
+                if last_via is None or right_x - last_via >= VIA2_W + VIA2_SPACE:
+                    drawing.via2(right_x, ty)
+                    last_via = right_x
             if net in spine_x:
                 drawing.via3(spine_x[net], ty)
                 spine_points.setdefault(net, []).append(ty)
