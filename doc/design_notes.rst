@@ -326,6 +326,13 @@ extracted core unless a line says otherwise.
      - Pads of one net on one track that stand closer than 0.42 um are
        joined by a metal-2 bar. DRC and LVS pass on that netlist, on a
        form of it with two more devices, and on the netlist in ``cells/``.
+   * - 1 KLayout via2.2 and 1 Magic via2.2 error with the loop rework's
+       netlist (89 devices), on the VDD track above the clamp on B.
+     - The clamp's gate and drain pads, both on VDD, stood 0.39 um apart.
+       The bar joined their pads, but each pad kept its own via 2, 0.19 um
+       from the other.
+     - A pad closer than 0.4 um to the last via 2 on its track gets no via
+       of its own. DRC and LVS pass.
    * - The start-up's threshold pair (one unit and six) sat in the second
        ring of the core's 7 x 7 PNP array, all seven to one side of the
        centre.
@@ -387,10 +394,14 @@ in rows of their own type.
      - one, 7 x 7
      - 283.1 um x 188.8 um
      - 53,440 um^2
-   * - final netlist, each resistor one body (kept)
+   * - final netlist, each resistor one body
      - two, 5 x 5 each
      - 177.0 um x 674.6 um
      - 119,404 um^2
+   * - loop rework (89 devices), each resistor one body (kept)
+     - two, 5 x 5 each
+     - 167.6 um x 688.1 um
+     - 115,345 um^2
    * - final netlist, resistor segments of at most 130 um (not kept)
      - two, 5 x 5 each
      - 177.4 um x 299.0 um
@@ -1176,6 +1187,261 @@ of the pending list, and it is why the ff_hot samples of wakeup_mc sit near
 5 us. The overshoot rule (under 50%) and the re-arm rule (the PTAT drop never
 below about half the threshold after release) are still missed at ss_cold.
 
+Loop bandwidth attempts
+-----------------------
+
+The negative loop runs from the error node through the VP stage to VP and back
+through the PMOS pair. The left half of the pair drives the error node
+directly. The right half's current reaches it only through Y and the NMOS
+pair, with the opposite sign and a larger size. Above the Y node's pole,
+near 1 MHz, the direct path wins, so the cells as merged had a right-half-plane
+zero paired with that pole. AC runs of a working copy of the loop deck that also
+drives a current into the error node (extracted core, tt, 2026-12-25) read the
+drive of the error node from the VP stage's input as 2.4 to 2.6 uS from 10 kHz
+to 1 MHz, while its phase fell to -61 degrees at 400 kHz and -128 degrees at
+1 MHz. That lag, more than the VP pole, put the loop's -180 degrees near
+0.8 MHz, and it is why a stronger VP stage (attempt 1), or a smaller capacitor
+in the first cut, left no margin.
+
+The left half's gates now take VP through a PMOS triode (xmrl, W 1.5 um,
+L 12 um, gate on VSS), 135 to 147 kohm over the corners. With the left half's
+1.4 pF it makes a pole near 0.85 MHz, so both paths reach the error node
+together. The triode carries no DC current, so no operating point moves.
+A triode of L 10 um alone (attempt 2) raised the phase margin to 86 to 89 degrees and the gain
+margin to 18 to 22 dB at an unchanged unity gain. That room then took one
+0.45 pF gate capacitor instead of two of 1 pF, with its zero device at 330 to
+400 kohm (zero near 1 MHz).
+
+The loop alone left the wake-up at ff_hot near 4 us (attempt 6), because the
+start-up's decision S rose 0.9 to 1.7 us after release. A probe of the start-up
+in the wake deck showed that the kick on Sa was lost. PWRDN_B rises a gate
+delay before PWRDN falls, and xmgpd, still on, drained the kick and left 0.2 V
+on Sa at ff_hot, so one bias unit had to charge Sa to the inverter's threshold.
+The kick now comes from a local inverter of PWRDN whose weak pull-up lets its
+output rise only once PWRDN is low. Sa then reaches 1.7 to 2.2 V within 30 ns
+of release, and S rises 0.1 to 0.4 us after release at every corner. The kick
+alone (attempt 7) misses ramp_fast at ff_hot, where the loop's last approach
+is still slow.
+
+Every attempt was run with ``signoff sim signoff/grove_bias.toml loop wake
+ramp_fast --corner tt,ss_cold,ff_hot --samples 0`` on the extracted core
+(``make layout`` before each run), 2026-12-25. Attempts 1 and 2 ran the loop
+bench only. Each figure reads tt / ss_cold / ff_hot, and "-" means not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 12 12 12 12
+
+   * - Attempt
+     - Change
+     - Unity gain, kHz
+     - Phase margin, deg
+     - Gain margin, dB
+     - wake, us
+     - ramp_fast, us
+   * - 0
+     - None (the cells as merged)
+     - 173 / 253 / 102
+     - 73.9 / 68.0 / 78.7
+     - 9.3 / 7.8 / 11.4
+     - 4.41 / 4.67 / 4.91
+     - 3.71 / 4.07 / 4.99
+   * - 1
+     - VP-stage degeneration halved (xmr3 W 1.4 um)
+     - 374 / 615 / 195
+     - 52.5 / 31.6 / 67.3
+     - 4.1 / 2.3 / 6.5
+     - -
+     - -
+   * - 2
+     - Left half's gates through a triode, W 1.5 um, L 10 um
+     - 167 / 242 / 99
+     - 87.4 / 86.1 / 88.7
+     - 19.7 / 18.0 / 22.4
+     - -
+     - -
+   * - 3
+     - 2 with the degeneration halved (xmr3 and its start-up replica xmcr
+       W 1.4 um)
+     - 330 / 519 / 182
+     - 81.7 / 75.0 / 86.1
+     - 14.5 / 12.3 / 17.5
+     - 4.15 / 3.97 / 5.47
+     - 3.23 / 3.00 / 4.33
+   * - 4
+     - 3 with one 1 pF capacitor (xcc2 out) and the positive loop at 0.1
+       (xmp4 W 1.26 um)
+     - 445 / 661 / 260
+     - 68.3 / 60.5 / 75.6
+     - 13.5 / 11.5 / 16.5
+     - 3.30 / 3.36 / 4.46
+     - 2.67 / 3.36 / 2.70
+   * - 5
+     - 2 with the degeneration as merged, 0.36 pF (xcc1 W 8 um, xcc2 out),
+       zero device W 0.42 um, L 20 um, positive loop at 0.1
+     - 402 / 574 / 242
+     - 69.3 / 63.3 / 75.8
+     - 13.9 / 12.0 / 16.6
+     - 3.37 / 4.05 / 4.36
+     - 2.67 / 3.89 / 2.10
+   * - 6
+     - 5 with 0.45 pF (xcc1 W 10 um), zero device W 0.5 um, L 20 um
+     - 367 / 528 / 220
+     - 72.7 / 67.3 / 78.5
+     - 14.5 / 12.7 / 17.2
+     - 2.91 / 3.87 / 4.05
+     - 2.42 / 3.79 / 2.13
+   * - 7
+     - Start-up kick from a local inverter of PWRDN, the loop as merged
+     - 173 / 253 / 102
+     - 73.9 / 68.0 / 78.7
+     - 9.3 / 7.8 / 11.4
+     - 3.81 / 3.89 / 2.98
+     - 3.50 / 2.62 / 5.27
+   * - 8
+     - 6 and 7, the positive loop at 0.2 as merged
+     - 415 / 595 / 249
+     - 68.3 / 61.7 / 75.5
+     - 13.4 / 11.5 / 16.2
+     - 2.88 / 2.96 / 3.05
+     - 2.32 / 2.27 / 2.26
+   * - 9
+     - 8 with the triode at L 12 um (kept)
+     - 435 / 644 / 254
+     - 72.5 / 63.6 / 79.9
+     - 13.1 / 11.0 / 16.1
+     - 2.55 / 2.90 / 2.82
+     - 2.06 / 2.23 / 2.03
+   * - 10
+     - 9 with the ramp copy at 0.6 pF (xch W 20 um), then 0.3 pF
+       (W 10 um)
+     - -
+     - -
+     - -
+     - 2.96 / 3.23 / 3.01, then 2.92 / 3.87 / 3.98
+     - 2.35 / 3.12 / 2.26, then 1.86 / 3.68 / 1.87
+
+Attempt 4 met every settling row, with wakeup_mc at 3.09 to 3.66 us at ss_cold
+and 4.23 to 4.51 us at ff_hot. It was not kept for two reasons. The halved
+degeneration lowers the error node's operating level by about 0.5 V, which
+raised the PTAT drop by 1.0% to 1.3% (iout at code 32 read 10.085 uA against
+10.051 uA at tt), so the temperature weighting and the trim rows would need
+running again. Three copies of a 0.1 positive loop, the planted fault
+copy_tripled, would give about 0.35 (three times the 0.115 measured), under the
+loop_gain limit, so that fault would no longer be caught. The kept cells leave
+the degeneration and the positive loop as merged, and iout reads exactly what
+it read before (0.51%, 5.07% and 2.05% at tt, ss_cold and ff_hot).
+
+With the other sizes of attempt 8, triodes of L 8, 10, 12 and 15 um gave phase
+margins of 62.9 / 57.0 / 70.6, 68.3 / 61.7 / 75.5, 72.5 / 63.6 / 79.9 and
+75.4 / 62.1 / 85.4 degrees and gain margins of 12.8 / 11.5 / 14.9,
+13.4 / 11.5 / 16.2, 13.1 / 11.0 / 16.0 and 12.3 / 10.2 / 15.2 dB. A longer
+triode delays the left half more than Y delays the right, which adds phase
+lead but lowers the gain margin at ss_cold. L 12 um has the most phase margin
+at ss_cold.
+
+The supply-ramp copy (xch) was sized when the plate carried 2 pF, and it now
+exceeds the coupled current. A probe of the ramp_fast deck showed that it holds
+the error node near VSS from about 0.4 us into the ramp until the start-up's
+floor lifts it. Smaller copies (attempt 10) settled later at ss_cold, so the
+copy is left as it was.
+
+The unity gain at ff_hot is 254 kHz, under the wake-up budget's 400 kHz. The
+loop's gain varies by 2.5 times from ff_hot to ss_cold, mostly in the pair's
+transconductances, so 400 kHz at ff_hot would put ss_cold near 1 MHz, where the
+VP pole and the pole of the two branches leave no 60 degrees. Attempt 4 with
+a smaller capacitor (xcc1 W 14 um, zero device W 0.84 um, L 16 um) reached
+327 kHz at ff_hot, but 825 kHz at ss_cold with 51 degrees. The phase margin
+(60 degrees) and the gain margin (10 dB) of the budget are met at every corner.
+
+The kept cells were run once more at the end, 2026-12-25, on the extracted
+core: ``signoff sim signoff/grove_bias.toml wake ramp_fast ramp_slow loop iq
+ipd --corner tt,ss_cold,ff_hot -j 3 --samples 0`` (51 s), ``signoff sim
+signoff/grove_bias.toml wake --corner ss_cold,ff_hot -j 3`` (10 samples each,
+62 s), ``signoff sim signoff/grove_bias.toml ramp_slow --corner ss_cold -j 3``
+(10 samples, 85 s) and ``signoff run signoff/gb_core.toml`` (SIGNOFF PASS,
+22 s). The figures before come from the run in the previous section, for
+unity gain and ipd from the same benches on the cells as merged, and for
+core_wake and ramp_slow_mc from the CI sign-off run of 2026-12-25. Each cell
+reads before / now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wake, us
+     - 4.41 / 2.55
+     - 4.67 / 2.90
+     - 4.91 / 2.82
+   * - wakeup_mc on 10 samples, us
+     - -
+     - 4.27 to 4.98 / 2.85 to 3.08
+     - 3.37 to 5.34 / 2.70 to 3.30
+   * - ramp_fast, us
+     - 3.71 / 2.06
+     - 4.07 / 2.23
+     - 4.99 / 2.03
+   * - ramp_slow, us
+     - 1.31 / 0.47
+     - 0.82 / 0.24
+     - 2.61 / 0.92
+   * - ramp_slow_mc on 10 samples, us
+     - -
+     - 0.87 worst / 0.18 to 0.32
+     - -
+   * - core_wake (``signoff/gb_core.toml``), us
+     - 3.71 / 2.79
+     - 4.76 / 3.03
+     - 2.82 / 2.46
+   * - core overshoot on wake, %
+     - 36 / 31
+     - 58 / 50 (46 to 52 on the samples)
+     - 11 / 2
+   * - core overshoot on ramp_fast, %
+     - 42 / 37
+     - 59 / 55
+     - 27 / 7
+   * - PTAT drop's low point after release on wake, mV
+     - 52.8 / 51.5
+     - 10.5 / 24.8 (24.3 to 42.8 on the samples)
+     - 71.1 / 70.7
+   * - loop unity gain, kHz
+     - 173 / 435
+     - 253 / 644
+     - 102 / 254
+   * - loop phase margin, deg
+     - 73.9 / 72.5
+     - 68.0 / 63.6
+     - 78.7 / 79.9
+   * - loop gain margin, dB
+     - 9.3 / 13.1
+     - 7.8 / 11.0
+     - 11.4 / 16.1
+   * - positive loop gain
+     - 0.209 / 0.209
+     - 0.206 / 0.206
+     - 0.215 / 0.215
+   * - iq, uA
+     - 53.6 / 53.6
+     - 50.2 / 50.2
+     - 55.2 / 55.2
+   * - ipd, uA
+     - 0.0015 / 0.0016
+     - 0.0009 / 0.0009
+     - 0.063 / 0.063
+
+The start-up's injection at the end of every run above is under 0.09% of the
+core current. The overshoot rule (under 50%) is met on wake at tt and ff_hot
+but missed on some ss_cold samples (up to 52%) and on ramp_fast at ss_cold
+(55%). The re-arm rule (the PTAT drop never below about 18 mV after release)
+is met on wake at every corner and on the 10 ss_cold samples. The faults
+startup_cut and copy_tripled were applied by hand to the kept cells: ramp_slow
+then read 15 us (not settled) at all three corners, and loop_gain 0.62 to
+0.64, so both are still caught. signoff's own faults check was not run.
+
 Run times
 ---------
 
@@ -1205,6 +1471,11 @@ Run times
    * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, drawn core
        (run of 2026-12-25)
      - 17.5 minutes, 123 CPU-minutes
+   * - ``signoff sim`` of wake, ramp_fast, ramp_slow, loop, iq and ipd at the
+       three corners, ``-j 3``, extracted core (loop rework)
+     - 51 s, 2.3 CPU-minutes
+   * - ``signoff sim`` of wake on 10 samples at ss_cold and ff_hot, ``-j 3``
+     - 62 s, 2.7 CPU-minutes
 
 In the first cut the trim bench dominated the CPU time (64 DC solves in one
 ngspice run per sample, 33 runs in all). Now the accuracy bench does: three
