@@ -9,6 +9,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 VALUE = re.compile(r"^(\w+) = (\S+)$")
+CORE = "xdut.xopen.xcore"
+
+# Take a solve as released only with the start-up's decision and both follower gates within
+# 1 mV of VSS. Released at a DC point, each sits within microvolts of it, which leaves both
+# followers 2 V below their sources. ngspice's transient fallback stops wherever its record
+# ends and left the decision at 22 mV (every output 3% high) and at -24 mV (0.6 LSB high).
+# Replica followers, as in the wake bench, are not used here because their own mismatch
+# draws move the sample.
+RELEASE_MAX = 1e-3
+
+# output 0 of a solve with the sinks on
+OUTPUT_MIN = 2e-6
+STARTUP = ("startup_decision", "startup_gate", "startup_floor")
 
 # Seed every solve at the operating point, the start-up released and the sinks on. Unseeded, a
 # solve at a corner can land on the false point of the res_xhigh_po body, hundreds of
@@ -16,6 +29,31 @@ VALUE = re.compile(r"^(\w+) = (\S+)$")
 NODESET = (".nodeset v(xdut.xopen.xcore.a)=0.65 v(xdut.xopen.xcore.b)=0.65 v(xdut.xopen.xcore.e8)=0.6 "
            "v(xdut.xopen.xcore.startup_decision)=0 v(xdut.xopen.nb)=1.35 v(xdut.xopen.xtrim.unit_gate)=3.5 "
            "v(xdut.xopen.xtrim.cascode)=1.9 v(xdut.xopen.xtrim.relay)=1.35")
+
+PTAT = f"v({CORE}.b) - v({CORE}.e8)"
+
+# Repeat a refused solve along other paths to the DC point, in this order. SETUP stands for
+# the solve's own lines. A direct Newton solve starts from the nodeset and, for nodes
+# outside it, from the last solution, which a reset clears. It can converge onto the
+# res_xhigh_po body's false point (343 V across R_PTAT); gmin stepping from zero
+# (noopiter) or in finer steps avoided it where every other path returned to it.
+SETUP = "setup"
+RETRIES = (
+    ("option gminsteps=50",),
+    ("option noopiter",),
+    ("option noopiter", "option gminfactor=2"),
+    ("option noopiter", "option gminsteps=50"),
+    ("reset", SETUP),
+    ("reset", SETUP, "option gminsteps=50"),
+    ("option gminsteps=100",),
+    ("option noopiter", "option gminsteps=0"),
+)
+RESTORE = ("option noopiter=0", "option gminsteps=1", "option gminfactor=10")
+
+# Cut ngspice's transient fallback to 10 ns. It takes the end of its record as the operating
+# point, part-settled after its default 10 us, while after 10 ns the core has not started. A
+# solve that only the fallback reaches is then refused and repeated, never taken.
+FALLBACK = "optran 1 1 1 100p 10n 0"
 
 
 def environment():
@@ -46,6 +84,7 @@ def deck(header, netlist, top, body, control):
         NODESET,
         body,
         ".control",
+        FALLBACK,
         control,
         ".endc",
         ".end",
@@ -63,31 +102,33 @@ def set_inputs(code, vdd):
 
 
 def solve_lines(tag, setup):
-    """op and the echo lines of one solve: eight output currents and the PTAT drop.
+    """op and the echo lines of one solve: eight output currents, the PTAT drop and the start-up.
 
-    setup holds the lines that set this solve's temperature and inputs. A solve whose
-    Newton iterations fail falls back to a transient one, which can leave the trim
-    mirror's self-biased loop off or land on the resistor's false point, and a new
-    solve from there returns to it. Such a solve is repeated, up to four times: with
-    finer gmin steps, from a reset circuit, from a reset circuit with finer gmin
-    steps, and from a reset circuit solved first at 27 C and then stepped to its own
-    temperature. setup, whose first line sets the temperature, is issued again after
-    a reset, which drops every set and alter.
+    setup holds the lines that set this solve's temperature and inputs. A solve is
+    taken when output 0 carries at least 2 uA, the PTAT drop is inside its window
+    and the start-up has released. Otherwise it is repeated along each of RETRIES in
+    turn, then once more from a reset circuit solved first at 27 C and stepped to its
+    own temperature. The last solve is echoed whatever it gave, for currents() to judge.
     """
     if not setup or not setup[0].startswith("set temp = "):
         raise ValueError("setup must start by setting the temperature")
-    check = ["let retry = -i(vo0)", "let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)",
-             "if (retry < 2e-6) | (retry_ptat > 0.2)"]
+    check = ["let retry = -i(vo0)", f"let retry_ptat = {PTAT}"]
+    check += [f"let retry_{name} = v({CORE}.{name})" for name in STARTUP]
+    check.append(f"if (retry < {OUTPUT_MIN}) | (retry_ptat < v(ptat_low)) | (retry_ptat > v(ptat_high)) | "
+                 + " | ".join(f"(abs(retry_{name}) > {RELEASE_MAX})" for name in STARTUP))
+    stepped = ["reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0]]
     lines = list(setup) + ["op"]
-    lines += check + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
-    lines += check + ["reset"] + list(setup) + ["op", "end"]
-    lines += check + ["reset"] + list(setup) + ["option gminsteps=50", "op", "option gminsteps=10", "end"]
-    lines += check + ["reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0], "op", "end"]
+    for options in RETRIES + (stepped,):
+        expanded = [line for option in options for line in (setup if option == SETUP else [option])]
+        lines += check + expanded + ["op"] + list(RESTORE) + ["end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')
-    lines.append("let ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)")
+    lines.append(f"let ptat = {PTAT}")
     lines.append(f'echo "{tag}_ptat = $&ptat"')
+    for name in STARTUP:
+        lines.append(f"let {name} = v({CORE}.{name})")
+        lines.append(f'echo "{tag}_{name} = $&{name}"')
     for edge in ("low", "high"):
         lines.append(f"let window_{edge} = v(ptat_{edge})")
         lines.append(f'echo "{tag}_ptat_{edge} = $&window_{edge}"')
@@ -113,14 +154,20 @@ def run(folder, name, text, start_file=True):
 
 
 def currents(values, tag, count=8):
-    """Output currents of one solve, checked for a core at its operating point."""
+    """Output currents of one solve, checked for a core at its operating point and a released start-up."""
     try:
         ptat, low, high = (values[f"{tag}_ptat{edge}"] for edge in ("", "_low", "_high"))
+        startup = {name: values[f"{tag}_{name}"] for name in STARTUP}
     except KeyError as missing:
         sys.exit(f"{tag}: solve printed no {missing}")
     if not low <= ptat <= high:
         sys.exit(f"{tag}: core not at its operating point (PTAT drop {ptat:.4g} V, "
                  f"window {low:.4g} to {high:.4g} V)")
+    if not values.get(f"{tag}_o0", 0) >= OUTPUT_MIN:
+        sys.exit(f"{tag}: output 0 carries {values.get(f'{tag}_o0', 0):.4g} A, under {OUTPUT_MIN:g} A")
+    held = [f"{name} {value:.4g} V" for name, value in startup.items() if not abs(value) <= RELEASE_MAX]
+    if held:
+        sys.exit(f"{tag}: start-up not released ({', '.join(held)}, at most {RELEASE_MAX:g} V)")
     try:
         return [values[f"{tag}_o{output}"] for output in range(count)]
     except KeyError as missing:

@@ -1,0 +1,108 @@
+"""Command-bench solves."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import simulate  # noqa: E402
+
+
+def solve_values(tag="c5", ptat=0.0527, **startup):
+    values = {f"{tag}_o{output}": 7.7e-6 for output in range(8)}
+    values.update({f"{tag}_ptat": ptat, f"{tag}_ptat_low": 0.0403, f"{tag}_ptat_high": 0.0672})
+    values.update({f"{tag}_{name}": 9e-9 for name in simulate.STARTUP})
+    values.update({f"{tag}_{name}": value for name, value in startup.items()})
+    return values
+
+
+def refusal(values, tag="c5"):
+    with pytest.raises(SystemExit) as caught:
+        simulate.currents(values, tag)
+    return str(caught.value.code)
+
+
+def test_released_solve_is_taken():
+    print("solve: a core at its operating point with the start-up released gives its currents")
+    assert simulate.currents(solve_values(), "c5") == [7.7e-6] * 8
+
+
+def test_held_start_up_is_refused():
+    print("solve: a decision or follower gate off VSS, either way, fails the run")
+    for name, value in (("startup_decision", 0.022364), ("startup_decision", -0.0243542),
+                        ("startup_gate", 0.00879), ("startup_floor", 4.5)):
+        message = refusal(solve_values(**{name: value}))
+        assert "start-up not released" in message and name in message, (name, value)
+
+
+def test_off_point_is_still_refused():
+    print("solve: the PTAT window still fails a false point and a core short of its current")
+    for ptat in (343.5, 0.011):
+        assert "not at its operating point" in refusal(solve_values(ptat=ptat))
+
+
+def test_outputs_off_are_refused():
+    print("solve: a core at its point with the sinks off fails the run")
+    values = solve_values()
+    values["c5_o0"] = -2.7e-10
+    assert "output 0 carries" in refusal(values)
+
+
+def test_missing_start_up_value_is_refused():
+    print("solve: a solve that printed no start-up node fails the run")
+    values = solve_values()
+    del values["c5_startup_gate"]
+    assert "printed no" in refusal(values)
+
+
+def test_retries_take_different_paths():
+    print("solve: each retry differs from the first solve and from the others")
+    attempts = [()] + [tuple(options) for options in simulate.RETRIES]
+    assert len(set(attempts)) == len(attempts)
+    lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
+    assert lines.count("op") == len(attempts) + 2
+    assert lines.count("option noopiter=0") == len(attempts)
+    for index, line in enumerate(lines):
+        if line == "reset":
+            assert lines[index + 1].startswith("set temp = "), "a reset must be followed by the solve's setup"
+
+
+def test_last_retry_steps_from_27_c():
+    print("solve: the last retry solves at 27 C, then at the solve's own temperature")
+    lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
+    last = max(index for index, line in enumerate(lines) if line == "reset")
+    assert lines[last + 1:last + 6] == ["set temp = 27", "alter vdd dc = 5.0", "op", "set temp = -40", "op"]
+
+
+def test_retry_condition_matches_the_final_check():
+    print("solve: a retry is asked for on the window and on every start-up node, both signs")
+    lines = simulate.solve_lines("c5", ["set temp = 27"])
+    conditions = [line for line in lines if line.startswith("if ")]
+    assert len(conditions) == len(simulate.RETRIES) + 1
+    for condition in conditions:
+        assert f"retry < {simulate.OUTPUT_MIN}" in condition
+        assert "v(ptat_low)" in condition and "v(ptat_high)" in condition
+        for name in simulate.STARTUP:
+            assert f"abs(retry_{name}) > {simulate.RELEASE_MAX}" in condition
+
+
+def test_setup_must_set_the_temperature():
+    print("solve: a setup without its temperature first is refused")
+    with pytest.raises(ValueError):
+        simulate.solve_lines("c5", ["alter vdd dc = 5.0"])
+
+
+def test_deck_adds_no_kit_device():
+    print("solve: the deck adds no kit device, whose mismatch draws would move the sample")
+    text = simulate.deck("header.spice", "cells.spice", ROOT / "cells/grove_bias.sp", "", "op")
+    lines = text.splitlines()
+    for line in list(lines):
+        words = line.split()
+        if words and words[0].lower() == ".include" and words[1].startswith(str(ROOT / "benches")):
+            lines += Path(words[1]).read_text().splitlines()
+    devices = [line for line in lines if re.match(r"^\s*x", line, re.I) and "sky130_fd_pr__" in line]
+    assert devices == []
+    assert simulate.FALLBACK in lines
