@@ -18,10 +18,10 @@ CORE = "xdut.xopen.xcore"
 # Replica followers, as in the wake bench, are not used here because their own mismatch
 # draws move the sample.
 RELEASE_MAX = 1e-3
-
-# output 0 of a solve with the sinks on
-OUTPUT_MIN = 2e-6
 STARTUP = ("startup_decision", "startup_gate", "startup_floor")
+
+# output 0 with the sinks on
+OUTPUT_MIN = 2e-6
 
 # Seed every solve at the operating point, the start-up released and the sinks on. Unseeded, a
 # solve at a corner can land on the false point of the res_xhigh_po body, hundreds of
@@ -35,8 +35,8 @@ PTAT = f"v({CORE}.b) - v({CORE}.e8)"
 # Repeat a refused solve along other paths to the DC point, in this order. SETUP stands for
 # the solve's own lines. A direct Newton solve starts from the nodeset and, for nodes
 # outside it, from the last solution, which a reset clears. It can converge onto the
-# res_xhigh_po body's false point (343 V across R_PTAT); gmin stepping from zero
-# (noopiter) or in finer steps avoided it where every other path returned to it.
+# res_xhigh_po body's false point (343 V across R_PTAT), which gmin stepping from zero
+# (noopiter) or in finer steps avoided where every other path returned to it.
 SETUP = "setup"
 RETRIES = (
     ("option gminsteps=50",),

@@ -1054,6 +1054,129 @@ wake-up row or ramp_fast at ss_cold.
        The attempts above print no such error at ss_cold.
      - Open.
 
+Solver
+------
+
+The trim and accuracy benches solve the whole macro at DC, one ``op`` for each
+code or for each temperature and supply, in one ngspice run per part
+(``benches/simulate.py``). A solve is taken only when all of the following hold:
+
+- output 0 carries at least 2 uA,
+- the R_PTAT drop is inside the window of ``benches/ptat.sp``,
+- the start-up has released: startup_decision, startup_gate and startup_floor
+  are each within 1 mV of VSS.
+
+Released at a DC point, those three nets sit within microvolts of VSS, which
+leaves both floor followers about 2 V below their sources. Any other solve is
+repeated along the other solver paths listed in ``RETRIES``, then once from a
+reset circuit solved at 27 C and stepped to its own temperature. A solve that no
+path brings to a released operating point stops the run, so the part gives no
+value and the row reads it as not measured. ngspice's transient fallback, which
+takes the end of a short transient as the operating point when Newton, gmin and
+source stepping all fail, is cut to 10 ns, where the core has not started, so
+that such a solve is always refused.
+
+Note that ngspice starts each ``op`` from the nodeset and, for every node
+outside it, from the last solution. Repeating a solve with the same options
+therefore returns the same point unless a reset or another solve came between.
+
+Figures below are from the extracted core (``make layout``), run with ``signoff
+sim signoff/grove_bias.toml BENCH --corner CORNER --samples 10 -j 2`` on
+2026-12-25, or with single points of the same decks on a copy of a sample's run
+folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - trim_monotonic: one reversal at tt sample 9, code 5 to 6, -1.2 LSB.
+     - At code 5 Newton, gmin and source stepping all failed, and ngspice took
+       the end of its default 10 us transient as the operating point. That
+       state was part-settled: the decision at 22 mV instead of 9 nV, the
+       follower gate at 8.8 mV, K 1.4 mV above VDD and every output 3.3% high
+       (7.881 uA against 7.708 uA). The checks of the time (output 0, PTAT
+       drop under 0.2 V, PTAT window) passed it. Code 5 solved alone gives
+       the same state.
+     - The start-up release check, and the transient fallback cut to 10 ns.
+       The first retry (finer gmin steps) reaches 7.708 uA. Sample 6 had the
+       same fault at code 2 (decision at -24 mV, output 0 0.56 LSB high, no
+       reversal), so the check takes the magnitude.
+   * - iout_trimmed_rtc_mc: ss_cold sample 6 gave no value. In the combined
+       view at -40 C and 5.0 V the solve read 343.5 V across R_PTAT (B at
+       263 V, E8 at -80 V) through every retry.
+     - The direct Newton solve from the nodeset converges onto the
+       res_xhigh_po body's false point, and every retry began with the same
+       direct solve. Because that solve converges, gmin stepping never ran.
+       The junction clamps on B and E8 do not hold them, because the kit's
+       MOS body resistance sits between each junction and its rail and
+       carries the loop's current (the clamps' internal body nodes read
+       14.8 V and -9.9 V).
+     - A retry that starts in gmin stepping (``option noopiter``) reaches
+       9.077 uA at that point.
+   * - A first set of four retries without resets solved sample 6 but left 3
+       of 10 samples at ss_cold without a value, and sample 2 read 100.003%
+       in the combined view.
+     - The old retries had taken the 10 us transient fallback's state, which
+       is up to 0.8% off (sample 10, -40 C, 4.5 V: 9.0087 uA against
+       9.0805 uA at the DC point); cut to 10 ns it is refused, so more
+       solves need another path. A reset and the 27 C step are distinct
+       paths after all, because of the last-solution start noted above. The
+       final check did not look at the outputs, so a solve with the sinks off
+       and the drop inside its window was taken.
+     - Nine retries in all (finer dynamic gmin steps, noopiter with finer
+       gmin steps, the old resets and the 27 C step among them), and the
+       final check refuses output 0 under 2 uA.
+   * - iout_trimmed_rtc_mc: ss_cold sample 7 gives no value. In the restored
+       view at 75 C and 4.5 V every path ends with the start-up on (decision
+       4.5 V, gate 3.05 V) and the core at its point (10.049 uA, drop
+       62.1 mV).
+     - The circuit. A PD-release transient in the same deck, so with the same
+       part, fires the start-up, overshoots, releases, undershoots to 5.6 mV,
+       fires again and then never releases: the decision is still at 4.5 V
+       after 30 us at -40, 75 and 125 C and 4.5 V. It releases at 27 C and
+       4.5 V, at 75 C and 5.5 V, and in the plain view at 75 C and 4.5 V. Held
+       at the operating point, the drop exceeds the threshold pair's delta-VBE
+       by 5.5 mV at -40 C and 6.7 mV at 75 C, so the comparator's offset in
+       its injecting state is larger than the margin between VT ln 8 and
+       VT ln 6. The first firing ends only because of the overshoot.
+     - Open (circuit). The comparator needs more release margin or less
+       offset, for example a 1:5 threshold pair while injecting (VT ln 5,
+       9.4 mV of margin at -40 C) and a larger NMOS mirror (xml and xmo are
+       W 2 um, L 8 um, 16 um^2, the smallest area in the comparator). Not
+       changed here.
+
+The attempts at the two faults, in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Attempt
+     - Result
+   * - Start-up release check only, with the injection read from replica
+       followers as in the wake bench (``benches/core_probe.sp``), bounded
+       at 0.1% of the core current
+     - Not kept. The replicas' own mismatch draws moved the part: the same
+       solve at ss_cold sample 6 (combined view, -40 C, 4.5 V) read
+       9.0825 uA instead of 9.0701 uA, and 9.2785 uA with the replicas
+       placed first in the deck. The check now reads the three start-up nets.
+   * - A ``dc temp`` sweep from 27 C to -40 C at 5.0 V, for continuation
+     - Reached 9.077 uA at -40 C for ss_cold sample 6, but 48 of 68 steps of
+       1 C fell back to a full solve with gmin stepping from zero, so the
+       sweep is no continuation. In steps of 0.1 C from 27 C to 20 C, 47 of
+       71 steps fell back, the run took 2.6 minutes and ended with the
+       start-up on and 11 mV across R_PTAT. Not used.
+   * - Four retries without resets (finer gmin steps, noopiter, both, source
+       stepping alone), window and release in the retry condition, fallback
+       cut to 10 ns
+     - trim at tt: 0 reversals on 10 samples. accuracy at ss_cold: 3 of 10
+       samples without a value, sample 2 at 100.003% (entry above).
+   * - Nine retries and the output check (in the bench)
+     - See the results below.
+
 Run times
 ---------
 
