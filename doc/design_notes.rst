@@ -1121,7 +1121,7 @@ folder.
        in the combined view.
      - The old retries had taken the 10 us transient fallback's state, which
        is up to 0.8% off (sample 10, -40 C, 4.5 V: 9.0087 uA against
-       9.0805 uA at the DC point); cut to 10 ns it is refused, so more
+       9.0805 uA at the DC point). Cut to 10 ns it is refused, so more
        solves need another path. A reset and the 27 C step are distinct
        paths after all, because of the last-solution start noted above. The
        final check did not look at the outputs, so a solve with the sinks off
@@ -1169,13 +1169,56 @@ The attempts at the two faults, in order:
        sweep is no continuation. In steps of 0.1 C from 27 C to 20 C, 47 of
        71 steps fell back, the run took 2.6 minutes and ended with the
        start-up on and 11 mV across R_PTAT. Not used.
-   * - Four retries without resets (finer gmin steps, noopiter, both, source
-       stepping alone), window and release in the retry condition, fallback
-       cut to 10 ns
-     - trim at tt: 0 reversals on 10 samples. accuracy at ss_cold: 3 of 10
-       samples without a value, sample 2 at 100.003% (entry above).
+   * - Release check on the three nets (above 1 mV refused), the window in
+       the retry condition, and four retries without resets (finer gmin
+       steps, noopiter, both, source stepping alone)
+     - trim at tt: 0 reversals on 10 samples, but sample 6's code 2, with
+       the decision at -24 mV, was still taken.
+   * - The same, the check on the magnitude, and the fallback cut to 10 ns
+     - accuracy at ss_cold: 3 of 10 samples without a value, and sample 2 at
+       100.003% (entry above).
    * - Nine retries and the output check (in the bench)
-     - See the results below.
+     - The results below.
+
+With the bench as it stands, the rows read as follows. The figures before come
+from the sign-off run of 2026-12-25 listed in the pending file, and those after
+from ``signoff sim`` of 2026-12-25, both on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - trim_monotonic
+     - tt, 10 samples
+     - 1 reversal (sample 9)
+     - 0 reversals
+   * - trim_monotonic
+     - ss_cold, 10 samples
+     - 0 reversals
+     - 0 reversals
+   * - trim_monotonic
+     - ff_hot, 10 samples
+     - 0 reversals
+     - 0 reversals
+   * - iout_trimmed_rtc_mc
+     - ss_cold, 10 samples
+     - no value for sample 6
+     - 5.08% worst (sample 8) over 9 samples, and no value for sample 7
+       (held start-up, entry above)
+   * - iout_trimmed_rtc_mc
+     - ff_hot, 10 samples
+     - no value for one sample
+     - 4.75% worst (sample 10) over 9 samples, and no value for sample 7,
+       held at 125 C and 4.5 V in the restored view as at ss_cold
+
+The same transient at ff_hot for sample 7 (restored view, 125 C, 4.5 V) rises
+to the operating point without overshoot and holds the decision at 4.5 V to
+30 us, and at 27 C and 5.0 V it releases. Both parts without a value are the
+same draw, sample 7.
 
 Run times
 ---------
@@ -1196,6 +1239,12 @@ Run times
    * - The same on the redesigned, extracted core with iout_trimmed_rtc_mc
      - 14 to 16 minutes, about 110 CPU-minutes; the accuracy bench's 23
        runs take most of it
+   * - ``signoff sim ... trim --samples 10 -j 2``, extracted core (nominal
+       part and 10 samples)
+     - at tt 11.2 minutes with the old retries and 10.0 minutes now, at
+       ss_cold 11.5 minutes and at ff_hot 7.4 minutes now
+   * - ``signoff sim ... accuracy --samples 10 -j 2``, extracted core, now
+     - 12.7 minutes at ss_cold, 10.0 minutes at ff_hot
    * - ``make layout``
      - about 2 s
    * - ``signoff run signoff/gb_core.toml``, whole (drawn checks, core_wake
