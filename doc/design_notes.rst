@@ -1442,6 +1442,128 @@ startup_cut and copy_tripled were applied by hand to the kept cells: ramp_slow
 then read 15 us (not settled) at all three corners, and loop_gain 0.62 to
 0.64, so both are still caught. signoff's own faults check was not run.
 
+Branch-imbalance attempts
+-------------------------
+
+The NMOS pair's offset adds to delta-VBE, so at -40 C, where the PTAT share is
+near 15% of the branch current, it moves the PNP currents apart by the offset
+over VT times that share. With 8.2 mV um for the 5 V NMOS and the area of the
+L 16 um halves, the budget at ss_cold reads as follows. The PMOS pair (0.24%)
+and the R_VBE pair (0.13%) are the terms of the design review's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS pair and cascodes, W
+     - W L of one half
+     - Pair offset sigma
+     - Offset over VT at -40 C
+     - NMOS term
+     - Total (root sum of squares)
+   * - 20 um (the cells)
+     - 320 um^2
+     - 0.65 mV
+     - 3.23%
+     - 0.48%
+     - 0.55%
+   * - 40 um
+     - 640 um^2
+     - 0.46 mV
+     - 2.28%
+     - 0.34%
+     - 0.44%
+   * - 60 um
+     - 960 um^2
+     - 0.37 mV
+     - 1.86%
+     - 0.28%
+     - 0.39%
+
+The 0.4% budget needs at least W 56 um (0.398%). A wider pair triples the gate
+capacitance on Y, so the Y node's pole falls by about the same factor, and the
+triode xmrl that holds the left half back to Y's timing must be retuned. The
+kit's 5 V PMOS has no model bin beyond L 20 um (ngspice found no model for
+xmrl at L 24 and 36 um), so a slower triode is made narrower at L 20 um.
+
+Every attempt was run with ``signoff sim signoff/grove_bias.toml loop wake
+ramp_fast ramp_slow iq iout --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on
+the extracted core (``make layout`` before each run), 2026-12-25, and attempt 3
+also with ``signoff sim signoff/grove_bias.toml wake --corner ss_cold,ff_hot
+-j 2`` (10 samples each). The xmrl sizes were chosen with the loop bench alone
+(``signoff sim`` of loop, same corners). Unity gain was read off each loop
+run's return-ratio data with the bench's own functions. Each figure reads
+tt / ss_cold / ff_hot. Row 0 is the final run of the loop bandwidth attempts. The positive loop gain (0.209 / 0.206 / 0.215) and
+iq (53.6 / 50.1 / 55.2 uA) did not move in any attempt, and iout read 0.42% to
+0.44% at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 11 11 11 11 11 11
+
+   * - Attempt
+     - Change
+     - Unity gain, kHz
+     - Phase margin, deg
+     - Gain margin, dB
+     - wake, us
+     - ramp_fast, us
+     - ramp_slow, us
+   * - 0
+     - None (W 20 um, xmrl W 1.5 um, L 12 um)
+     - 435 / 644 / 254
+     - 72.5 / 63.6 / 79.9
+     - 13.1 / 11.0 / 16.1
+     - 2.55 / 2.90 / 2.82
+     - 2.06 / 2.23 / 2.03
+     - 0.47 / 0.24 / 0.92
+   * - 1
+     - W 60 um, xmrl as it is
+     - -
+     - 29.9 / 26.4 / 39.4
+     - 5.7 / 5.8 / 6.8
+     - 14.90 / 14.98 / 7.76
+     - 15.0 / 15.0 / 7.25
+     - 0.23 / 0 / 0.58
+   * - 2
+     - W 60 um, xmrl W 1.3 um, L 20 um
+     - 439 / 578 / 288
+     - 49.6 / 41.2 / 60.5
+     - 9.7 / 8.3 / 11.9
+     - 3.94 / 4.57 / 3.93
+     - 3.65 / 3.93 / 3.15
+     - 0.40 / 0.24 / 0.72
+   * - 3
+     - W 40 um, xmrl W 1.5 um, L 16 um
+     - 435 / 590 / 277
+     - 55.8 / 48.2 / 65.2
+     - 10.9 / 9.4 / 13.3
+     - 3.32 / 4.10 / 3.11
+     - 2.67 / 3.16 / 2.20
+     - 0.38 / 0.15 / 0.73
+
+In attempt 1 the core did not settle on wake or ramp_fast at tt and ss_cold
+(11.7% and 13.1% off at the end of the record at ss_cold). For the W 60 um pair,
+triodes of 10, 13, 15, 18, 24 and 33 squares (W 2, 1.5, 1.3, 1.1, 0.84 and
+0.6 um at L 20 um) gave phase margins at ss_cold of 35.1, 40.7, 41.2, 40.1, 36.4
+and 31.8 degrees, so no triode reaches 45 degrees there. With the Y pole below
+the loop's unity gain, the two paths reach the error node together only by
+slowing both. For the W 40 um pair, L 12, 16 and 20 um at W 1.5 um gave 42.9,
+48.2 and 48.1 degrees at ss_cold (at L 12 um the ff_hot sweep started above the
+loop's first pole and gave no figure). L 16 um kept the better gain margin.
+
+Attempt 3 met every nominal row, but not wakeup_mc. At ff_hot the 10 samples
+read 3.03 to 3.23 us. At ss_cold 9 samples read 3.44 to 4.11 us, and sample 8
+did not settle (43.5% off at the end of the record, overshoot 150%, the PTAT
+drop down to 15.6 mV after release, which is near the re-arm level). The core
+overshoot on wake also grew with the pair, to 61 / 74 / 22% in attempt 3 and
+65 / 67 / 26% in attempt 2, against the 50% of the wake-up rules.
+
+No attempt meets both the rows and the budget, so the cells keep the W 20 um
+pair and the budget stays at 0.55%. The wider pair needs a loop whose unity
+gain at ss_cold sits well under the Y node's pole of a W 60 um pair, which the
+loop-bandwidth item (400 kHz at ff_hot with the 2.5 times spread over the
+corners) does not leave.
+
 Model
 -----
 
