@@ -254,16 +254,17 @@ the schematic at ss_cold.
      - 0.24%
    * - NMOS pair offset
      - W 20 um, L 16 + 4 um
-     - 0.65 mV, 3.2% of the PNP current at VT 20 mV
-     - 0.18%
+     - 0.65 mV, 3.2% of the PNP current at VT 20 mV, with a PTAT share
+       near 15% at -40 C
+     - 0.48%
    * - R_VBE pair
-     - w 5.73 um, l 405 um, 94% of the branch current
-     - 0.14%
-     - 0.13%
+     - w 5.73 um, l 502 um, 85% of the branch current at -40 C
+     - 0.12%
+     - 0.10%
    * - Total (root sum of squares)
      -
      -
-     - 0.33%
+     - 0.55%, against 0.4%
 
 The VDS difference between the branches is held small by the self-cascoded
 pairs and is not counted.
