@@ -357,6 +357,16 @@ extracted core unless a line says otherwise.
        4.24 us), but in the whole sign-off they voided the nominal accuracy
        run at tt, 2 of 30 trim and mismatch samples and 15 of 20 accuracy
        samples, so they were not kept.
+   * - After the solver change, R_VBE drawn in two segments of 251 um each
+       and interleaved (A B B A) passed DRC and LVS and shrank the cell to
+       167.6 um x 437.1 um (73,270 um^2), but the accuracy bench at ss_cold
+       gave no value for 5 of 10 samples: "out of range for ^" in a
+       segment's body during the plain sweep (``signoff sim`` of
+       2026-12-25, extracted core).
+     - The same joints as above. The solver's retries do not reach a
+       solve that overflows inside the body expression.
+     - Not kept. R_VBE stays two straight bodies side by side, each
+       resistor one body.
 
 Matching is built in as follows. The PNPs of each subcircuit form their own
 common-centroid array inside a substrate tap ring, 2 um from the next. The
@@ -483,6 +493,30 @@ restored-TC view through ``benches/restored.py``, which builds the same deck on
 a copy of the cells with the kit card's tc1 and tc2 restored. The plain view
 through that script gives exactly the deck bench's figures (loop, iq and iout
 at ss_cold, checked once).
+
+On the final cells (``make crossings``, 2026-12-25, extracted core, 9.4
+minutes, two simulations at a time) every loop, ramp_slow and trim figure is
+met at every crossing, and so is every row at ss_cold and ff_hot. These miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Reading
+   * - ff, 125 C, 4.5 V (ff_hot_4v5)
+     - wake-up, plain and restored-TC view; ramp_fast, restored-TC view
+     - 5.58 us, 6.52 us; 5.89 us
+   * - ss, 125 C, 4.5 V (ss_hot_4v5)
+     - wake-up and ramp_fast, restored-TC view
+     - 6.28 us; 5.71 us
+   * - ff, -40 C, 5.5 V (ff_cold_5v5); ss with res low (ss_res_low)
+     - iq, which the specification states at tt and 27 C only
+     - 71.9 uA; 65.8 uA
+
+iout_typical misses at every crossing but tt, as it must: it is the
+untrimmed output against 10 uA, and the specification states it at tt.
+
 Start-up and wake-up redesign
 -----------------------------
 
