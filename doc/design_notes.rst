@@ -1996,6 +1996,15 @@ Run times
    * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, drawn core
        (run of 2026-12-25)
      - 17.5 minutes, 123 CPU-minutes
+   * - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the
+       model bench, the loop rework and the solver change (run of
+       2026-12-25)
+     - 23.3 minutes; the whole sign-off alone 21.8 minutes and 131
+       CPU-minutes (local run of the same tree)
+   * - ``signoff sim ... model``, one corner on one core
+     - 2.4 minutes at tt, 5.3 minutes at ss_cold, 3.5 minutes at ff_hot
+   * - ``make duty``, 1,000 cycles at each of three corners on the model
+     - about 80 s
    * - ``signoff sim`` of wake, ramp_fast, ramp_slow, loop, iq and ipd at the
        three corners, ``-j 3``, extracted core (loop rework)
      - 51 s, 2.3 CPU-minutes

@@ -30,36 +30,43 @@ grove_bias is a bias-current macro in SKY130 for an automotive sensor interface 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-25, which ended SIGNOFF OPEN (17.5 minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). Worst is the worst corner and, where the row has samples, the worst sample; a row with samples that gave no value reads its worst measured sample, and the pending list says why.
+Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-25, which ended SIGNOFF OPEN (23.3 minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Rows marked model come from the Verilog-A model, fitted at each corner by the model bench of the same run. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). A row with samples gives the range over its 10 fixed-seed mismatch samples. [doc/datasheet.md](doc/datasheet.md) has the same table with the curves, the production trim, the model and the duty-cycled run.
 
-| Row | Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| iout_typical | worst output against 10 uA, code 32, tt | at most 6% | 0.54% | tt | met |
-| iout_trimmed | after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as ngspice reads the combined card | at most 6% | 14.0% | tt | pending (tool) |
-| drift | box drift at tt, as ngspice reads it | at most 200 ppm/C | 1362 ppm/C | tt | pending (tool) |
-| iout_trimmed_rtc | as iout_trimmed, the original card's TC restored | at most 6% | 3.65% | ss_cold | met |
-| drift_rtc | as drift, the original card's TC restored | at most 200 ppm/C | 163 ppm/C | tt | met |
-| drift_rtc_stretch | stretch | at most 100 ppm/C | 163 ppm/C | tt | stretch |
-| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples at ss_cold and ff_hot (project row) | at most 6% | 5.08% over the 18 samples that solved; 2 gave no value | ss_cold sample 8 | pending |
-| trim_error | after one trim, 10 samples per corner | at most 1% | 0.55% | ff_hot sample 8 | met |
-| trim_monotonic | reversals over codes 0 to 63, 10 samples per corner | 0 | 1 | tt sample 9 | pending |
-| untrimmed_spread | code 32 against 10 uA, 10 samples per corner (reported) | none | 20.6% | ff_hot sample 8 | reported |
-| trim_span | code 63 less code 0 over their mean | at least 50% | 50.21% | ss_cold | met |
-| trim_lsb | mean step | at most 0.8% | 0.797% | ff_hot | met |
-| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5% | 0.251% | tt, sigma of 30 samples | met |
-| wakeup | PD release to every output within 1% | at most 5 us | 5.10 us | ss_cold | pending |
-| wakeup_stretch | stretch | at most 2 us | 5.10 us | ss_cold | stretch |
-| wakeup_mc | wake-up, 10 samples at ss_cold (project row) | at most 5 us | 14.48 us | ss_cold sample 9 | pending |
-| ramp_fast | 1 us supply ramp | at most 5 us | 6.39 us | ss_cold | pending |
-| ramp_slow | 100 us supply ramp | at most 5 us | 2.58 us | ff_hot | met |
-| ramp_slow_mc | 100 us ramp, 10 samples at ss_cold (project row) | at most 5 us | 0.87 us | ss_cold sample 9 | met |
-| loop_pm | negative loop, Tian | at least 45 deg | 67.4 deg | ss_cold | met |
-| loop_gain | positive loop, Tian | at most 0.5 | 0.215 | ff_hot | met |
-| iq | supply, PD low, tt | at most 60 uA | 53.6 uA | tt | met |
-| ipd | supply, PD high, ff_hot | at most 1 uA | 0.063 uA | ff_hot | met |
-| model_agreement | Verilog-A model against transistors | at most 1.5% | not built | | pending |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| iout_typical | worst output against 10 uA, code 32, before trim | at most 6 % | 0.514 |  |  | extracted core | met |
+| iout_trimmed | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as signoff's kit reads it | at most 6 % | 14.0 | 13.6 | 13.7 | extracted core | open (tool) |
+| drift | box drift after trim, as signoff's kit reads the resistor | at most 200 ppm/C | 1,362 |  |  | extracted core | open (tool) |
+| drift_stretch | the same, stretch goal | at most 100 ppm/C | 1,362 |  |  | extracted core | stretch, missed |
+| iout_trimmed_rtc | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, original card's TC restored | at most 6 % | 2.49 | 3.68 | 3.46 | extracted core | met |
+| drift_rtc | box drift after trim, original card's TC restored | at most 200 ppm/C | 163 |  |  | extracted core | met |
+| drift_rtc_stretch | the same, stretch goal | at most 100 ppm/C | 163 |  |  | extracted core | stretch, missed |
+| trim_error | output against 10 uA after one trim, 10 samples | at most 1 % | 0.0093 to 0.322 | 0.036 to 0.348 | 0.031 to 0.528 | extracted core | met |
+| trim_monotonic | reversals over codes 0 to 63, 10 samples | at most 0 steps | 0 | 0 | 0 | extracted core | met |
+| untrimmed_spread | output against 10 uA at code 32, 10 samples | none | 0.0093 to 1.95 | 11.1 to 14.3 | 15.6 to 19.5 | extracted core | reported |
+| trim_span | code 63 less code 0, over their mean | at least 50 % | 50.2 | 50.2 | 50.2 | extracted core | met |
+| trim_lsb | mean step | at most 0.8 % | 0.797 | 0.797 | 0.797 | extracted core | met |
+| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5 % | 0.240 (sigma) |  |  | extracted core | met |
+| wakeup | PD release to every output within 1% | at most 5 us | 2.55 | 2.90 | 2.82 | extracted core | met |
+| wakeup_stretch | the same, stretch goal | at most 2 us | 2.55 | 2.90 | 2.82 | extracted core | stretch, missed |
+| ramp_fast | 1 us supply ramp, end of ramp to every output within 1% | at most 5 us | 2.06 | 2.23 | 2.03 | extracted core | met |
+| ramp_slow | 100 us supply ramp, end of ramp to every output within 1% | at most 5 us | 0.472 | 0.235 | 0.924 | extracted core | met |
+| loop_pm | negative loop's phase margin, Tian | at least 45 deg | 72.5 | 63.6 | 79.9 | extracted core | met |
+| loop_gain | positive loop's net DC gain, Tian | at most 0.5 | 0.209 | 0.206 | 0.215 | extracted core | met |
+| iq | supply current, PD low, outputs excluded | at most 60 uA | 53.6 |  |  | extracted core | met |
+| ipd | supply current, PD high | at most 1 uA |  |  | 0.063 | extracted core | met |
+| model_agreement | model against transistors over the temperature and supply sweep | at most 1.5 % | 0.208 | 0.192 | 0.267 | model | met |
+| wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.85 to 3.08 | 2.70 to 3.30 | extracted core | met |
+| ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0.177 to 0.316 |  | extracted core | met |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.12 to 4.24 | 3.75 to 4.60 | extracted core | met |
+| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0032 | 0.010 | 0.0043 | model | met |
+| model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0.00063 | 0.00079 | 0.00053 | model | met |
+| model_charge | model's charge per burst against the transistors' (project row) | at most 10 % | 0.568 | 1.44 | 0.504 | model | met |
+| model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.59 | 3.75 | 3.20 | model | met |
+| model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
+| wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
 
-ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); the accuracy bench also prints the combined card's TC restored as written, with no limit. No release can be cut while ngspice drops the TC. Every row still open is listed, with its reason, in `signoff/pending`, which CI prints.
+ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); the accuracy bench also prints the combined card's TC restored as written, with no limit. No release can be cut while ngspice drops the TC. Every item still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Drawn core
 
@@ -67,14 +74,14 @@ gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in it
 
 | Item | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro (extracted) | at most 5 us | 3.71 us | 4.76 us | 2.82 us | met |
-| gb_core.area_um2 | drawn core, 177.0 um x 674.6 um | none | 119,440 um^2 | | | reported |
+| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro (extracted) | at most 5 us | 2.79 us | 3.03 us | 2.46 us | met |
+| gb_core.area_um2 | drawn core, 167.6 um x 688.1 um | none | 115,345 um^2 | | | reported |
 
 ![gb_core layout](doc/gb_core_layout.png)
 
 ## Using the project
 
-You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11 or newer. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+You need the sign-off tool `signoff` (read `signoff help`), ngspice, OpenVAF, Magic, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11 or newer. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The test command is `make check`, which `.ci/run` calls.
 
 | Command | What it does |
 |---|---|
@@ -82,13 +89,16 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, the SKY130 
 | `make layout` | draws the core into `build/gds/gb_core.gds`; needs Magic and `$PYTHON_EXE` with the klayout module |
 | `make plot` | draws the core and writes `doc/gb_core_layout.png` |
 | `make check` | runs the Python tests, draws the core and runs the whole sign-off on every configuration in `signoff/`; this is what CI runs |
-| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about 8 minutes); logs go to `build/crossings/` |
+| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about 10 minutes); logs go to `build/crossings/` |
+| `make duty` | runs the model bench at each corner, then 1,000 PD cycles on the model at each corner (outside CI, a few minutes); `DUTY_FITS='FOLDER/{corner}'` takes the cards of an earlier model bench run instead; the report goes to `build/duty/duty.md` |
+| `make plots PLOT_RUN=FOLDER` | writes the datasheet's curves into `doc/` from a sign-off run's folder, with matplotlib in a venv of its own under `build/` |
 
-The production trim takes one output's current measured at code 32, 27 C and 5.0 V:
+The production trim takes one output's current measured at code 32, 27 C and 5.0 V, with the output held at 2 V (the procedure is in the datasheet):
 
 ```python
-from grove_bias.trim import trim_code
+from grove_bias.trim import trim_code, trim_range
 code = trim_code(9.62e-6)   # amperes at code 32; returns 0..63, or raises ValueError
+low, high = trim_range()    # 8.0e-6 to 13.476e-6 A, both ends included
 ```
 
 ## Layout of the repository
@@ -96,11 +106,13 @@ code = trim_code(9.62e-6)   # amperes at code 32; returns 0..63, or raises Value
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `gb_trim.sp` is typed out by `scripts/gen_trim.py` |
-| `benches/` | ngspice decks and the command benches (`trim.py`, `accuracy.py`, `restored.py`) with their post scripts |
+| `model/` | the Verilog-A model of the macro, `grove_bias.va` |
+| `benches/` | ngspice decks and the command benches (`trim.py`, `accuracy.py`, `model.py`, `restored.py`) with their post scripts |
 | `benches/crossings/` | the crossing corners and the restored-TC benches that `make crossings` runs |
-| `layout/` | the core's layout script, its Magic device helper and the plot script |
 | `benches/blocks/` | block benches for design work, run with `signoff sim benches/blocks/blocks.toml BENCH` |
-| `grove_bias/` | production trim function, measurement functions, restored-TC resistor generator |
+| `layout/` | the core's layout script, its Magic device helper and the plot script |
+| `grove_bias/` | production trim function, measurement functions, model fits, restored-TC resistor generator |
+| `scripts/` | the trim array's netlist generator and the duty-cycled model run |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, its curves and their generator (`plots.py`), design review and design notes |

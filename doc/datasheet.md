@@ -1,0 +1,212 @@
+# grove_bias datasheet
+
+grove_bias is a bias-current macro in SKY130 for an automotive sensor interface whose analog front end is powered in short bursts. It sinks 10 uA on each of eight cascoded outputs after one production trim at 27 C and 5.0 V and, with the resistor's temperature coefficient as the kit's original card gives it, holds them within 6% from -40 to 125 C and 4.5 to 5.5 V. Its core is an op-amp-less bandgap current core: a 1:8 pnp_05v5 pair develops delta-VBE across R_PTAT, an internal negative loop forces the two branch currents equal, and the PTAT current is summed with a VBE/R current through R_VBE, both of res_xhigh_po. A 6-bit PMOS mirror scales the core current by (94 + code) / 63, and eight cascoded NMOS sinks copy it. PD turns everything off, and the macro then draws leakage only.
+
+## Block diagram
+
+```
+            VDD
+             |
+ PD ---> [gb_pdbuf] --pdown, pdown_b--+------------------+-----------------+
+ TRIM[5:0] -> [gb_pdbuf] x6 --t, tb---|--------+         |                 |
+                                      |        |         |                 |
+                                +-----v------+ | +-------v------+   +------v-----+
+                                |  gb_core   | | |   gb_trim    |   |  gb_sink   |--> IOUT[0]
+                                | dVBE pair  |VP| 6-bit PMOS    |NB |  x8, each  |--> ...
+                                | + VBE/R    |-->| mirror, unit |NC |  cascoded  |--> IOUT[7]
+                                | gb_startup | | | diode, ref.  |-->|            |
+                                +------------+ | +-------^------+   +------------+
+                                               +---------+
+            VSS (substrate, PNP collectors)
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 4.5 to 5.5 V |
+| VSS | ground | also the substrate and every PNP collector |
+| PD | input | power-down, active high; VIL 0.2 VDD, VIH 0.8 VDD |
+| TRIM[5:0] | input | static trim code, TRIM0 the least significant bit; same levels; code 32 is the untrimmed default |
+| IOUT[7:0] | output | 10 uA sinks, specified at 2 V |
+
+The inputs are CMOS and must be driven to a legal level; the benches drive them through 10 kohm.
+
+## Operation
+
+With PD low and VDD between 4.5 and 5.5 V, each output sinks 10 uA into VSS once the part is trimmed. The outputs are specified at 2 V, and each output's conductance there is 0.37 to 0.75 nS over the corners (the model bench's solves at 1.5, 2.0 and 2.5 V). Only the eight outputs held at 2 V together were simulated; an output left open was not.
+
+The core sets a current of about 5 uA per branch from VT ln 8 across R_PTAT and from VBE across R_VBE, with R_VBE 3.8 times R_PTAT. Because both resistors are res_xhigh_po, the output is flat in temperature only if the resistor's own temperature coefficient is the one the weighting was set for (see Resistor temperature coefficient). gb_trim copies the core current with a fixed section of 94 LSB and six binary sections of 1 to 32 LSB, each steered either to the sinks' reference or to a dump, so the core sees the same load at every code. The output current is
+
+    I_out = I_core (94 + code) / 63
+
+and the trim spans plus and minus 25% of the code-32 value in steps of 0.8%.
+
+PD high pulls the core's gate lines to their rails, stops the start-up and turns every sink off. The supply current then falls to leakage (under 0.1 uA at ff_hot).
+
+## Specification
+
+Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, 23.3 minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own, beyond the specification.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| iout_typical | worst output against 10 uA, code 32, before trim | at most 6 % | 0.514 |  |  | extracted core | met |
+| iout_trimmed | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as signoff's kit reads it | at most 6 % | 14.0 | 13.6 | 13.7 | extracted core | open (tool) |
+| drift | box drift after trim, as signoff's kit reads the resistor | at most 200 ppm/C | 1,362 |  |  | extracted core | open (tool) |
+| drift_stretch | the same, stretch goal | at most 100 ppm/C | 1,362 |  |  | extracted core | stretch, missed |
+| iout_trimmed_rtc | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, original card's TC restored | at most 6 % | 2.49 | 3.68 | 3.46 | extracted core | met |
+| drift_rtc | box drift after trim, original card's TC restored | at most 200 ppm/C | 163 |  |  | extracted core | met |
+| drift_rtc_stretch | the same, stretch goal | at most 100 ppm/C | 163 |  |  | extracted core | stretch, missed |
+| trim_error | output against 10 uA after one trim, 10 samples | at most 1 % | 0.0093 to 0.322 | 0.036 to 0.348 | 0.031 to 0.528 | extracted core | met |
+| trim_monotonic | reversals over codes 0 to 63, 10 samples | at most 0 steps | 0 | 0 | 0 | extracted core | met |
+| untrimmed_spread | output against 10 uA at code 32, 10 samples | none | 0.0093 to 1.95 | 11.1 to 14.3 | 15.6 to 19.5 | extracted core | reported |
+| trim_span | code 63 less code 0, over their mean | at least 50 % | 50.2 | 50.2 | 50.2 | extracted core | met |
+| trim_lsb | mean step | at most 0.8 % | 0.797 | 0.797 | 0.797 | extracted core | met |
+| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5 % | 0.240 (sigma) |  |  | extracted core | met |
+| wakeup | PD release to every output within 1% | at most 5 us | 2.55 | 2.90 | 2.82 | extracted core | met |
+| wakeup_stretch | the same, stretch goal | at most 2 us | 2.55 | 2.90 | 2.82 | extracted core | stretch, missed |
+| ramp_fast | 1 us supply ramp, end of ramp to every output within 1% | at most 5 us | 2.06 | 2.23 | 2.03 | extracted core | met |
+| ramp_slow | 100 us supply ramp, end of ramp to every output within 1% | at most 5 us | 0.472 | 0.235 | 0.924 | extracted core | met |
+| loop_pm | negative loop's phase margin, Tian | at least 45 deg | 72.5 | 63.6 | 79.9 | extracted core | met |
+| loop_gain | positive loop's net DC gain, Tian | at most 0.5 | 0.209 | 0.206 | 0.215 | extracted core | met |
+| iq | supply current, PD low, outputs excluded | at most 60 uA | 53.6 |  |  | extracted core | met |
+| ipd | supply current, PD high | at most 1 uA |  |  | 0.063 | extracted core | met |
+| model_agreement | model against transistors over the temperature and supply sweep | at most 1.5 % | 0.208 | 0.192 | 0.267 | model | met |
+| wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.85 to 3.08 | 2.70 to 3.30 | extracted core | met |
+| ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0.177 to 0.316 |  | extracted core | met |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.12 to 4.24 | 3.75 to 4.60 | extracted core | met |
+| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0032 | 0.010 | 0.0043 | model | met |
+| model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0.00063 | 0.00079 | 0.00053 | model | met |
+| model_charge | model's charge per burst against the transistors' (project row) | at most 10 % | 0.568 | 1.44 | 0.504 | model | met |
+| model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.59 | 3.75 | 3.20 | model | met |
+| model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
+| wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
+
+Only the two plain-view rows are open, and only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 3.7% of 10 uA at every corner and within 4.6% on every mismatch sample, and the drift at tt is 163 ppm/C. The stretch goals of 100 ppm/C and 2 us are missed.
+
+## Curves
+
+The plots are written by `doc/plots.py` (`make plots PLOT_RUN=FOLDER`) from the run folders of the same sign-off run.
+
+Output 0 against temperature at each corner's own supply and trimmed code, with the original card's TC restored (solid) and as the plain simulation reads the resistor (dashed). The band is 10 uA plus and minus 6%.
+
+![Output current against temperature](iout_temp.png)
+
+Output 0 after PD release and after the end of each supply ramp, at the three corners. The dotted line is the 5 us limit.
+
+![Wake-up and supply ramps](wake.png)
+
+Output 0 against the trim code at 27 C and 5.0 V.
+
+![Trim transfer](trim.png)
+
+## Production trim
+
+You trim each part once, at 27 C and 5.0 V, on output IOUT0:
+
+1. Apply VDD = 5.0 V, PD low, and code 32 on TRIM[5:0] (TRIM5 at VIH, the others at VIL).
+2. Hold IOUT0 at 2.0 V with the tester's source, and wait at least 100 us after the supply and PD are settled.
+3. Measure the current into IOUT0 in amperes.
+4. Call the production trim function with that value. It returns the code, 0 to 63.
+5. Apply the code to TRIM[5:0] as a binary number, TRIM0 the least significant bit, at the legal input levels. The pins are static, so the code must be held by the host chip (fuses, OTP or a register) for as long as the macro is on.
+
+```python
+from grove_bias.trim import trim_code, trim_range
+code = trim_code(9.62e-6)    # amperes at code 32; returns 37
+low, high = trim_range()     # 8.0e-6 to 13.476e-6 A: the currents at code 32 that trim to 63 and 0
+```
+
+The function solves the DAC ratio for the code whose predicted output is nearest 10 uA, rounding half a step up. It accepts currents from 8.0 uA (code 63) to 13.476 uA (code 0), both ends included, and raises ValueError for anything else: a missing, non-numeric, non-finite, zero or negative value, or one outside that range. A value given in microamperes or nanoamperes is far outside the range, and the error says that the current is read in amperes. A part whose code-32 current lies outside the range cannot be trimmed to 10 uA and must be rejected.
+
+## Start-up
+
+The core has two stable states, so a start-up circuit (gb_startup, inside gb_core) lifts it out of its zero state. It compares the drop across R_PTAT with the delta-VBE of a 1:5 PNP pair at equal currents (VT ln 5, 0.77 of the final drop VT ln 8 at every temperature) and, while the drop is below that, puts a floor under the error node and under the NMOS pair's gate line through two source followers. Once the drop passes the threshold, the floors are released and the core reaches its operating point through its own loop. The comparator has hysteresis: after release, half of its threshold pair's tail drops out, so it re-arms only if the drop falls below about half the threshold.
+
+While PD is low the start-up stays armed and draws its bias, a trickle of 1.2 to 1.5 uA mirrored into a few units, which is part of the quiescent current. Once it has released, the followers' gates are held at VSS, and every wake and ramp bench bounds the start-up's injection at the end of its run at under 0.1% of the core current. PD release and a supply ramp kick the decision up through a small gate capacitor, so the start-up acts within a few tenths of a microsecond. A second gate capacitor on VDD copies a fast supply ramp's current into a mirror that holds the error node down while the supply rises, which keeps the core from being dragged far past its operating point on a 1 us ramp. Both draw nothing at a steady supply.
+
+## Resistor temperature coefficient
+
+The kit holds two cards for the res_xhigh_po body that disagree on its temperature coefficient. The design is centred on the kit's original card, tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq) and tc2 = 2.7e-6, about -1470 ppm/C at typical. The combined card, which the sign-off's kit reads, writes the absolute sheet resistance where the original writes its deviation (-2470 ppm/C), and ngspice drops that card's TC altogether, so the plain simulation sees a flat resistor. The accuracy rows are therefore judged with the original card's TC restored (rows ending in _rtc), and the plain rows stand open with a 'tool:' reason. No silicon data here settles which card is right. If the combined card were right, the part would read the sensitivity figures in the table below after trim.
+
+The accuracy bench of the same run also restores the combined card's TC exactly as that card writes it, and prints the result with no limit. This is the sensitivity of the part to the card question:
+
+| View | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| original card restored (judged) | worst output after trim | 2.49% | 3.68% | 3.46% |
+| combined card restored (printed only) | worst output after trim | 11.5% | 13.5% | 8.71% |
+| original card restored (judged) | box drift | 163 ppm/C | 256 ppm/C | 212 ppm/C |
+| combined card restored (printed only) | box drift | 1144 ppm/C | 1325 ppm/C | 961 ppm/C |
+
+If the combined card were right, the part would miss 6% at every corner, and the weighting of R_PTAT against R_VBE would have to be set again for that card.
+
+## Model
+
+model/grove_bias.va is a Verilog-A model of the whole macro for long system runs, with the macro's ports in the same order. You compile it with OpenVAF and load it into ngspice:
+
+```
+openvaf model/grove_bias.va -o grove_bias.osdi
+```
+
+```
+* .spiceinit: osdi grove_bias.osdi
+.include model_params.spice
+Nbias vdd 0 pd t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 o5 o6 o7 gbm
+```
+
+Each output is a current source with the sinks' output conductance,
+
+    I_out = I_core(T, VDD) (nfix + code) / 63 ksink,   I_core = i0 (1 + tc1 dT + tc2 dT^2 + tc3 dT^3) (1 + kv (VDD - 5))
+
+where dT is the temperature less 27 C and code comes from the TRIM pins through a smooth threshold at VDD/2. PD acts through the same threshold. A headroom factor in VDD makes the model sink nothing at low supply, as the macro does. The wake-up is built from two lags and a second-order stage on internal nodes, fitted to the transistors' wake record, and a supply-rate term reproduces the few percent by which the outputs run high while the supply rises. The model draws the idle and power-down supply currents and a fixed charge at each release.
+
+The model bench (`signoff sim signoff/grove_bias.toml model --corner CORNER`) fits every parameter at a corner from solves and transients of the macro on transistors in the restored-TC view, and writes the card into its run folder as model_params.spice, with every value in model_params.json. A card belongs to its corner: it holds that corner's process, supply and temperature terms.
+
+The fitted cards of the same run read as follows (restored-TC view; model_params.json in each model run folder holds the plain view's too):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| i0, core current at 27 C and 5.0 V (uA) | 5.039 | 4.388 | 5.917 |
+| tc1 (ppm/C) | 178 | 334 | 15 |
+| tc2 (1e-6/C^2) | -3.14 | -2.84 | -3.42 |
+| tc3 (1e-9/C^3) | -4.27 | -4.69 | -3.43 |
+| kv (%/V) | 0.115 | 0.099 | 0.163 |
+| nfix (LSB) | 93.99 | 94.00 | 93.99 |
+| ksink | 1.0006 | 1.0016 | 0.9995 |
+| gout (nS) | 0.52 | 0.37 | 0.75 |
+| tau1 = tau2 (us) | 0.43 | 0.54 | 0.70 |
+| w0 (rad/us), zeta | 2.56, 0.60 | 2.03, 0.60 | 1.57, 0.60 |
+| von, vw (V) | 3.00, 0.149 | 2.75, 0.169 | 2.95, 0.146 |
+| ksupply (/V), tsupply (us) | 0.289, 1.07 | 0.294, 0.98 | 0.351, 1.16 |
+| iq (uA), ipd (nA) | 53.8, 1.6 | 45.4, 0.9 | 61.0, 62.6 |
+| qwake (nC) | 1.42 | 1.54 | 2.07 |
+
+The model agrees with the transistors to 0.27% or better over the sweep, its wake-up time to 0.011 us, its settling after the 100 us ramp to 0.001 us, and its charge per burst to 1.5% (project rows above). It does not model noise, supply rejection, mismatch between outputs, the outputs' behaviour below about 1 V, or the core's second state.
+
+## Duty-cycled operation
+
+`make duty` runs the model at each corner through 1,000 PD cycles in one transient, with the cards fitted by the model bench: on times of 6 us and 30 us in turn, off times of 2, 5, 10, 20 and 40 us in turn, PD and TRIM driven at their legal levels through 10 kohm, and the outputs held at 2 V with 5 pF. Settling is each output's last entry into 1% of its DC value after PD release, and a cycle fails if PD rises before that. The run of 2026-12-25 used the cards fitted in that CI run (model figures):
+
+| Corner | Cycles | Worst settling (us) | Failed cycles | Over 5 us | Mean charge per cycle (nC) | Max charge per cycle (nC) |
+|---|---|---|---|---|---|---|
+| tt | 1000 | 2.539 | 0 | 0 | 2.3375 | 2.9660 |
+| ss_cold | 1000 | 3.193 | 0 | 0 | 2.2691 | 2.8101 |
+| ff_hot | 1000 | 4.131 | 0 | 0 | 3.0565 | 3.7898 |
+
+No cycle failed. The charge per cycle is the supply current times the cycle's length plus a fixed charge at each release (qwake), so a burst of length t costs about qwake plus iq times t.
+
+## Drawn core
+
+gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic. It measures 167.6 um x 688.1 um, 115,345 um^2, and `signoff run signoff/gb_core.toml` ends SIGNOFF PASS on it: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, capacitance extraction, and core_wake on the extracted core (2.79, 3.03 and 2.46 us at tt, ss_cold and ff_hot, against 5 us). The PNPs of each subcircuit form a common-centroid array with dummies inside a substrate tap ring, the matched MOS pairs are common-centroid rows with dummies, and R_PTAT and the R_VBE pair are straight bodies at the top of their row. The trim, the sinks and the input buffers are not drawn.
+
+![gb_core layout](gb_core_layout.png)
+
+## Open items
+
+Every item not yet met is listed, with its figure and reason, in `signoff/pending`. In plain words:
+
+- The plain-view rows iout_trimmed (14.0%) and drift (1362 ppm/C) fail because ngspice drops the resistor's temperature coefficient from the card that the sign-off's kit reads. The design is judged with the original card's TC restored, and no release can be cut while this holds.
+- The core overshoots its final current by up to 52% on a PD release and 55% on the 1 us ramp at ss_cold, against the design rule of 50%. Settling is not affected.
+- The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
+- The core loop's unity gain is 254 kHz at ff_hot against the budget's 400 kHz, which tt (435 kHz) and ss_cold (644 kHz) meet (loop bench runs of 2026-12-25, read from their data). Every settling row is met.
+- The R_VBE pair is drawn as two straight bodies side by side, not interleaved, because segmented resistors make the simulator's DC solves fail on the extracted core.
+- Outside the specification's corners, at 125 C and 4.5 V, the wake-up reads 5.58 us (ff) and up to 6.5 us with the original card's TC restored, and the 1 us ramp 5.9 us (`make crossings`). The specification's corners do not include this crossing, but its range does.
