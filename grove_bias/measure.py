@@ -27,18 +27,21 @@ def _vector(values, name, complex_ok=False, flatten=False):
     return array
 
 
-def _scalar(value, name):
+def number(value, name, positive=False):
+    """A finite real number, positive where asked; ValueError otherwise."""
     if value is None:
         raise ValueError(f"{name} is missing")
     if isinstance(value, bool):
         raise ValueError(f"{name} must be a number, got {value!r}")
     try:
-        number = float(value)
+        result = float(value)
     except (TypeError, ValueError):
         raise ValueError(f"{name} must be a number, got {value!r}") from None
-    if not np.isfinite(number):
+    if not np.isfinite(result):
         raise ValueError(f"{name} is not finite: {value!r}")
-    return number
+    if positive and result <= 0:
+        raise ValueError(f"{name} must be positive, got {result!r}")
+    return result
 
 
 def _same_length(first, second, names):
@@ -66,7 +69,7 @@ def box_drift_ppm_c(temps_c, currents, nominal=None):
     span_c = temps.max() - temps.min()
     if span_c <= 0:
         raise ValueError("temperatures must span more than one value")
-    reference = values.mean() if nominal is None else _scalar(nominal, "nominal current")
+    reference = values.mean() if nominal is None else number(nominal, "nominal current")
     if reference <= 0:
         raise ValueError(f"nominal current must be positive, got {reference!r}")
     return float((values.max() - values.min()) / (reference * span_c) * 1e6)
@@ -75,7 +78,7 @@ def box_drift_ppm_c(temps_c, currents, nominal=None):
 def worst_error_pct(currents, target):
     """Largest |I - target| / target over every value, in percent."""
     values = _vector(currents, "currents", flatten=True)
-    target = _scalar(target, "target current")
+    target = number(target, "target current")
     if target <= 0:
         raise ValueError(f"target current must be positive, got {target!r}")
     return float(np.max(np.abs(values - target)) / target * 100)
@@ -111,9 +114,9 @@ def settling_time(t, y, final, band=0.01, t0=0.0):
     wave = _vector(y, "waveform")
     _same_length(time, wave, ("time", "waveform"))
     _increasing(time, "time")
-    final = _scalar(final, "final value")
-    band = _scalar(band, "band")
-    t0 = _scalar(t0, "start time")
+    final = number(final, "final value")
+    band = number(band, "band")
+    t0 = number(t0, "start time")
     if final == 0:
         raise ValueError("final value is zero, so the band has no width")
     if not 0 < band < 1:
@@ -153,7 +156,7 @@ def injection_share_pct(t, injected, core, tail=0.5e-6):
     _same_length(time, injection, ("time", "injected current"))
     _same_length(time, current, ("time", "core current"))
     _increasing(time, "time")
-    tail = _scalar(tail, "tail")
+    tail = number(tail, "tail")
     if not 0 < tail < time[-1] - time[0]:
         raise ValueError(f"tail {tail!r} must be positive and shorter than the record")
     end = time >= time[-1] - tail

@@ -67,22 +67,6 @@ def _rows(values, name):
     return _currents(values, name, ndim=2 if dimensions == 2 else 1)
 
 
-def _scalar(value, name, positive=False):
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, got {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} is not finite: {value!r}")
-    if positive and number <= 0:
-        raise ValueError(f"{name} must be positive, got {number!r}")
-    return number
-
-
 def _same_length(arrays, names):
     lengths = {len(array) for array in arrays}
     if len(lengths) != 1:
@@ -99,7 +83,7 @@ def _increasing(values, name):
 def core_current(params, temps_c, vdds):
     """I_core of the model at each temperature and supply."""
     try:
-        i0, tc1, tc2, tc3, kv = (_scalar(params[name], name) for name in ("i0", "tc1", "tc2", "tc3", "kv"))
+        i0, tc1, tc2, tc3, kv = (measure.number(params[name], name) for name in ("i0", "tc1", "tc2", "tc3", "kv"))
     except (KeyError, TypeError):
         raise ValueError("params must hold i0, tc1, tc2, tc3 and kv") from None
     delta = _array(np.atleast_1d(temps_c), "temperatures") - REFERENCE_TEMP_C
@@ -168,9 +152,9 @@ def fit_sink(output, core, nfix, code=CENTRE_CODE):
     values = _rows(output, "output currents")
     if values.ndim == 2:
         raise ValueError(f"output currents must be one value per output, got shape {values.shape}")
-    core = _scalar(core, "core current", positive=True)
-    nfix = _scalar(nfix, "nfix", positive=True)
-    code = _scalar(code, "code")
+    core = measure.number(core, "core current", positive=True)
+    nfix = measure.number(nfix, "nfix", positive=True)
+    code = measure.number(code, "code")
     if not 0 <= code < 64:
         raise ValueError(f"code {code} is outside 0..63")
     return float(np.mean(values) / (core * (nfix + code) / CODE_DIVISOR))
@@ -206,14 +190,14 @@ def chain_response(time, drive, tau1, tau2, w0, zeta, toff=TOFF):
     t = _array(time, "time")
     _increasing(t, "time")
     if np.ndim(drive) == 0:
-        u = np.full(t.shape, _scalar(drive, "drive"))
+        u = np.full(t.shape, measure.number(drive, "drive"))
     else:
         u = _array(drive, "drive")
         _same_length((t, u), ("time", "drive"))
-    tau1, tau2, w0 = (_scalar(value, name, positive=True) for value, name in
+    tau1, tau2, w0 = (measure.number(value, name, positive=True) for value, name in
                       ((tau1, "tau1"), (tau2, "tau2"), (w0, "w0")))
-    zeta = _scalar(zeta, "zeta", positive=True)
-    toff = _scalar(toff, "toff", positive=True)
+    zeta = measure.number(zeta, "zeta", positive=True)
+    toff = measure.number(toff, "toff", positive=True)
     if t.size == 1:
         return np.zeros(1)
     constant = bool(np.all(u == u[0]))
@@ -255,7 +239,7 @@ def chain_step(time, tau1, tau2, w0, zeta, points=4000):
     _increasing(t, "time")
     if t[0] < 0:
         raise ValueError("time must not start before the step")
-    tau1, tau2, w0, zeta = (_scalar(value, name, positive=True) for value, name in
+    tau1, tau2, w0, zeta = (measure.number(value, name, positive=True) for value, name in
                             ((tau1, "tau1"), (tau2, "tau2"), (w0, "w0"), (zeta, "zeta")))
     grid, ring = _step_grid(tau1, tau2, w0, zeta, float(t[-1]), points)
     return np.interp(t, grid, ring)
@@ -299,7 +283,7 @@ def fit_wake(time, current, final, band=0.01, spread=0.05):
     _increasing(t, "time")
     values = _array(current, "wake currents")
     _same_length((t, values), ("time", "wake currents"))
-    final = _scalar(final, "final current", positive=True)
+    final = measure.number(final, "final current", positive=True)
     if t[0] < 0:
         raise ValueError("wake record starts before the enable")
     if t.size < 20:
@@ -375,9 +359,9 @@ def enabled_state(vdd, params, toff=TOFF):
     except (KeyError, TypeError):
         raise ValueError("params must hold von, vw, w0 and zeta") from None
     supply = _array(np.atleast_1d(vdd), "supply voltages")
-    enable = headroom(supply, _scalar(von, "von"), _scalar(vw, "vw", positive=True))
-    ratio = (1 - enable) / _scalar(toff, "toff", positive=True) / _scalar(w0, "w0", positive=True)
-    level = enable / (1 + 2 * _scalar(zeta, "zeta", positive=True) * ratio + ratio ** 2)
+    enable = headroom(supply, measure.number(von, "von"), measure.number(vw, "vw", positive=True))
+    ratio = (1 - enable) / measure.number(toff, "toff", positive=True) / measure.number(w0, "w0", positive=True)
+    level = enable / (1 + 2 * measure.number(zeta, "zeta", positive=True) * ratio + ratio ** 2)
     return level if np.ndim(vdd) else float(level[0])
 
 
@@ -391,12 +375,12 @@ def supply_lag(time, vdd, tsupply, initial=None):
     _increasing(t, "time")
     supply = _array(vdd, "supply voltages")
     _same_length((t, supply), ("time", "supply voltages"))
-    tsupply = _scalar(tsupply, "tsupply", positive=True)
+    tsupply = measure.number(tsupply, "tsupply", positive=True)
     steps = np.diff(t)
     decay = np.exp(-steps / tsupply)
     slopes = np.diff(supply) / steps
     lag = np.empty_like(supply)
-    lag[0] = supply[0] if initial is None else _scalar(initial, "initial lag")
+    lag[0] = supply[0] if initial is None else measure.number(initial, "initial lag")
     for k in range(steps.size):
         offset = slopes[k] * tsupply
         lag[k + 1] = supply[k + 1] - offset + (lag[k] - supply[k] + offset) * decay[k]
@@ -419,8 +403,8 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, 
     supply = _array(vdd, "supply voltages")
     values = _array(current, "ramp currents")
     _same_length((supply, values), ("supply voltages", "ramp currents"))
-    final = _scalar(final, "final current", positive=True)
-    kv = _scalar(kv, "kv")
+    final = measure.number(final, "final current", positive=True)
+    kv = measure.number(kv, "kv")
     if supply.size < 20:
         raise ValueError(f"ramp record has {supply.size} samples, too few to fit")
     if (chain is not None or rate is not None) and time is None:
@@ -447,8 +431,8 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, 
 
     # with full, x[0] is the margin m of von = full - vw (least + m) below the highest von allowed
     if full is not None:
-        full = _scalar(full, "full supply", positive=True)
-        sag = _scalar(sag, "sag", positive=True)
+        full = measure.number(full, "full supply", positive=True)
+        sag = measure.number(sag, "sag", positive=True)
         if not sag < 0.5:
             raise ValueError(f"sag must be below 0.5, got {sag!r}")
         reset = 1.0 if chain is None else 1 + 2 * chain["zeta"] / (TOFF * chain["w0"])
@@ -501,8 +485,8 @@ def fit_supply_rate(time, vdd, current, final, kv=0.0, band=0.01):
     supply = _array(vdd, "supply voltages")
     values = _array(current, "ramp currents")
     _same_length((t, supply, values), ("time", "supply voltages", "ramp currents"))
-    final = _scalar(final, "final current", positive=True)
-    kv = _scalar(kv, "kv")
+    final = measure.number(final, "final current", positive=True)
+    kv = measure.number(kv, "kv")
     end = int(np.argmax(supply >= supply.max()))
     first = int(np.argmax(supply >= 0.9 * supply.max()))
     if end - first < 10 or end >= supply.size - 20:
@@ -559,7 +543,7 @@ def wake_charge(time, supply, start):
     _increasing(t, "time")
     current = _array(supply, "supply current")
     _same_length((t, current), ("time", "supply current"))
-    start = _scalar(start, "start time")
+    start = measure.number(start, "start time")
     if not t[0] <= start < t[-1]:
         raise ValueError(f"start time {start!r} is outside the record {t[0]!r} to {t[-1]!r}")
     keep = t > start
@@ -577,11 +561,11 @@ def fit_qwake(charge, iq, ipd, tau1, duration):
     A result below zero means the transistors draw less than the model's idle
     current alone, which the model cannot follow.
     """
-    charge = _scalar(charge, "wake charge")
-    iq = _scalar(iq, "iq", positive=True)
-    ipd = _scalar(ipd, "ipd")
-    tau1 = _scalar(tau1, "tau1", positive=True)
-    duration = _scalar(duration, "duration", positive=True)
+    charge = measure.number(charge, "wake charge")
+    iq = measure.number(iq, "iq", positive=True)
+    ipd = measure.number(ipd, "ipd")
+    tau1 = measure.number(tau1, "tau1", positive=True)
+    duration = measure.number(duration, "duration", positive=True)
     if ipd < 0:
         raise ValueError(f"ipd must not be negative, got {ipd!r}")
     if ipd >= iq:
@@ -620,7 +604,7 @@ def write_card(path, params):
     pairs = []
     for name in CARD_ORDER:
         if name in params:
-            pairs.append(f"{name}={_scalar(params[name], name):.9g}")
+            pairs.append(f"{name}={measure.number(params[name], name):.9g}")
     text = (f"* grove_bias model card, written by grove_bias.model\n"
             f".model {MODEL_NAME} {MODULE} {' '.join(pairs)}\n")
     Path(path).write_text(text)
@@ -637,7 +621,7 @@ def read_card(path):
                 match = re.fullmatch(r"(\w+)=(\S+)", word)
                 if not match:
                     raise ValueError(f"{path}: cannot read {word!r}")
-                params[match.group(1)] = _scalar(match.group(2), match.group(1))
+                params[match.group(1)] = measure.number(match.group(2), match.group(1))
             return params
     raise ValueError(f"{path}: no .model {MODEL_NAME} {MODULE} line")
 

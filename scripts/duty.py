@@ -22,7 +22,7 @@ FITS = "build/duty/fit_{corner}/spec/model/{corner}"
 
 # PD schedule, on times and off times each taken in turn
 CYCLES = 1000
-LEAD_IN = 10e-6
+START_DELAY = 10e-6
 EDGE = 20e-9
 ON_TIMES = (6e-6, 30e-6)
 OFF_TIMES = (2e-6, 5e-6, 10e-6, 20e-6, 40e-6)
@@ -61,7 +61,7 @@ class CycleResult:
 def schedule(count=None):
     """Cycles of the PD drive, each from the start of its falling edge to the next one's."""
     cycles = []
-    start = LEAD_IN
+    start = START_DELAY
     for index in range(CYCLES if count is None else count):
         release = start + EDGE
         on_end = release + ON_TIMES[index % len(ON_TIMES)]
@@ -72,7 +72,7 @@ def schedule(count=None):
 
 
 def pd_source(cycles, vdd):
-    """PWL of the PD drive: high through the lead-in, then each cycle's release and return."""
+    """PWL of the PD drive: high through the start delay, then each cycle's release and return."""
     high, low = 0.8 * vdd, 0.2 * vdd
     points = [(0.0, high)]
     for cycle in cycles:
