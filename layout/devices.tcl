@@ -1,7 +1,7 @@
 # gb_core device cells
 
-# Each line of the list is "cell generator {parameters}"; the cell is drawn by the
-# kit's generator with its defaults merged under the parameters.
+# Each line of the list is "cell generator {parameters} extract"; the cell is drawn by
+# the kit's generator with its defaults merged under the parameters.
 set list_file $::env(GB_DEVICE_LIST)
 set out_dir $::env(GB_DEVICE_DIR)
 
@@ -16,6 +16,14 @@ foreach line [split [read $handle] "\n"] {
     box values 0 0 0 0
     set merged [dict merge [sky130::${generator}_defaults] $parameters]
     sky130::${generator}_draw $merged
+
+    # extract a bent resistor, whose length the script checks; this must come before
+    # the GDS is written, after which Magic extracts no device from the cell
+    if {[lindex $line 3] eq "extract"} {
+        extract all
+        ext2spice lvs
+        ext2spice -o $out_dir/$cell.spice
+    }
     gds write $out_dir/$cell.gds
     puts "drew $cell"
 }

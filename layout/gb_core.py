@@ -1,6 +1,7 @@
 # gb_core layout
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,18 +23,21 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
     (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
 TAP, LICON, PSDM = (65, 44), (66, 44), (94, 20)
+POLY, POLY_RES, URPM, NPC = (66, 20), (66, 13), (79, 20), (95, 20)
 MET3_LABEL = (70, 5)
 
 # drawing rules used here, um
 FINGER_W_MAX = 16.0
-SEGMENT_L_MAX = 1000.0
+RES_LEG_MAX = 70.0
+RES_SPACING = 0.48
+RES_RING_CLEAR = 1.0
 TRACK_W, TRACK_PITCH = 0.36, 0.9
 VIA2_PAD_W, VIA2_PAD_H, MET2_SPACE = 0.28, 0.37, 0.14
 VIA2_W, VIA2_SPACE = 0.2, 0.2
 STRAP_W = 0.2
 SPINE_W, SPINE_PITCH = 0.4, 0.9
 ROW_GAP = 1.5
-NMOS_GAP, PMOS_GAP, RES_GAP = 0.7, 0.0, 0.5
+NMOS_GAP, PMOS_GAP = 0.7, 0.0
 ROW_WIDTH_MAX = 160.0
 PNP_PITCH = 7.0
 PNP_GROUP_GAP = 2.0
@@ -113,28 +117,66 @@ def generator_cells(devices):
             finger_w = round(width / fingers, 3)
             length = device.params["l"]
             cell = f"{device.kind}_w{finger_w:g}_l{length:g}".replace(".", "p")
-            cells[cell] = (device.model, f"w {finger_w:g} l {length:g} nf 1")
+            cells[cell] = (device.model, f"w {finger_w:g} l {length:g} nf 1", "")
             device.unit, device.count = cell, fingers
         elif device.kind == "res":
             length = device.params["l"]
-            segments = max(1, math.ceil(length / SEGMENT_L_MAX - 1e-9))
-            if segments > 1:
-                segments += segments % 2
-            segment_l = round(length / segments / 0.005) * 0.005
-            cell = f"{device.model.split('__')[1]}_l{segment_l:g}".replace(".", "p")
-            cells[cell] = (device.model, f"l {segment_l:g}")
-            device.unit, device.count = cell, segments
+            legs = resistor_legs(length)
+            name = device.model.split("__")[1]
+            if legs == 1:
+                cell = f"{name}_l{length:g}".replace(".", "p")
+                cells[cell] = (device.model, f"l {length:g} guard 0 vias 0", "")
+                leg = length
+            else:
+                leg = snake_leg(device.model, length, legs)
+                cell = f"{name}_l{length:g}_x{legs}".replace(".", "p")
+                cells[cell] = (device.model, f"l {leg:g} nx {legs} snake 1 guard 0 vias 0", "extract")
+            dummy = f"{name}_l{leg:g}".replace(".", "p")
+            cells[dummy] = (device.model, f"l {leg:g} guard 0 vias 0", "")
+            device.unit, device.count, device.dummy, device.legs = cell, 1, dummy, legs
         else:
             device.unit, device.count = PNP_CELL, 1
     return cells
 
 
-def draw_cells(cells):
+# bent resistors
+def resistor_legs(length):
+    legs = max(1, math.ceil(length / RES_LEG_MAX - 1e-9))
+    return legs + legs % 2 if legs > 1 else 1
+
+
+def extracted_length(cell):
+    text = (DEVICE_DIR / f"{cell}.spice").read_text()
+    lengths = re.findall(r"^X\S*\s.*sky130_fd_pr__res_\S+.*\sl=([0-9.eE+-]+)", text, re.M)
+    if len(lengths) != 1:
+        sys.exit(f"gb_core.py: Magic extracted {len(lengths)} resistors from {cell}")
+    return float(lengths[0])
+
+
+def snake_leg(model, length, legs, cache={}):
+    """leg length that gives the bent body the schematic's length
+
+    Magic extracts a bent body shorter than its legs' sum by a fixed amount for each
+    bend, so a probe with plain legs measures that loss once for each shape. Legs are
+    kept on a 10 nm grid, because a leg on an odd 5 nm step extracted 0.9 um long."""
+    key = (model, legs)
+    if key not in cache:
+        probe = f"probe_{model.split('__')[1]}_x{legs}"
+        plain = round(length / legs, 2)
+        draw_cells({probe: (model, f"l {plain:g} nx {legs} snake 1 guard 0 vias 0", "extract")}, clean=False)
+        cache[key] = legs * plain - extracted_length(probe)
+    return round((length + cache[key]) / legs, 2)
+
+
+def draw_cells(cells, clean=True):
     DEVICE_DIR.mkdir(parents=True, exist_ok=True)
-    for stale in DEVICE_DIR.glob("*.gds"):
-        stale.unlink()
+    if clean:
+        for stale in DEVICE_DIR.glob("*"):
+            if not stale.name.startswith("probe_"):
+                stale.unlink()
     listing = DEVICE_DIR / "devices.txt"
-    listing.write_text("".join(f"{cell} {model} {{{params}}}\n" for cell, (model, params) in cells.items()))
+    listing.write_text("".join(f"{cell} {model} {{{params}}} {extract}\n".rstrip() + "\n"
+                               for cell, (model, params, extract) in cells.items()))
     env = dict(os.environ, GB_DEVICE_LIST=str(listing), GB_DEVICE_DIR=str(DEVICE_DIR))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
                str(ROOT / "layout/devices.tcl")]
@@ -191,11 +233,38 @@ class Drawing:
     def contact(self, x, y):
         """li to met1, then up to met2"""
         x, y = self.snap(x), self.snap(y)
+        self.mcon(x, y)
+        self.square(VIA1, x, y, 0.15)
+        self.rect(MET2, x, y, 0.26, 0.32)
+
+    def mcon(self, x, y):
+        x, y = self.snap(x), self.snap(y)
         self.square(LI, x, y, 0.25)
         self.square(MCON, x, y, 0.17)
         self.square(MET1, x, y, 0.35)
-        self.square(VIA1, x, y, 0.15)
-        self.rect(MET2, x, y, 0.26, 0.32)
+
+    def tap_ring(self, xl, yl, xh, yh, ring_w):
+        """substrate tap ring, sides from xl to xh + ring_w and from yl to yh + ring_w"""
+        for spec, grow in ((TAP, 0), (LI, 0), (MET1, 0), (PSDM, 0.125)):
+            self.box(spec, xl - grow, yl - grow, xh + ring_w + grow, yl + ring_w + grow)
+            self.box(spec, xl - grow, yh - grow, xh + ring_w + grow, yh + ring_w + grow)
+            self.box(spec, xl - grow, yl - grow, xl + ring_w + grow, yh + ring_w + grow)
+            self.box(spec, xh - grow, yl - grow, xh + ring_w + grow, yh + ring_w + grow)
+        mid = ring_w / 2
+        points = []
+        k = 0
+        while xl + mid + 0.4 + k * 0.51 < xh + mid - 0.4:
+            t = xl + mid + 0.4 + k * 0.51
+            points += [(t, yl + mid), (t, yh + mid)]
+            k += 1
+        k = 0
+        while yl + mid + 0.4 + k * 0.51 < yh + mid - 0.4:
+            t = yl + mid + 0.4 + k * 0.51
+            points += [(xl + mid, t), (xh + mid, t)]
+            k += 1
+        for cx, cy in points:
+            self.square(LICON, cx, cy, 0.17)
+            self.square(MCON, cx, cy, 0.17)
 
 
 # terminals of a generated cell, in the cell's own frame
@@ -214,19 +283,113 @@ def cell_terminals(layout, cell, kind):
                 "s": (stripes[-1].center().x, stripes[-1].center().y),
                 "b": body, "box": cell.dbbox()}
     if kind == "res":
-        ends = sorted(metal, key=lambda b: b.center().y)
-        bottom, top = ends[0], ends[-1]
-        if bottom.width() >= 1.6:
-            return {"bottom": (bottom.center().x - 0.7, bottom.center().y),
-                    "top": (top.center().x + 0.7, top.center().y),
-                    "b": body, "box": cell.dbbox()}
-        # A narrow end leaves no room for two straps, so the bottom one steps out to the right.
-        return {"bottom": (bottom.right + 0.45, bottom.center().y),
-                "top": (top.center().x, top.center().y),
-                "jog": {"bottom": bottom.center().x},
-                "b": body, "box": cell.dbbox()}
+        def extent(spec):
+            region = db.Region(cell.shapes(layout.layer(*spec)))
+            return region.bbox().to_dtype(dbu) if not region.is_empty() else None
+        pads = [p.bbox().to_dtype(dbu) for p in db.Region(cell.shapes(layout.layer(*LI))).merged().each()]
+        return {"pads": pads, "poly": extent(POLY), "body": extent(POLY_RES), "box": cell.dbbox(),
+                "fill": {spec: extent(spec) for spec in (URPM, PSDM, NPC) if extent(spec)}}
     emitter = max(metal, key=lambda b: b.area())
     return {"e": (emitter.center().x, emitter.center().y), "box": cell.dbbox()}
+
+
+def on_grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class ResistorBlock:
+    """resistors side by side in one tap ring, legs upright, every contact at the top"""
+
+    def __init__(self, terminals):
+        self.terminals = terminals
+        self.items = []          # (cell, flipped, nets of the ends left to right, or bottom then top)
+        self.width = self.height = 0.0
+
+    def add(self, cell, nets, flipped=False):
+        self.items.append((cell, flipped, nets))
+
+    def add_resistor(self, device, vss, mirrored=False):
+        first, second = device.nodes[:2]
+        if device.legs > 1:
+            # A bent body with an even number of legs has both ends on one side, so it
+            # is flipped to bring them to the top. Its mirror image is itself, so the
+            # mirrored twin only swaps its ends.
+            self.add(device.unit, [second, first] if mirrored else [first, second], flipped=True)
+        else:
+            self.add(device.unit, [first, second] if first == vss else [second, first])
+
+    def plan(self):
+        """place the cells and find their terminals, in the block's own frame"""
+        edge = PNP_RING_W + RES_RING_CLEAR
+        self.placed, self.terms = [], []
+        right = None
+        for cell, flipped, nets in self.items:
+            info = self.terminals[cell]
+            x0 = edge - info["box"].left if right is None else right + RES_SPACING - info["poly"].left
+            right = x0 + info["poly"].right
+            # bodies centred on one line
+            y0 = on_grid(info["body"].center().y) if flipped else -on_grid(info["body"].center().y)
+            self.placed.append((cell, flipped, x0, y0, nets))
+        lowest = min(self.frame(item, self.terminals[item[0]]["box"]).bottom for item in self.placed)
+        self.placed = [(cell, flipped, x0, y0 + edge - lowest, nets) for cell, flipped, x0, y0, nets in self.placed]
+        boxes = [self.frame(item, self.terminals[item[0]]["box"]) for item in self.placed]
+        self.width = on_grid(max(box.right for box in boxes) + edge)
+        self.height = on_grid(max(box.top for box in boxes) + edge)
+
+        for item in self.placed:
+            cell, _, _, _, nets = item
+            pads = sorted((self.frame(item, pad) for pad in self.terminals[cell]["pads"]),
+                          key=lambda box: (round(box.center().x, 2), box.center().y))
+            if len(pads) != len(nets):
+                sys.exit(f"gb_core.py: {cell} has {len(pads)} ends, not {len(nets)}")
+            stacked = len(pads) == 2 and abs(pads[0].center().x - pads[1].center().x) < 0.01
+            for index, (pad, net) in enumerate(zip(pads, nets)):
+                x, y = pad.center().x, pad.center().y
+                strap = x
+                if stacked and pad.width() >= 1.6:
+                    # Two straps leave a straight body's ends side by side.
+                    x = strap = x + (0.7 if index else -0.7)
+                elif stacked and index == 0:
+                    # A narrow end leaves no room for two straps, so the bottom one steps out to the right.
+                    strap = pad.right + 0.45
+                self.terms.append((net, x, y, strap))
+
+    def frame(self, item, box):
+        _, flipped, x0, y0, _ = item
+        if flipped:
+            return db.DBox(box.left + x0, y0 - box.top, box.right + x0, y0 - box.bottom)
+        return db.DBox(box.left + x0, box.bottom + y0, box.right + x0, box.top + y0)
+
+    def draw(self, drawing, base_x, base_y, vss):
+        layout = drawing.layout
+        for cell, flipped, x0, y0, _ in self.placed:
+            trans = db.DTrans(db.DTrans.M0 if flipped else db.DTrans.R0, db.DVector(base_x + x0, base_y + y0))
+            drawing.top.insert(db.DCellInstArray(layout.cell(cell).cell_index(), trans))
+
+        # implants joined across the gaps between cells
+        for spec in (URPM, PSDM, NPC):
+            boxes = [self.frame(item, self.terminals[item[0]]["fill"][spec]) for item in self.placed
+                     if spec in self.terminals[item[0]]["fill"]]
+            if boxes:
+                drawing.box(spec, base_x + min(b.left for b in boxes), base_y + min(b.bottom for b in boxes),
+                            base_x + max(b.right for b in boxes), base_y + max(b.top for b in boxes))
+
+        terms = []
+        for net, x, y, strap in self.terms:
+            x, y, strap = drawing.snap(base_x + x), drawing.snap(base_y + y), drawing.snap(base_x + strap)
+            drawing.mcon(x, y)
+            if strap != x:
+                drawing.box(MET1, x, y - 0.15, strap, y + 0.15)
+            drawing.via1(strap, y)
+            terms.append((net, strap, y))
+
+        # substrate tap ring
+        ring_w = PNP_RING_W
+        xh, yh = base_x + self.width - ring_w, base_y + self.height - ring_w
+        drawing.tap_ring(base_x, base_y, xh, yh, ring_w)
+        drawing.via1(base_x + 1.2, yh + ring_w / 2)
+        terms.append((vss, drawing.snap(base_x + 1.2), drawing.snap(yh + ring_w / 2)))
+        return terms
 
 
 class Row:
@@ -312,6 +475,14 @@ def main():
     draw_cells(cells)
     print(f"gb_core.py: {len(cells)} device cells drawn by Magic")
 
+    # each bent body at the schematic's length as Magic extracts it
+    for device in devices:
+        if device.kind == "res" and device.legs > 1:
+            length = extracted_length(device.unit)
+            if abs(length - device.params["l"]) > 1e-3 * device.params["l"]:
+                sys.exit(f"gb_core.py: {device.name} extracts at l {length:g}, not {device.params['l']:g}")
+            print(f"gb_core.py: {device.name} bent in {device.legs} legs, l {length:g} as extracted")
+
     drawing = Drawing()
     layout = drawing.layout
     for cell in cells:
@@ -332,39 +503,72 @@ def main():
     placed = set()
     rows = []
 
-    # PNP arrays side by side
+    # PNP arrays, one for each subcircuit
     pnps = [device for device in devices if device.kind == "pnp"]
     placed.update(device.name for device in pnps)
     arrays = pnp_groups(pnps, vss)
-    array_x = []
-    array_width = 0.0
-    for side, _ in arrays:
-        array_x.append(array_width)
-        array_width += (side - 1) * PNP_PITCH + 6.7 + 2 * (PNP_RING_IN + PNP_RING_W) + PNP_GROUP_GAP
 
-    # resistor row: interleaved pair, then the resistors beside it
+    # resistor block: the pair folded side by side and mirrored with a dummy leg outside
+    # each, then every other resistor beside it with a dummy leg outside
     resistors = [device for device in devices if device.kind == "res"]
-    res_row = Row("resistors", array_width)
-    res_chains = {}
-
-    def add_res_group(sequence, dummy_cell):
-        nonlocal res_row
-        res_row.add(dummy_cell, {"bottom": vss, "top": vss, "b": vss}, terminals, RES_GAP)
-        for device in sequence:
-            res_chains.setdefault(device.name, []).append(len(res_row.units))
-            res_row.add(device.unit, None, terminals, RES_GAP)
-            res_row.units[-1] = res_row.units[-1][:2] + (device,)
-        res_row.add(dummy_cell, {"bottom": vss, "top": vss, "b": vss}, terminals, RES_GAP)
-
+    for device in resistors:
+        if device.nodes[2] != vss:
+            sys.exit(f"gb_core.py: {device.name}'s body is on {device.nodes[2]}, and the resistor ring on {vss}")
+    block = ResistorBlock(terminals)
     first, second = (by_name.get(name) for name in RES_PAIR)
-    if first and second and first.unit == second.unit and first.count == second.count:
-        sequence = [first if tag == "A" else second for tag in centroid_order(first.count)]
-        add_res_group(sequence, first.unit)
+    if first and second and first.unit == second.unit:
+        block.add(first.dummy, [vss, vss])
+        block.add_resistor(first, vss)
+        block.add_resistor(second, vss, mirrored=True)
+        block.add(first.dummy, [vss, vss])
         placed.update(RES_PAIR)
     for device in [by_name[name] for name in RES_BESIDE if name in by_name] + \
             [device for device in resistors if device.name not in placed and device.name not in RES_BESIDE]:
-        add_res_group([device] * device.count, device.unit)
+        if not block.items:
+            block.add(device.dummy, [vss, vss])
+        block.add_resistor(device, vss)
+        block.add(device.dummy, [vss, vss])
         placed.add(device.name)
+    if block.items:
+        block.plan()
+
+    # arrays in columns left of the resistors, stacked no higher than the resistor block;
+    # an array under another gets a channel of its own above it
+    def array_height(array):
+        side = array[0]
+        return (PNP_RING_IN + PNP_RING_W + 0.5) + (side - 1) * PNP_PITCH + 6.7 + PNP_RING_IN + PNP_RING_W
+
+    def array_nets(array):
+        return {vss} | {device.nodes[2] for device in array[1].values() if any(n != vss for n in device.nodes)}
+
+    def channel_height(array):
+        return 1.0 + len(array_nets(array)) * TRACK_PITCH + ROW_GAP
+
+    def place_arrays(limit):
+        xs, drops = [], []
+        total = column_width = depth = 0.0
+        for array in arrays:
+            width = (array[0] - 1) * PNP_PITCH + 6.7 + 2 * (PNP_RING_IN + PNP_RING_W) + PNP_GROUP_GAP
+            drop = depth + channel_height(array) if depth else 0.0
+            if depth and drop + array_height(array) > limit + 1e-6:
+                total += column_width
+                column_width = drop = 0.0
+            xs.append(total)
+            drops.append(drop)
+            column_width = max(column_width, width)
+            depth = drop + array_height(array)
+        height = max([block.height if block.items else 0.0] +
+                     [drop + array_height(array) for array, drop in zip(arrays, drops)])
+        return xs, drops, total + column_width, height
+
+    # Of the arrays side by side and the arrays all in one column, the smaller row is taken.
+    block_width = block.width if block.items else 0.0
+    lowest = max([block.height if block.items else 0.0] + [array_height(array) for array in arrays])
+    stacked = sum(array_height(array) + channel_height(array) for array in arrays[1:]) + \
+        (array_height(arrays[0]) if arrays else 0.0)
+    array_x, array_drop, array_width, column_limit = min(
+        (place_arrays(limit) for limit in (lowest, stacked)), key=lambda plan: (plan[2] + block_width) * plan[3])
+    res_row = Row("resistors", array_width + block_width)
 
     # matched MOS rows
     def pair_row(name, pair, rail, gap):
@@ -389,46 +593,35 @@ def main():
             else:
                 rows.append(row)
 
-    # every other device, in schematic order, wrapped into rows
-    for kind, gap in (("nfet", NMOS_GAP), ("pfet", PMOS_GAP)):
-        row = Row(f"{kind} misc")
+    # every other device, in schematic order, filling up the pair row of its kind, then rows of its own
+    for kind, gap, pair_name in (("nfet", NMOS_GAP, "nmos"), ("pfet", PMOS_GAP, "pmos")):
+        row = next((row for row in reversed(rows) if row.name == pair_name), None) or Row(f"{kind} misc")
         for device in devices:
             if device.kind != kind or device.name in placed:
                 continue
             for _ in range(device.count):
-                if row.width > row_limit:
-                    rows.append(row)
+                if row.units and row.width + gap + terminals[device.unit]["box"].width() > row_limit:
+                    if row not in rows:
+                        rows.append(row)
                     row = Row(f"{kind} misc")
                 row.add(device.unit, finger_nets(device), terminals, gap)
             placed.add(device.name)
-        if row.units:
+        if row.units and row not in rows:
             rows.append(row)
 
-    # expand resistor segments into series chains
-    res_units = []
-    for cell, x, nets in res_row.units:
-        if isinstance(nets, Device):
-            device = nets
-            chain = res_chains[device.name]
-            index = chain.index(len(res_units))
-            ends = [device.nodes[0]] + [f"{device.name}_{i}" for i in range(1, device.count)] + [device.nodes[1]]
-            low, high = ends[index], ends[index + 1]
-            # A grounded resistor's VSS end goes down, so that its signal end meets the channel.
-            upright = (index % 2 == 0) != (device.nodes[1] == vss)
-            nets = {"bottom": low, "top": high} if upright else {"bottom": high, "top": low}
-            nets["b"] = device.nodes[2]
-        res_units.append((cell, x, nets))
-    res_row.units = res_units
-    all_rows = ([res_row] if res_row.units else []) + rows
+    all_rows = ([res_row] if block.items else []) + rows
 
     # nets in each channel, known before placement
     channel_nets = [{net for _, _, nets in row.units for net in nets.values()} for row in all_rows]
+    if block.items:
+        channel_nets[0] |= {vss} | {term[0] for term in block.terms}
     if arrays:
-        array_nets = {vss} | {d.nodes[2] for _, grid in arrays for d in grid.values() if any(n != vss for n in d.nodes)}
-        if res_row.units:
-            channel_nets[0] |= array_nets
+        upper_array_nets = set().union(*(array_nets(a) for a, drop in zip(arrays, array_drop) if not drop))
+        if block.items:
+            channel_nets[0] |= upper_array_nets
         else:
-            channel_nets.insert(0, array_nets)
+            channel_nets.insert(0, upper_array_nets)
+        channel_nets += [array_nets(a) for a, drop in zip(arrays, array_drop) if drop]
     counts = {}
     for nets in channel_nets:
         for net in nets:
@@ -442,6 +635,9 @@ def main():
             for key, net in nets.items():
                 if net in spread and terminals[cell].get(key):
                     spread[net].append(x + terminals[cell][key][0])
+    for net, x, _, strap in getattr(block, "terms", []):
+        if net in spread:
+            spread[net].append(array_width + strap)
     for (side, grid), x in zip(arrays, array_x):
         middle = x + (PNP_RING_IN + PNP_RING_W + 0.5) + (side // 2) * PNP_PITCH + 3.35
         for net in ({vss} | {d.nodes[2] for d in grid.values()}) & set(spread):
@@ -542,59 +738,50 @@ def main():
         # substrate tap ring
         lo, hi = origin - ring_in - ring_w, origin + span + ring_in
         xl, xh, yl, yh = base_x + lo, base_x + hi, base_y + lo, base_y + hi
-        for spec, grow in ((TAP, 0), (LI, 0), (MET1, 0), (PSDM, 0.125)):
-            drawing.box(spec, xl - grow, yl - grow, xh + ring_w + grow, yl + ring_w + grow)
-            drawing.box(spec, xl - grow, yh - grow, xh + ring_w + grow, yh + ring_w + grow)
-            drawing.box(spec, xl - grow, yl - grow, xl + ring_w + grow, yh + ring_w + grow)
-            drawing.box(spec, xh - grow, yl - grow, xh + ring_w + grow, yh + ring_w + grow)
+        drawing.tap_ring(xl, yl, xh, yh, ring_w)
         mid = ring_w / 2
-        k = 0
-        while lo + mid + 0.4 + k * 0.51 < hi + mid - 0.4:
-            t = lo + mid + 0.4 + k * 0.51
-            for cx, cy in ((t, lo + mid), (t, hi + mid), (lo + mid, t), (hi + mid, t)):
-                drawing.square(LICON, base_x + cx, base_y + cy, 0.17)
-                drawing.square(MCON, base_x + cx, base_y + cy, 0.17)
-            k += 1
         drawing.via1(xl + 1.2, yh + mid)
         terms.append((vss, drawing.snap(xl + 1.2), drawing.snap(yh + mid)))
         return terms, yh + ring_w
 
 
-    # place the rows bottom up, each with its channel above; the array leads the resistor row
-    def array_height(array):
-        side = array[0]
-        return (PNP_RING_IN + PNP_RING_W + 0.5) + (side - 1) * PNP_PITCH + 6.7 + PNP_RING_IN + PNP_RING_W
-
+    # place the rows bottom up, each with its channel above; the arrays lead the resistor row
     def draw_arrays(top_y):
         terms, top = [], top_y
-        for array, x in zip(arrays, array_x):
-            array_terms, array_top = draw_array(array, x, top_y - array_height(array))
-            terms += array_terms
-            top = max(top, array_top)
+        for array, x, drop in zip(arrays, array_x, array_drop):
+            array_terms, array_top = draw_array(array, x, top_y - drop - array_height(array))
+            if drop:
+                if route_channel(array_top, array_terms) + ROW_GAP > top_y - drop + channel_height(array) + 1e-6:
+                    sys.exit("gb_core.py: the channel between two arrays overflows")
+            else:
+                terms += array_terms
+                top = max(top, array_top)
         return terms, top
 
     # The arrays and the resistors hang from the top of their row, so that their
     # terminals, the start-up's threshold emitters among them, meet the channel
     # with short straps rather than ones as long as R_VBE.
     y = 0.0
-    if arrays and not res_row.units:
+    if arrays and not block.items:
         terms, top = draw_arrays(max(array_height(array) for array in arrays))
         y = route_channel(top, terms) + ROW_GAP
     for row in all_rows:
         bottom = y + ROW_GAP
-        height = max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
-        if arrays and row is res_row:
-            height = max([height] + [array_height(array) for array in arrays])
-        top = bottom + height
         terms = []
-        if arrays and row is res_row:
-            terms, array_top = draw_arrays(top)
-            top = max(top, array_top)
+        if row is res_row:
+            height = column_limit
+            top = bottom + height
+            terms += block.draw(drawing, array_width, top - block.height, vss)
+            if arrays:
+                array_terms, array_top = draw_arrays(top)
+                terms += array_terms
+                top = max(top, array_top)
+        else:
+            height = max(layout.cell(cell).dbbox().height() for cell, _, _ in row.units)
+            top = bottom + height
         for cell, x, nets in row.units:
             box = terminals[cell]["box"]
             x0, y0 = x, bottom - box.bottom
-            if row is res_row:
-                y0 += height - box.height()
             drawing.top.insert(db.DCellInstArray(layout.cell(cell).cell_index(), db.DTrans(db.DVector(x0, y0))))
             for key, net in nets.items():
                 point = terminals[cell][key]
@@ -605,8 +792,6 @@ def main():
                     drawing.contact(px, py)
                 else:
                     drawing.via1(px, py)
-                if key in terminals[cell].get("jog", {}):
-                    drawing.box(MET1, px, py - 0.15, drawing.snap(x0 + terminals[cell]["jog"][key]), py + 0.15)
                 terms.append((net, px, py))
         y = route_channel(top, terms) + ROW_GAP
 
