@@ -140,6 +140,9 @@ def generator_cells(devices):
 
 
 # bent resistors
+BEND_LOSS = {}
+
+
 def resistor_legs(length):
     legs = max(1, math.ceil(length / RES_LEG_MAX - 1e-9))
     return legs + legs % 2 if legs > 1 else 1
@@ -153,19 +156,19 @@ def extracted_length(cell):
     return float(lengths[0])
 
 
-def snake_leg(model, length, legs, cache={}):
+def snake_leg(model, length, legs):
     """leg length that gives the bent body the schematic's length
 
     Magic extracts a bent body shorter than its legs' sum by a fixed amount for each
     bend, so a probe with plain legs measures that loss once for each shape. Legs are
     kept on a 10 nm grid, because a leg on an odd 5 nm step extracted 0.9 um long."""
     key = (model, legs)
-    if key not in cache:
+    if key not in BEND_LOSS:
         probe = f"probe_{model.split('__')[1]}_x{legs}"
         plain = round(length / legs, 2)
         draw_cells({probe: (model, f"l {plain:g} nx {legs} snake 1 guard 0 vias 0", "extract")}, clean=False)
-        cache[key] = legs * plain - extracted_length(probe)
-    return round((length + cache[key]) / legs, 2)
+        BEND_LOSS[key] = legs * plain - extracted_length(probe)
+    return round((length + BEND_LOSS[key]) / legs, 2)
 
 
 def draw_cells(cells, clean=True):
@@ -327,6 +330,9 @@ class ResistorBlock:
             info = self.terminals[cell]
             x0 = edge - info["box"].left if right is None else right + RES_SPACING - info["poly"].left
             right = x0 + info["poly"].right
+            # A narrow straight body's bottom strap steps out to its right, into the gap.
+            if not flipped and min(pad.width() for pad in info["pads"]) < 1.6:
+                right += 1.0
             # bodies centred on one line
             y0 = on_grid(info["body"].center().y) if flipped else -on_grid(info["body"].center().y)
             self.placed.append((cell, flipped, x0, y0, nets))
@@ -532,8 +538,7 @@ def main():
     if block.items:
         block.plan()
 
-    # arrays in columns left of the resistors, stacked no higher than the resistor block;
-    # an array under another gets a channel of its own above it
+    # arrays in columns left of the resistors; an array under another gets a channel of its own above it
     def array_height(array):
         side = array[0]
         return (PNP_RING_IN + PNP_RING_W + 0.5) + (side - 1) * PNP_PITCH + 6.7 + PNP_RING_IN + PNP_RING_W
@@ -563,11 +568,11 @@ def main():
 
     # Of the arrays side by side and the arrays all in one column, the smaller row is taken.
     block_width = block.width if block.items else 0.0
-    lowest = max([block.height if block.items else 0.0] + [array_height(array) for array in arrays])
+    side_by_side = max([block.height if block.items else 0.0] + [array_height(array) for array in arrays])
     stacked = sum(array_height(array) + channel_height(array) for array in arrays[1:]) + \
         (array_height(arrays[0]) if arrays else 0.0)
     array_x, array_drop, array_width, column_limit = min(
-        (place_arrays(limit) for limit in (lowest, stacked)), key=lambda plan: (plan[2] + block_width) * plan[3])
+        (place_arrays(limit) for limit in (side_by_side, stacked)), key=lambda plan: (plan[2] + block_width) * plan[3])
     res_row = Row("resistors", array_width + block_width)
 
     # matched MOS rows

@@ -51,6 +51,22 @@ def shorten_ptat(lines):
     return out
 
 
+def join_dummy(lines):
+    """Give the right-hand end dummy of each matched MOS row the nets of pair device A."""
+    end_dummy = "row.add(first.unit, finger_nets(first, True, rail), terminals, gap)"
+    out = []
+    seen = 0
+    for line in lines:
+        if line.strip() == end_dummy:
+            seen += 1
+            if seen == 2:
+                line = line.replace("finger_nets(first, True, rail)", "finger_nets(first)")
+        out.append(line)
+    if seen != 2:
+        raise SystemExit("layout/gb_core.py: the matched row no longer adds two end dummies")
+    return out
+
+
 def main():
     (FAULTS / "startup_cut.patch").write_text(patch(
         "cells/gb_startup.sp", cut_injection,
@@ -66,6 +82,10 @@ def main():
         "Deliberate test bug: R_PTAT is drawn at l 55 um instead of 65 um, so the PTAT share of\n"
         "the core current rises and the trimmed output tilts up with temperature. The model\n"
         "bench's drift row must fail.\n"))
+    (FAULTS / "dummy_joined.patch").write_text(patch(
+        "layout/gb_core.py", join_dummy,
+        "Deliberate test bug: the end dummy on the right of each matched MOS row takes the nets of\n"
+        "the pair device A instead of its rail, so each pair device gets one finger more. LVS must fail.\n"))
     print("wrote the fault patches")
 
 
