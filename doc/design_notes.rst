@@ -376,10 +376,8 @@ around it in pairs mirrored through the centre, edge slots before corners.
 The core's eight Q8 units fill the first ring. The start-up's six units are
 placed left, right, above, below and at two opposite corners, with dummies at
 the other two. A ring of sixteen dummies, emitter, base and collector on VSS,
-closes each 5 x 5 array. R_VBE1, R_VBE2 and R_PTAT are each drawn as one
-straight body, side by side in one orientation with a dummy at each end of
-the row. The pair is therefore not interleaved, so a gradient along the row
-shows up as R_VBE mismatch (failure table above).
+closes each 5 x 5 array. The resistors and the placement of the arrays are
+described under Compact core layout below.
 The PMOS and NMOS pairs and their cascodes are each split into fingers in a
 common-centroid line with a dummy at each end, all in one orientation.
 Devices that the script does not know by name are placed in schematic order
@@ -2014,3 +2012,152 @@ Run times
 In the first cut the trim bench dominated the CPU time (64 DC solves in one
 ngspice run per sample, 33 runs in all). Now the accuracy bench does: three
 views of 25 solves each, for 3 nominal parts and 20 samples.
+
+Compact core layout
+-------------------
+
+Each R_VBE is drawn as one bent body by Magic's generator (snake geometry),
+eight legs of 67.19 um at w 5.73 um, which Magic extracts at l 501.97 um
+against 502 um in the schematic. The two bodies are folded side by side and
+mirrored about the line between them: R_VBE1 has A on its outer leg, R_VBE2
+has B on its outer leg, and both VSS ends sit on the inner legs. A dummy leg
+of the same width and length, both ends on VSS, stands outside each body at
+the generator's own leg spacing of 0.48 um. R_PTAT (one straight body of
+65 um) stands beside them in the same orientation, with a dummy leg outside
+it. The resistor cells are drawn without guard rings, their implants (urpm,
+psdm and npc) are drawn across the gaps between them, and one substrate tap
+ring on VSS surrounds the group. Each bent body is flipped so that both of its
+ends are at the top, next to the channel.
+
+The script takes the number of legs from a 70 um cap on the leg length,
+rounded up to an even number so that both ends lie on one side. Magic
+extracts a bent body shorter than the sum of its legs by a fixed amount for
+each bend (4.05 um for the first and 5.25 um for each further bend at
+w 5.73 um), so the script draws one probe with plain legs, reads the loss
+from its extraction, and sets the leg length from it. The final body is
+extracted again, and the script stops if its length is more than 0.1% from
+the schematic's.
+
+The two PNP arrays stand in one column left of the resistors, the
+start-up's array under the core's with a channel of its own between them.
+The script also works out the arrays side by side and takes whichever
+resistor row is smaller. MOS devices without a matched pair first fill the
+rest of the pair row of their kind, and a row is closed before a device would
+overrun the row width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The probe of a bent body extracted no resistor at all.
+     - Magic extracts no device from a cell once its GDS has been written.
+     - Each resistor cell is extracted before its GDS is written.
+   * - R_VBE1 extracted at l 502.95 um with legs of 67.195 um.
+     - A leg length on an odd 5 nm step extracts about 0.9 um long (67.19 um
+       gave 501.97 um and 67.2 um gave 502.05 um).
+     - Legs on a 10 nm grid.
+   * - 52,010 um^2 with the arrays side by side (attempt 1), against
+       50,000 um^2.
+     - The arrays led the resistor row and set the cell's width at
+       202.8 um, 38 um of the row under them stayed empty, and the misc MOS
+       rows ended with two short rows.
+     - The arrays stacked in one column beside the resistors, and the misc
+       devices fill the pair rows first (attempt 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outline
+     - Area
+     - Aspect
+     - DRC
+     - LVS
+   * - 1: eight legs of 67.19 um, arrays side by side
+     - 202.8 um x 256.4 um
+     - 52,010 um^2
+     - 1.26
+     - clean in both decks
+     - matched
+   * - 2: leg cap from 35 to 130 um, misc devices filling the pair rows,
+       arrays side by side (``make layout`` only)
+     - 301.6 um x 160.6 um at 35 um, 198.9 um x 256.5 um at 65 to 80 um
+     - 48,437 and 51,017 um^2
+     - 1.88 and 1.29
+     - not run
+     - not run
+   * - 3: eight legs of 67.19 um, arrays stacked (kept)
+     - 160.2 um x 258.9 um
+     - 41,469 um^2
+     - 1.62
+     - clean in both decks
+     - matched
+
+Attempts 1 and 3 are ``signoff run signoff/gb_core.toml`` of 2026-12-25,
+both SIGNOFF PASS. On attempt 3 core_wake reads 2.94, 3.12 and 2.45 us at tt,
+ss_cold and ff_hot (2.79, 3.03 and 2.46 us on the previous drawing), the
+dummy_joined fault fails LVS, and the extraction holds 2,303 fF of wiring.
+
+The whole macro was run on the new extraction with ``signoff sim
+signoff/grove_bias.toml BENCH --corner C --samples 0 -j 1`` (2026-12-25 and
+2026-12-26). Every bench gave its values. Because the segmented layouts had
+failed on the accuracy bench's samples at ss_cold, that bench was also run
+there with ``--samples 10 -j 2``: every sample gave a value, iout_trimmed_rtc_mc
+reads 3.17% to 4.61% (3.12% to 4.24% on the previous drawing), and none of the
+66 ngspice logs of that run printed "out of range". The previous figures are
+the README's, from the CI run on the previous drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Previous drawing
+   * - wake
+     - wake-up time
+     - 2.59 us
+     - 3.16 us
+     - 2.93 us
+     - 2.55, 2.90 and 2.82 us
+   * - wake
+     - core overshoot
+     - 31.8%
+     - 50.0%
+     - 1.7%
+     - up to 51.9% at ss_cold
+   * - accuracy
+     - iout_trimmed (plain view)
+     - 13.97%
+     - 13.58%
+     - not run
+     - 14.0% and 13.6%
+   * - accuracy
+     - iout_trimmed_rtc
+     - 2.43%
+     - 3.62%
+     - not run
+     - 2.49% and 3.68%
+   * - accuracy
+     - drift_rtc
+     - 162 ppm/C
+     - 255 ppm/C (no row)
+     - not run
+     - 163 ppm/C at tt
+   * - trim
+     - error after trim
+     - 0.22%
+     - 0.165%
+     - not run
+     - 10 samples, up to 0.322% and 0.348%
+   * - trim
+     - span and mean step
+     - 50.2%, 0.797%
+     - 50.2%, 0.797%
+     - not run
+     - 50.2%, 0.797%

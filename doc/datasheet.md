@@ -196,7 +196,7 @@ No cycle failed. The charge per cycle is the supply current times the cycle's le
 
 ## Drawn core
 
-gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic. It measures 167.6 um x 688.1 um, 115,345 um^2, and `signoff run signoff/gb_core.toml` ends SIGNOFF PASS on it: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, capacitance extraction, and core_wake on the extracted core (2.79, 3.03 and 2.46 us at tt, ss_cold and ff_hot, against 5 us). The PNPs of each subcircuit form a common-centroid array with dummies inside a substrate tap ring, the matched MOS pairs are common-centroid rows with dummies, and R_PTAT and the R_VBE pair are straight bodies at the top of their row. The trim, the sinks and the input buffers are not drawn.
+gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic. It measures 160.2 um x 258.9 um, 41,469 um^2 (aspect ratio 1.62), and `signoff run signoff/gb_core.toml` of 2026-12-25 ends SIGNOFF PASS on it: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, capacitance extraction, and core_wake on the extracted core (2.94, 3.12 and 2.45 us at tt, ss_cold and ff_hot, against 5 us). Each R_VBE is one bent body of eight legs, the two are folded side by side and mirrored with a dummy leg outside each, and R_PTAT stands beside them in the same orientation, all inside one substrate tap ring. The PNPs of each subcircuit form a common-centroid array with dummies inside a substrate tap ring, the two arrays are stacked beside the resistors, and the matched MOS pairs are common-centroid rows with dummies. The trim, the sinks and the input buffers are not drawn. The rows above were taken on the previous drawing of the core (167.6 um x 688.1 um, two straight R_VBE bodies).
 
 ![gb_core layout](gb_core_layout.png)
 
@@ -208,5 +208,4 @@ Every item not yet met is listed, with its figure and reason, in `signoff/pendin
 - The core overshoots its final current by up to 52% on a PD release and 55% on the 1 us ramp at ss_cold, against the design rule of 50%. Settling is not affected.
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
 - The core loop's unity gain is 254 kHz at ff_hot against the budget's 400 kHz, which tt (435 kHz) and ss_cold (644 kHz) meet (loop bench runs of 2026-12-25, read from their data). Every settling row is met.
-- The R_VBE pair is drawn as two straight bodies side by side, not interleaved, because segmented resistors make the simulator's DC solves fail on the extracted core.
 - Outside the specification's corners, at 125 C and 4.5 V, the wake-up reads 5.58 us (ff) and up to 6.5 us with the original card's TC restored, and the 1 us ramp 5.9 us (`make crossings`). The specification's corners do not include this crossing, but its range does.
