@@ -2099,7 +2099,15 @@ overrun the row width.
 Attempts 1 and 3 are ``signoff run signoff/gb_core.toml`` of 2026-12-25,
 both SIGNOFF PASS. On attempt 3 core_wake reads 2.94, 3.12 and 2.45 us at tt,
 ss_cold and ff_hot (2.79, 3.03 and 2.46 us on the previous drawing), the
-dummy_joined fault fails LVS, and the extraction holds 2,303 fF of wiring.
+dummy_joined fault fails LVS, and the extraction holds 2,303 fF of wiring
+(2,269 fF on the previous drawing, ``signoff run signoff/gb_core.toml --only
+lvs,pex`` on the previous script).
+
+The script was also run on two made-up forms of the netlist, which were not
+kept: R_VBE at 600 um and R_PTAT at 90 um (ten legs each and two legs), two
+devices dropped, and a MOS and resistors of w 1.41, 0.69 and 0.35 um added.
+``signoff run signoff/gb_core.toml --only drc,lvs`` passed on both (48,608 and
+49,232 um^2).
 
 The whole macro was run on the new extraction with ``signoff sim
 signoff/grove_bias.toml BENCH --corner C --samples 0 -j 1`` (2026-12-25 and
