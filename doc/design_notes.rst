@@ -2104,8 +2104,9 @@ dummy_joined fault fails LVS, and the extraction holds 2,303 fF of wiring
 lvs,pex`` on the previous script).
 
 The script was also run on two made-up forms of the netlist, which were not
-kept: R_VBE at 600 um and R_PTAT at 90 um (ten legs each and two legs), two
-devices dropped, and a MOS and resistors of w 1.41, 0.69 and 0.35 um added.
+kept. Both have R_VBE at 600 um and R_PTAT at 90 um (ten legs each and two
+legs), two devices dropped and one MOS added. The first adds a resistor of
+w 1.41 um, the second one of w 0.69 um and one of w 0.35 um in its place.
 ``signoff run signoff/gb_core.toml --only drc,lvs`` passed on both (48,608 and
 49,232 um^2).
 
