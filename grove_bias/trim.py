@@ -2,11 +2,15 @@
 
 import math
 import numbers
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 
 FIXED_LSB = 94
 CENTRE_CODE = 32
 CODE_COUNT = 64
 TARGET_AMPS = 10e-6
+
+# significant digits of the printed range ends
+RANGE_DIGITS = 5
 
 
 def _positive_current(value, name):
@@ -43,16 +47,25 @@ def predicted_current(i_code32, code):
     return i_code32 * (FIXED_LSB + code) / (FIXED_LSB + CENTRE_CODE)
 
 
+def _outward(value, rounding):
+    """value rounded to RANGE_DIGITS significant digits, away from the range's inside."""
+    exact = Decimal(repr(value))
+    step = Decimal(1).scaleb(exact.adjusted() - RANGE_DIGITS + 1)
+    return float(exact.quantize(step, rounding=rounding))
+
+
 def trim_range(target=TARGET_AMPS):
     """Lowest and highest current at code 32, in amperes, that trim to 0..63.
 
-    The ends are half an LSB outside the last codes: the low end trims to
-    code 63 and the high end to code 0, both included.
+    The ends are half an LSB outside the last codes, rounded outward to five
+    significant digits, so that a current typed as printed (13.476e-6 A) is
+    inside: the low end trims to code 63 and the high end to code 0, both
+    included.
     """
     target = _positive_current(target, "target current")
     low = target * (FIXED_LSB + CENTRE_CODE) / (FIXED_LSB + CODE_COUNT - 0.5)
     high = target * (FIXED_LSB + CENTRE_CODE) / (FIXED_LSB - 0.5)
-    return low, high
+    return _outward(low, ROUND_FLOOR), _outward(high, ROUND_CEILING)
 
 
 def trim_code(i_code32_amps, target=TARGET_AMPS):

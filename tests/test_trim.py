@@ -1,6 +1,8 @@
 """Production trim function."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,9 @@ import pytest
 from grove_bias.trim import predicted_current, trim_code, trim_range
 
 TARGET = 10e-6
+ROOT = Path(__file__).resolve().parents[1]
+PRINTED = re.compile(r"trim_range\(\)\s+#\s*([0-9.]+e-6) to ([0-9.]+e-6) A")
+PROSE = re.compile(r"from ([0-9.]+) uA \(code 63\) to ([0-9.]+) uA \(code 0\)")
 
 
 def current_for(ideal_code):
@@ -59,16 +64,31 @@ def test_out_of_range_is_rejected():
 
 
 def test_range_ends_exactly():
-    print("trim: both ends of the documented range, and one step beyond each")
+    print("trim: both ends of the range, and one step beyond each")
     low, high = trim_range()
-    assert low == pytest.approx(8.0e-6, rel=1e-12)
-    assert high == pytest.approx(TARGET * 126 / 93.5, rel=1e-12)
+    assert low == 8.0e-6
+    assert high == 13.476e-6
+    assert high >= TARGET * 126 / 93.5
     assert trim_code(low) == 63
     assert trim_code(high) == 0
     with pytest.raises(ValueError, match="outside the trim range"):
         trim_code(math.nextafter(low, 0.0))
     with pytest.raises(ValueError, match="outside the trim range"):
         trim_code(math.nextafter(high, 1.0))
+
+
+@pytest.mark.parametrize("path", ["README.md", "doc/datasheet.md"])
+def test_printed_range(path):
+    print(f"trim: the range printed in {path} typed back into trim_code")
+    text = (ROOT / path).read_text()
+    printed = PRINTED.findall(text)
+    assert printed, f"{path} prints no trim range"
+    prose = [(f"{low}e-6", f"{high}e-6") for low, high in PROSE.findall(text)]
+    for low_text, high_text in printed + prose:
+        low, high = float(low_text), float(high_text)
+        assert (low, high) == trim_range(), f"{path}: {low_text} to {high_text}"
+        assert trim_code(low) == 63
+        assert trim_code(high) == 0
 
 
 @pytest.mark.parametrize("value", [9.62, 12.0, 9620.0, 8.0])
