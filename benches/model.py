@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 from restored import expand
-from simulate import ROOT, currents, deck, environment, run, set_inputs, solve_lines
+from simulate import ROOT, SOLVER, currents, deck, environment, run, set_inputs, solve_lines
 
 from grove_bias import measure, model, rtc
 from grove_bias.trim import trim_code
@@ -187,7 +187,8 @@ def transistor_transient(folder, header, cells, view, bench):
             fail(f"benches/{bench}.sp: expected one match of {pattern!r}, found {count}")
     if view == "rtc":
         body = rtc.rtc_netlist(body)
-    text = "\n".join([f"* {bench} for the model bench", f".include {header}", f".include {cells}", body, ".end", ""])
+    text = "\n".join([f"* {bench} for the model bench", f".include {header}", f".include {cells}", SOLVER, body,
+                      ".end", ""])
     progress(f"transistors: {bench} transient")
     simulate(folder, f"tr_{bench}", text)
     dc = np.loadtxt(folder / f"{bench}_dc.txt", ndmin=2)[0, 1::2]

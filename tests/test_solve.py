@@ -106,3 +106,11 @@ def test_deck_adds_no_kit_device():
     devices = [line for line in lines if re.match(r"^\s*x", line, re.I) and "sky130_fd_pr__" in line]
     assert devices == []
     assert simulate.FALLBACK in lines
+
+
+def test_each_solve_drops_the_earlier_plots():
+    print("solve: each solve starts by dropping the plots of the solves before it")
+    lines = simulate.solve_lines("c5", ["set temp = 27"])
+    assert lines[0] == "destroy all"
+    assert lines.count("destroy all") == 1
+    assert lines.index("op") > 0
