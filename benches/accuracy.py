@@ -41,14 +41,23 @@ def view(folder, header, netlist, name):
 def main():
     folder, header, netlist = environment()
 
+    # the combined card's view gates no row, so it runs only when named (make combined)
+    views = sys.argv[1:] or ["plain", "original"]
+    unknown = set(views) - {"plain", "original", "combined"}
+    if unknown:
+        sys.exit(f"accuracy: unknown view {', '.join(sorted(unknown))}")
+
     # plain view: the kit as ngspice reads it
-    code, err, drift = view(folder, header, netlist, "plain")
-    print(f"code = {code}")
-    print(f"err_pct = {err:.6g}")
-    print(f"drift_ppm_c = {drift:.6g}")
+    if "plain" in views:
+        code, err, drift = view(folder, header, netlist, "plain")
+        print(f"code = {code}")
+        print(f"err_pct = {err:.6g}")
+        print(f"drift_ppm_c = {drift:.6g}")
 
     # restored views: res_xhigh_po with a card's tc1 and tc2, written into the run folder
     for view_name, tag in (("original", "rtc"), ("combined", "combined")):
+        if view_name not in views:
+            continue
         library = rtc.write_rtc_library(folder, view=view_name)
         copy = folder / f"cells_{tag}.spice"
         copy.write_text(f".include {library}\n" + rtc.rtc_netlist(netlist.read_text(), view_name))
