@@ -1664,6 +1664,18 @@ from the transistors.
        of a second sweep at code 32: it does not depend on the code (0.005%
        from code 0 to 63 at ss_cold), because the trim steers its unused
        sections to a dump.
+   * - qwake (1.34 to 4.29 nC) and model_charge were the bench's charge,
+       not the macro's.
+     - The replica followers of ``benches/core_probe.sp`` drew from the
+       bench's vdd, and the model bench integrates that source's current
+       over the wake record. At the start-up's kick their gates sit volts
+       above their grounded sources, so they drew peaks of 559 to 871 uA
+       and 1.58 to 2.55 nC a release, against 0.012 to 0.089 nC that the
+       macro draws beyond its idle current.
+     - The followers draw from vrep, a copy of vdd made by a controlled
+       source, so the vdd source carries the macro's current only.
+       ``tests/test_supply.py`` holds the wake deck's mean supply current
+       over its last microsecond to the iq bench's within 1% at tt.
 
 Two points stand out against their neighbours in the transistor sweeps. In
 the plain view at ff_hot, at -40 C and 4.5 V, every output is 1.3% below its
@@ -1674,6 +1686,37 @@ first, and the retry check does not fire. It sets err_plain_pct at ff_hot
 1.4% low in the same way (err_pct 1.50%). Whether these are a real knee of
 the trim or sink headroom at the higher current or a second DC solution was
 not established.
+
+The charge figures in the two tables below still include the replica
+followers' current. Refitted with the followers on their own supply (``signoff
+sim signoff/grove_bias.toml model --corner CORNER -j 1``, 2026-12-26, extracted
+core), the charge reads as follows. The datasheet gives those runs' fitted
+cards.
+
+.. list-table:: Charge per release, replicas on their own supply
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - qwake (nC)
+     - 0.075
+     - 0.044
+     - 0.133
+   * - charge_nc, charge_tr_nc (nC)
+     - 0.857, 0.858
+     - 0.700, 0.700
+     - 1.005, 1.006
+   * - charge_diff_pct, row model_charge (%)
+     - 0.056
+     - 0.064
+     - 0.068
+   * - wake deck's supply current over its last microsecond, iq bench
+       (uA)
+     - 53.622, 53.622
+     -
+     -
 
 You can read every fitted parameter of a run in ``model_params.json`` in its
 run folder; the restored view's card is ``model_params.spice``.

@@ -61,7 +61,7 @@ Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI sc
 | iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.12 to 4.24 | 3.75 to 4.60 | extracted core | met |
 | model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0032 | 0.010 | 0.0043 | model | met |
 | model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0.00063 | 0.00079 | 0.00053 | model | met |
-| model_charge | model's charge per burst against the transistors' (project row) | at most 10 % | 0.568 | 1.44 | 0.504 | model | met |
+| model_charge | model's charge per burst against the transistors' (project row; model bench runs of 2026-12-26, replicas on their own supply) | at most 10 % | 0.056 | 0.064 | 0.068 | model | met |
 | model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.59 | 3.75 | 3.20 | model | met |
 | model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
 | wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
@@ -81,15 +81,16 @@ gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in it
 
 ## Using the project
 
-You need the sign-off tool `signoff` (read `signoff help`), ngspice, OpenVAF, Magic, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11 or newer. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The test command is `make check`, which `.ci/run` calls.
+You need the sign-off tool `signoff` (read `signoff help`), ngspice, OpenVAF, Magic, the SKY130 kit under `$PDK_ROOT`, GNU make, Python 3.11 or newer with its venv module at `/usr/bin/python3` (`BASE_PYTHON` names another), and `$PYTHON_EXE` with the klayout module for the layout. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The test command is `make check`. `.ci/run` installs what it needs, runs `make` and then `make check`.
 
 | Command | What it does |
 |---|---|
-| `make` | installs numpy, scipy and pytest if missing, runs every bench once at the typical corner and prints its figures and the open rows |
+| `make` | draws the core, installs numpy, scipy and pytest into `build/venv` (every `python3` that a bench starts is that one), runs every bench once at the typical corner without mismatch samples, prints its figures and the open rows, and fails when a bench gives no value; `JOBS=N` sets the simulations run at a time (4) |
 | `make layout` | draws the core into `build/gds/gb_core.gds`; needs Magic and `$PYTHON_EXE` with the klayout module |
 | `make plot` | draws the core and writes `doc/gb_core_layout.png` |
-| `make check` | runs the Python tests, draws the core and runs the whole sign-off on every configuration in `signoff/`; this is what CI runs |
-| `make crossings` | runs the short benches at the crossings of the corners, in the plain and the restored-TC view, two simulations at a time (outside CI, about 10 minutes); logs go to `build/crossings/` |
+| `make check` | draws the core, runs the Python tests and then the whole sign-off on every configuration in `signoff/`; this is what CI runs |
+| `make crossings` | runs the short benches at the crossings of the corners on the extracted core, in the plain and the restored-TC view, two simulations at a time (outside CI); logs go to `build/crossings/` |
+| `make combined` | runs the accuracy bench in the combined card's view at the three corners (outside CI; it gates no row); logs go to `build/combined/` |
 | `make duty` | runs the model bench at each corner, then 1,000 PD cycles on the model at each corner (outside CI, a few minutes); `DUTY_FITS='FOLDER/{corner}'` takes the cards of an earlier model bench run instead; the report goes to `build/duty/duty.md` |
 | `make plots PLOT_RUN=FOLDER` | writes the datasheet's curves into `doc/` from a sign-off run's folder, with matplotlib in a venv of its own under `build/` |
 

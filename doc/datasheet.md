@@ -77,7 +77,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run` on
 | iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.12 to 4.24 | 3.75 to 4.60 | extracted core | met |
 | model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0032 | 0.010 | 0.0043 | model | met |
 | model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0.00063 | 0.00079 | 0.00053 | model | met |
-| model_charge | model's charge per burst against the transistors' (project row) | at most 10 % | 0.568 | 1.44 | 0.504 | model | met |
+| model_charge | model's charge per burst against the transistors' (project row; model bench runs of 2026-12-26, replicas on their own supply) | at most 10 % | 0.056 | 0.064 | 0.068 | model | met |
 | model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.59 | 3.75 | 3.20 | model | met |
 | model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
 | wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
@@ -161,7 +161,7 @@ where dT is the temperature less 27 C and code comes from the TRIM pins through 
 
 The model bench (`signoff sim signoff/grove_bias.toml model --corner CORNER`) fits every parameter at a corner from solves and transients of the macro on transistors in the restored-TC view, and writes the card into its run folder as model_params.spice, with every value in model_params.json. A card belongs to its corner: it holds that corner's process, supply and temperature terms.
 
-The fitted cards of the same run read as follows (restored-TC view; model_params.json in each model run folder holds the plain view's too):
+The fitted cards below come from the model bench runs of 2026-12-26 (`signoff sim signoff/grove_bias.toml model --corner CORNER -j 1` at each corner, extracted core, restored-TC view), made after the bench's replica followers moved to a supply of their own. model_params.json in each run folder holds the plain view's too.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -175,22 +175,22 @@ The fitted cards of the same run read as follows (restored-TC view; model_params
 | gout (nS) | 0.52 | 0.37 | 0.75 |
 | tau1 = tau2 (us) | 0.43 | 0.54 | 0.70 |
 | w0 (rad/us), zeta | 2.56, 0.60 | 2.03, 0.60 | 1.57, 0.60 |
-| von, vw (V) | 3.00, 0.149 | 2.75, 0.169 | 2.95, 0.146 |
+| von, vw (V) | 2.99, 0.149 | 2.75, 0.169 | 3.06, 0.136 |
 | ksupply (/V), tsupply (us) | 0.289, 1.07 | 0.294, 0.98 | 0.351, 1.16 |
-| iq (uA), ipd (nA) | 53.8, 1.6 | 45.4, 0.9 | 61.0, 62.6 |
-| qwake (nC) | 1.42 | 1.54 | 2.07 |
+| iq (uA), ipd (nA) | 53.8, 1.6 | 45.4, 0.9 | 61.0, 63 |
+| qwake (nC) | 0.075 | 0.044 | 0.133 |
 
-The model agrees with the transistors to 0.27% or better over the sweep, its wake-up time to 0.011 us, its settling after the 100 us ramp to 0.001 us, and its charge per burst to 1.5% (project rows above). It does not model noise, supply rejection, mismatch between outputs, the outputs' behaviour below about 1 V, or the core's second state.
+The model agrees with the transistors to 0.27% or better over the sweep, its wake-up time to 0.011 us, its settling after the 100 us ramp to 0.001 us, and its charge per burst to 0.07% (the same model bench runs). Only the macro's own supply current is integrated: the bench's replicas draw from a supply of their own, and the wake deck's mean supply current over its last microsecond equals the iq bench's (53.622 uA against 53.622 uA at tt, `tests/test_supply.py`). It does not model noise, supply rejection, mismatch between outputs, the outputs' behaviour below about 1 V, or the core's second state.
 
 ## Duty-cycled operation
 
-`make duty` runs the model at each corner through 1,000 PD cycles in one transient, with the cards fitted by the model bench: on times of 6 us and 30 us in turn, off times of 2, 5, 10, 20 and 40 us in turn, PD and TRIM driven at their legal levels through 10 kohm, and the outputs held at 2 V with 5 pF. Settling is each output's last entry into 1% of its DC value after PD release, and a cycle fails if PD rises before that. The run of 2026-12-25 used the cards fitted in that CI run (model figures):
+`make duty` runs the model at each corner through 1,000 PD cycles in one transient, with the cards fitted by the model bench: on times of 6 us and 30 us in turn, off times of 2, 5, 10, 20 and 40 us in turn, PD and TRIM driven at their legal levels through 10 kohm, and the outputs held at 2 V with 5 pF. Settling is each output's last entry into 1% of its DC value after PD release, and a cycle fails if PD rises before that. The run of 2026-12-26 (`make duty DUTY_FITS=...`) used the cards of the model bench runs named under Model (model figures):
 
 | Corner | Cycles | Worst settling (us) | Failed cycles | Over 5 us | Mean charge per cycle (nC) | Max charge per cycle (nC) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 2.539 | 0 | 0 | 2.3375 | 2.9660 |
-| ss_cold | 1000 | 3.193 | 0 | 0 | 2.2691 | 2.8101 |
-| ff_hot | 1000 | 4.131 | 0 | 0 | 3.0565 | 3.7898 |
+| tt | 1000 | 2.539 | 0 | 0 | 1.0207 | 1.6653 |
+| ss_cold | 1000 | 3.193 | 0 | 0 | 0.8378 | 1.3825 |
+| ff_hot | 1000 | 4.131 | 0 | 0 | 1.1897 | 1.9238 |
 
 No cycle failed. The charge per cycle is the supply current times the cycle's length plus a fixed charge at each release (qwake), so a burst of length t costs about qwake plus iq times t.
 
