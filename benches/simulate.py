@@ -32,23 +32,28 @@ NODESET = (".nodeset v(xdut.xopen.xcore.a)=0.65 v(xdut.xopen.xcore.b)=0.65 v(xdu
 
 PTAT = f"v({CORE}.b) - v({CORE}.e8)"
 
-# Repeat a refused solve along other paths to the DC point, in this order. SETUP stands for
-# the solve's own lines. A direct Newton solve starts from the nodeset and, for nodes
-# outside it, from the last solution, which a reset clears. It can converge onto the
-# res_xhigh_po body's false point (343 V across R_PTAT), which gmin stepping from zero
-# (noopiter) or in finer steps avoided where every other path returned to it.
+# Solve by gmin stepping from zero (noopiter) first. A direct Newton solve starts from the
+# nodeset and, for nodes outside it, from the last solution, which a reset clears. It can
+# converge onto the res_xhigh_po body's false point (343 V across R_PTAT), which gmin
+# stepping from zero avoided where every other path returned to it. On a mismatch sample
+# the direct solve also spent its 1,000 iterations and failed on almost every code before
+# gmin stepping took over.
+FIRST_PATH = "option noopiter"
+
+# Repeat a refused solve along the other paths to the DC point, in this order. SETUP stands
+# for the solve's own lines.
 SETUP = "setup"
 RETRIES = (
+    ("option noopiter=0", "option gminsteps=50"),
+    ("option noopiter=0",),
+    ("option gminfactor=2",),
     ("option gminsteps=50",),
-    ("option noopiter",),
-    ("option noopiter", "option gminfactor=2"),
-    ("option noopiter", "option gminsteps=50"),
-    ("reset", SETUP),
-    ("reset", SETUP, "option gminsteps=50"),
-    ("option gminsteps=100",),
-    ("option noopiter", "option gminsteps=0"),
+    ("option noopiter=0", "reset", SETUP),
+    ("option noopiter=0", "reset", SETUP, "option gminsteps=50"),
+    ("option noopiter=0", "option gminsteps=100"),
+    ("option gminsteps=0",),
 )
-RESTORE = ("option noopiter=0", "option gminsteps=1", "option gminfactor=10")
+RESTORE = (FIRST_PATH, "option gminsteps=1", "option gminfactor=10")
 
 # Cut ngspice's transient fallback to 10 ns. It takes the end of its record as the operating
 # point, part-settled after its default 10 us, while after 10 ns the core has not started. A
@@ -91,6 +96,7 @@ def deck(header, netlist, top, body, control):
         body,
         ".control",
         FALLBACK,
+        FIRST_PATH,
         control,
         ".endc",
         ".end",
@@ -122,7 +128,7 @@ def solve_lines(tag, setup):
     check += [f"let retry_{name} = v({CORE}.{name})" for name in STARTUP]
     check.append(f"if (retry < {OUTPUT_MIN}) | (retry_ptat < v(ptat_low)) | (retry_ptat > v(ptat_high)) | "
                  + " | ".join(f"(abs(retry_{name}) > {RELEASE_MAX})" for name in STARTUP))
-    stepped = ["reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0]]
+    stepped = ["option noopiter=0", "reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0]]
 
     # drop the earlier solves' plots, whose values are echoed already; ngspice keeps every
     # plot, and 64 solves in one run spent four fifths of their time on the pile

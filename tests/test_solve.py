@@ -64,7 +64,8 @@ def test_retries_take_different_paths():
     assert len(set(attempts)) == len(attempts)
     lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
     assert lines.count("op") == len(attempts) + 2
-    assert lines.count("option noopiter=0") == len(attempts)
+    assert lines.count(simulate.FIRST_PATH) == len(attempts), "each retry must return to the first path"
+    assert all(simulate.FIRST_PATH not in options for options in simulate.RETRIES)
     for index, line in enumerate(lines):
         if line == "reset":
             assert lines[index + 1].startswith("set temp = "), "a reset must be followed by the solve's setup"
@@ -106,6 +107,7 @@ def test_deck_adds_no_kit_device():
     devices = [line for line in lines if re.match(r"^\s*x", line, re.I) and "sky130_fd_pr__" in line]
     assert devices == []
     assert simulate.FALLBACK in lines
+    assert lines.index(simulate.FIRST_PATH) == lines.index(".control") + 2
 
 
 def test_each_solve_drops_the_earlier_plots():
