@@ -209,4 +209,4 @@ Every item not yet met is listed, with its figure and reason, in `signoff/pendin
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
 - The core loop's unity gain is 254 kHz at ff_hot against the budget's 400 kHz, which tt (435 kHz) and ss_cold (644 kHz) meet (loop bench runs of 2026-12-25, read from their data). Every settling row is met.
 - The R_VBE pair is drawn as two straight bodies side by side, not interleaved, because segmented resistors make the simulator's DC solves fail on the extracted core.
-- Outside the specification's corners, at 125 C and 4.5 V, the wake-up reads 5.58 us (ff) and up to 6.5 us with the original card's TC restored, and the 1 us ramp 5.9 us (`make crossings`). The specification's corners do not include this crossing, but its range does.
+- Outside the specification's corners, at 125 C and 4.5 V, the wake-up reads 7.19 us (ff) and 6.41 us (ss) on the extracted core, up to 8.38 us with the original card's TC restored, and the 1 us ramp up to 6.63 us (`make crossings`, 2026-12-26). The specification's corners do not include this crossing, but its range does.
