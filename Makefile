@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 CONFIG := signoff/grove_bias.toml
-BENCHES := iout trim accuracy model mismatch wake ramp_fast ramp_slow loop iq ipd
+BENCHES := model accuracy trim wake ramp_slow mismatch ramp_fast loop iout iq ipd
 JOBS ?= 4
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_4v5 ss_hot_4v5 ff_cold_5v5 ss_res_low ff_res_high ff_hot
@@ -32,7 +32,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
 
-# every bench once at the typical corner without samples, its figures and the open rows;
+# every bench once at the typical corner without samples, longest first, its figures and the open rows;
 # signoff sim exits 1 on a missed row too, so a failure is a bench without a value or another exit
 typical: venv layout
 	@mkdir -p build/typical

@@ -494,9 +494,9 @@ a copy of the cells with the kit card's tc1 and tc2 restored. The plain view
 through that script gives exactly the deck bench's figures (loop, iq and iout
 at ss_cold, checked once).
 
-On the final cells (``make crossings``, 2026-12-25, extracted core, 9.4
-minutes, two simulations at a time) every loop, ramp_slow and trim figure is
-met at every crossing, and so is every row at ss_cold and ff_hot. These miss:
+On the cells of 2026-12-26 (``make crossings``, extracted core, 6 minutes, two
+simulations at a time) every loop, ramp_slow and loop_rtc figure is met at
+every crossing, and so is every row at ss_cold and ff_hot. These miss:
 
 .. list-table::
    :header-rows: 1
@@ -505,14 +505,18 @@ met at every crossing, and so is every row at ss_cold and ff_hot. These miss:
      - Figure
      - Reading
    * - ff, 125 C, 4.5 V (ff_hot_4v5)
-     - wake-up, plain and restored-TC view; ramp_fast, restored-TC view
-     - 5.58 us, 6.52 us; 5.89 us
+     - wake-up, plain and restored-TC view; ramp_fast, plain and restored
+     - 7.19 us, 8.28 us; 5.57 us, 6.63 us
    * - ss, 125 C, 4.5 V (ss_hot_4v5)
-     - wake-up and ramp_fast, restored-TC view
-     - 6.28 us; 5.71 us
+     - wake-up, plain and restored; ramp_fast, restored
+     - 6.41 us, 8.38 us; 6.20 us
    * - ff, -40 C, 5.5 V (ff_cold_5v5); ss with res low (ss_res_low)
      - iq, which the specification states at tt and 27 C only
-     - 71.9 uA; 65.8 uA
+     - 71.7 uA; 65.8 uA
+
+The record of 2026-12-25 (5.58 us at ff, 125 C, 4.5 V) called its figures
+extracted, but the crossing configuration had no layout key then, so they were
+the schematic's. The configuration now lists the core's layout.
 
 iout_typical misses at every crossing but tt, as it must: it is the
 untrimmed output against 10 uA, and the specification states it at tt.
@@ -1851,8 +1855,10 @@ code or for each temperature and supply, in one ngspice run per part
   are each within 1 mV of VSS.
 
 Released at a DC point, those three nets sit within microvolts of VSS, which
-leaves both floor followers about 2 V below their sources. Any other solve is
-repeated along the other solver paths listed in ``RETRIES``, then once from a
+leaves both floor followers about 2 V below their sources. Each solve starts by
+gmin stepping from zero (``option noopiter``), and the direct Newton solve is one
+of the retries (see CI time). Any other solve is repeated along the other
+solver paths listed in ``RETRIES``, then once from a
 reset circuit solved at 27 C and stepped to its own temperature. A solve that no
 path brings to a released operating point stops the run, so the part gives no
 value and the row reads it as not measured. ngspice's transient fallback, which
@@ -2055,5 +2061,196 @@ Run times
      - 62 s, 2.7 CPU-minutes
 
 In the first cut the trim bench dominated the CPU time (64 DC solves in one
-ngspice run per sample, 33 runs in all). Now the accuracy bench does: three
-views of 25 solves each, for 3 nominal parts and 20 samples.
+ngspice run per sample, 33 runs in all). Then the accuracy bench did: three
+views of 25 solves each, for 3 nominal parts and 20 samples. The section CI
+time gives the figures since the combined view left CI and the solver
+changes.
+
+CI time
+-------
+
+The whole CI script (``.ci/run`` on a clean clone) must stay within 100
+core-minutes and 22 minutes on 8 cores, so that a machine with 2 cores still
+lands it within 120 minutes once the curvature setting and the 3.3 V variant
+add their rows. Every row stays in CI, and every trim code and sweep point is
+still solved. The last whole run took 131 core-minutes, most of it in the trim
+bench (64 DC solves a part, 33 parts) and the accuracy bench (three views of 25
+solves, 23 parts).
+
+ngspice's own counters (``rusage all``) on the trim bench at ss_cold showed
+where a run went. Of 52.7 s for 64 codes, 10.2 s were analysis: ngspice keeps
+the plot of every ``op``, and the pile slowed every later command. The
+analysis itself spent 2.7 ms an iteration in SPARSE against 1.2 ms in KLU on
+the macro's 2,785 equations. On a mismatch sample the direct Newton solve ran
+its 1,000 iterations and failed on 15 of 16 codes before dynamic gmin stepping
+reached the point, so each code took 1,600 iterations.
+
+.. list-table:: Attempts, trim and accuracy decks, extracted core
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - A ``dc`` sweep over the code (the trim pins driven by behavioural
+       sources from one swept source), so that each code starts from the last
+     - ss_cold, 64 codes: 53,808 iterations and 99 s of analysis, against
+       14,400 iterations for 64 separate solves; with itl2 at 500, 80,911.
+       ngspice's sweep tries one predicted Newton solve and falls back to a
+       full solve from junction initialisation when that fails, which it did
+       at nearly every code. Not used.
+   * - A ``dc temp`` sweep from 27 to 37 C in steps of 1 C
+     - 1,460 iterations a step, the fallback again (the earlier attempt fell
+       back on 48 of 68 steps). Not used.
+   * - KLU (``.option klu``) in the command benches' decks
+     - 10 codes at ss_cold: 2.7 s of analysis against 7.2 s, the same outputs
+       to six digits. Kept.
+   * - Each solve starts with ``destroy all``, which drops the earlier
+       solves' plots once their values are echoed
+     - 64 codes at ss_cold: 15.3 s against 52.7 s, the same outputs. Kept.
+   * - Gmin stepping from zero (``option noopiter``) as the first path, the
+       direct solve among the retries
+     - ss_cold sample 1, 16 codes: 9,605 iterations and 6.9 s against 25,621
+       and 19.4 s, the same outputs. Kept.
+
+With the three kept, a solve still starts from the junctions' initial state,
+as every ngspice ``op`` does, but from the last solution's node voltages. On
+the runs below, the trim bench repeated 7 of its 704 solves (nominal part and
+10 samples) at tt, 1 at ss_cold and 1 at ff_hot, the accuracy bench 6 of 550 at
+ss_cold, and every sample gave a value. The release checks are unchanged: output
+0 above 2 uA, the R_PTAT drop in its window, the start-up released.
+
+The figures before and after, from ``signoff sim signoff/grove_bias.toml BENCH
+--corner CORNER`` on the extracted core (before: the tree as it was; after:
+KLU, the plots dropped and gmin stepping first; samples, 10 at each corner
+where the rows have them). They agree within the solver's tolerance (ngspice's
+reltol of 1e-3): the largest shift of an output current is 0.04%, on ss_cold
+sample 6, which moves its trim error from 0.036% to 0.0037%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - trim code, untrimmed error, trim error (%)
+     - tt
+     - 31, 0.516, 0.2713
+     - 31, 0.514, 0.2736
+   * - trim code, untrimmed error, trim error (%)
+     - ss_cold
+     - 50, 12.403, 0.114
+     - 50, 12.408, 0.109
+   * - trim_error on 10 samples (%)
+     - tt, ss_cold, ff_hot
+     - 0.0093 to 0.322, 0.036 to 0.348, 0.031 to 0.528 (CI run of
+       2026-12-25)
+     - 0.0093 to 0.322, 0.0037 to 0.34, 0.031 to 0.526
+   * - trim_monotonic on 10 samples
+     - tt, ss_cold, ff_hot
+     - 0, 0, 0
+     - 0, 0, 0
+   * - accuracy: code, err_pct, drift_ppm_c, code_rtc, err_rtc_pct,
+       drift_rtc_ppm_c
+     - tt
+     - 31, 13.997, 1361.8, 31, 2.4932, 163.31
+     - 31, 13.996, 1361.6, 31, 2.4932, 163.31
+   * - the same
+     - ss_cold
+     - 50, 13.609, 1358.3, 49, 3.6798, 256.19
+     - 50, 13.61, 1358.2, 49, 3.6798, 258.88
+   * - iout_trimmed_rtc_mc on 10 samples (%)
+     - ss_cold, ff_hot
+     - 3.12 to 4.24, 3.75 to 4.60 (CI run of 2026-12-25)
+     - 3.1166 to 4.2373, 3.7453 to 4.6044
+
+CPU time of each bench, in seconds (user and system, ``/usr/bin/time`` around
+``signoff sim``), for the runs that a whole sign-off makes. Before comes from
+the single-bench runs above and the run times of the tree as it was; after
+comes from single-bench runs of 2026-12-26 on this tree with ``-j 1`` to ``-j
+3``, not from a whole CI run, which is still to be timed. The runs of the
+range rows (about 10 to 15 core-minutes) are not in it.
+
+.. list-table:: Core-minutes per bench, grove_bias sign-off
+   :header-rows: 1
+   :widths: 22 26 17 17 18
+
+   * - Bench
+     - Runs in a whole sign-off
+     - CPU a run before (s)
+     - CPU a run after (s)
+     - Core-minutes after
+   * - trim
+     - 33: nominal at 3 corners, 10 samples at each
+     - 48 and 87 nominal (tt, ss_cold); 81 to 125 with samples
+     - 28.5 to 42.9
+     - 18.5
+   * - accuracy
+     - 23: nominal at 3 corners, 10 samples at ss_cold and ff_hot
+     - 84 and 103 nominal (tt, ss_cold, three views); 109 to 139 with samples
+     - 27.4 to 38.7
+     - 12.7
+   * - model
+     - 3
+     - 224 to 402
+     - 74 to 127 (ss_cold and ff_hot before gmin stepping first)
+     - 4.8
+   * - mismatch
+     - 30 samples at tt
+     - deck unchanged
+     - 1.9
+     - 0.95
+   * - wake
+     - 23: nominal at 3 corners, 10 samples at ss_cold and ff_hot
+     - deck unchanged
+     - 5.7 to 11.2
+     - 2.3
+   * - ramp_fast
+     - 3
+     - deck unchanged
+     - 7.2
+     - 0.36
+   * - ramp_slow
+     - 13: nominal at 3 corners, 10 samples at ss_cold
+     - deck unchanged
+     - 14.2 to 15.8
+     - 3.1
+   * - loop
+     - 3
+     - deck unchanged
+     - 3.7
+     - 0.19
+   * - iout, iq, ipd
+     - 1 each
+     - deck unchanged
+     - 7.1 to 7.3
+     - 0.36
+   * - faults startup_cut, copy_tripled, ptat_short
+     - ramp_slow at 3 corners, loop at 3, model at tt
+     -
+     - as those benches
+     - 3.1
+   * - signoff/gb_core.toml, whole (``-j 1``)
+     - 1
+     -
+     - 36
+     - 0.60
+   * - Python tests (``make test``)
+     - 1
+     -
+     - 89
+     - 1.5
+   * - ``make``, every bench once at tt
+     - 1
+     -
+     - 251 (fresh clone, venv and layout included)
+     - 4.2
+
+Summed, these come to about 53 core-minutes for a whole ``.ci/run``, against
+131 in the last whole run; the range rows' 10 to 15 core-minutes would bring it
+to about 68, inside the 100 allowed. The wall time on 8 cores is still to be
+measured by a whole run. ``make`` on a fresh clone of this tree with an empty
+HOME (``git clone ... && HOME=$(mktemp -d) make JOBS=3``, 2026-12-26) took 2.9
+minutes and ended with exit status 0; its benches took 164 s of it, and the
+model bench, 2.1 minutes at tt, is the longest, so ``make`` starts it first.

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation. The table keeps each fault that held for the plan, how bad it
 was, what was done about it, and the test or run that covers it now. Rows
 R1 to R11 come from the first review, rows S1 to S5 from a second reading of the
-plan, and rows R12 to R24 from the review of the first cut.
+plan, rows R12 to R24 from the review of the first cut, and rows R25 to R35
+from the review of the drawn core and the model. Rows R31 and R32 belong to the
+curvature trim and the 3.3 V variant and come with them.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +233,99 @@ plan, and rows R12 to R24 from the review of the first cut.
        and its charge per burst, with the transistors'.
      - project rows model_wake, model_ramp, model_charge, model_trimmed and
        model_drift
+   * - R25
+     - Every coupling into the error node is referred to VDD, so a supply
+       step of +0.2 V in 100 ns moved every output +7.1% for 1.27 us, and a
+       larger fall fired the start-up again (extracted core, PD low).
+     - costs the product
+     - No capacitive path from VDD into the error node or the NMOS gate
+       line, and the ramp-cancellation mirror removed with it.
+     - rows step_peak, step_settle and step_refire. Not yet met: the step
+       bench and its rows are not in this tree yet.
+   * - R26
+     - The start-up decides late on sub-microamp currents and its floor
+       lands the error node low, so the core overshoots to 1.5 to 1.64 times
+       its current and at ss, -40 C, 5.5 V fires twice (outputs +22.6%).
+     - costs margin
+     - A regenerative decision that switches within 50 ns, a floor from a
+       replica at the VP stage's full current, and overshoot limits.
+     - rows wake_overshoot, ramp_fast_overshoot, ramp_slow_overshoot,
+       cold_high_overshoot and hot_low_overshoot, and the crossing rows. Not
+       yet met: the rows are not in this tree yet, and the overshoot is still
+       open (startup_rules in the pending list).
+   * - R27
+     - Wake-up misses at 125 C and 4.5 V (7.19 us at ff, 8.38 us restored
+       at ss), and make crossings, which had no layout key, reported the
+       schematic's figures as the extracted core's.
+     - blocks the specification
+     - Loop-setting elements that track what they set, 400 kHz of unity
+       gain at every corner and crossing, and the crossings as rows on the
+       extracted core in both views. The crossing configuration now has the
+       core's layout key.
+     - rows wakeup_hot_low, ramp_fast_hot_low, wakeup_hot_low_rtc and
+       ramp_fast_hot_low_rtc, and make crossings on the extracted core. Not
+       yet met: the rows are not in this tree yet, and make crossings still
+       misses at 125 C and 4.5 V (crossings in the pending list).
+   * - R28
+     - The model bench integrated the supply current of the replica
+       followers with the macro's, so qwake, model_charge and the duty table
+       carried 1.58 to 2.55 nC a release that the macro does not draw.
+     - costs a row
+     - The replica followers draw from vrep, a copy of the bench's VDD, so
+       the bench's vdd source carries the macro's current only. The model
+       was refitted at the three corners and the duty-cycled run repeated.
+     - project row model_charge; tests/test_supply.py (the wake deck's mean
+       supply current over its last microsecond against the iq bench, within
+       1% at tt). Met: 53.622 uA against 53.622 uA.
+   * - R29
+     - The drawn core is a 167.6 x 688.1 um stick, 115,345 um^2, mostly
+       empty.
+     - costs the product
+     - Each R_VBE a single bent body, the pair side by side and mirrored
+       with dummy legs, within 50,000 um^2 and an aspect ratio of 2.
+     - gb_core.area_um2, drc and lvs. Not yet met in this tree: the core
+       here is still the 115,345 um^2 layout.
+   * - R30
+     - Records said what was not so: crossings called extracted, a trim
+       range whose printed upper end trim_code refused, and device comments
+       off their measured values.
+     - costs trust
+     - Every record names the run and netlist that made it. The trim
+       range's ends are rounded outward to the five digits that are printed.
+     - tests/test_trim.py (the printed range typed back into trim_code);
+       make crossings recorded with its date on the extracted core. Not yet
+       met: the device comments in the core's cells are corrected with the
+       core's redesign.
+   * - R33
+     - A start-up latch reset only by PD fails both supply ramps, which hold
+       PD low from 0 V, and cannot fire again when the drop dips after
+       release.
+     - blocks the specification
+     - A hysteretic comparator that follows the drop, PD only forcing it,
+       and replica bias from a current that exists while the core is off.
+     - rows ramp_fast and ramp_slow and their samples, wakeup_cold_high and
+       step_refire. Not yet met: wakeup_cold_high and step_refire are not in
+       this tree yet.
+   * - R34
+     - A deck's rows in the restored view ran in the plain view, because
+       signoff supplies a deck's models, and the crossings that fail are the
+       restored ones.
+     - costs rows
+     - Restored figures from a command bench with their own names, and
+       overshoot rows split by bench and crossing.
+     - the restored crossing rows. Not yet met: they are not in this tree
+       yet.
+   * - R35
+     - The whole CI run took 131 core-minutes, and with the curvature rows
+       and the 3.3 V variant it would pass the 120 minutes that a 2-core
+       machine allows.
+     - costs margin
+     - The combined card's view leaves CI for make combined. The command
+       benches solve with KLU and drop each solve's plot once its values are
+       echoed.
+     - the core-minute table in the design notes (CI time). Not yet met:
+       its figures come from single-bench runs, and the whole CI run is
+       still to be timed.
 
 Branch-imbalance budget
 -----------------------

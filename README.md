@@ -66,7 +66,7 @@ Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI sc
 | model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
 | wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
 
-ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); the accuracy bench also prints the combined card's TC restored as written, with no limit. No release can be cut while ngspice drops the TC. Every item still open is listed, with its reason, in `signoff/pending`, which CI prints.
+ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. Every item still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Drawn core
 
