@@ -2194,8 +2194,8 @@ range rows (about 10 to 15 core-minutes) are not in it.
    * - model
      - 3
      - 224 to 402
-     - 74 to 127 (ss_cold and ff_hot before gmin stepping first)
-     - 4.8
+     - 82 to 127
+     - 5.1
    * - mismatch
      - 30 samples at tt
      - deck unchanged
