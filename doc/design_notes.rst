@@ -1679,7 +1679,10 @@ from the transistors.
      - The followers draw from vrep, a copy of vdd made by a controlled
        source, so the vdd source carries the macro's current only.
        ``tests/test_supply.py`` holds the wake deck's mean supply current
-       over its last microsecond to the iq bench's within 1% at tt.
+       over its last microsecond to the iq bench's within 1% at tt. The old
+       deck passes that too (53.622 uA both), because the followers draw
+       only while the start-up fires, so ``tests/test_probe.py`` also fails
+       any bench-side device tied to the bench's vdd.
 
 Two points stand out against their neighbours in the transistor sweeps. In
 the plain view at ff_hot, at -40 C and 4.5 V, every output is 1.3% below its

@@ -276,7 +276,10 @@ curvature trim and the 3.3 V variant and come with them.
        was refitted at the three corners and the duty-cycled run repeated.
      - project row model_charge; tests/test_supply.py (the wake deck's mean
        supply current over its last microsecond against the iq bench, within
-       1% at tt). Met: 53.622 uA against 53.622 uA.
+       1% at tt; met, 53.622 uA against 53.622 uA); tests/test_probe.py (no
+       bench-side device on the bench's vdd). The old deck also read 53.622 uA
+       over its last microsecond, because the followers draw only while the
+       start-up fires, so only the second test fails on the old wiring.
    * - R29
      - The drawn core is a 167.6 x 688.1 um stick, 115,345 um^2, mostly
        empty.

@@ -32,3 +32,20 @@ def test_benches_read_node_voltages_only():
         text = (ROOT / "benches" / f"{name}.sp").read_text()
         assert "@m" not in text, name
         assert not re.search(r"xcore\.xsu\.", text), name
+
+
+def test_bench_devices_draw_from_their_own_supply():
+    print("probe: replicas draw from vrep, a copy of vdd, never from the bench's vdd")
+    supplies = {}
+    for line in (ROOT / "benches/core_probe.sp").read_text().splitlines():
+        words = line.split(" $ ")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        name = words[0].lower()
+        if name.startswith("e"):
+            supplies[words[1]] = words[3]
+            continue
+        model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), 3)
+        nodes = words[1:model]
+        assert "vdd" not in nodes, f"{words[0]} is tied to the bench's vdd"
+    assert supplies.get("vrep") == "vdd", "vrep must copy the bench's vdd"
