@@ -85,7 +85,7 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, OpenVAF, Ma
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, installs numpy, scipy and pytest into `build/venv` (every `python3` that a bench starts is that one), runs every bench once at the typical corner without mismatch samples, prints its figures and the open rows, and fails when a bench gives no value; `JOBS=N` sets the simulations run at a time (4) |
+| `make` | draws the core, installs numpy, scipy and pytest into `build/venv` (every `python3` that a bench starts is that one), runs every bench once at the typical corner without mismatch samples, prints its figures and the open rows, and fails when a bench gives no value; `JOBS=N` sets the simulations run at a time (4); about 3 minutes on a fresh clone |
 | `make layout` | draws the core into `build/gds/gb_core.gds`; needs Magic and `$PYTHON_EXE` with the klayout module |
 | `make plot` | draws the core and writes `doc/gb_core_layout.png` |
 | `make check` | draws the core, runs the Python tests and then the whole sign-off on every configuration in `signoff/`; this is what CI runs |
