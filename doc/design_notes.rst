@@ -2247,13 +2247,15 @@ range rows (about 10 to 15 core-minutes) are not in it.
    * - ``make``, every bench once at tt
      - 1
      -
-     - 251 (fresh clone, venv and layout included)
-     - 4.2
+     - 251 and 281 (two fresh clones, venv and layout included)
+     - 4.7
 
-Summed, these come to about 53 core-minutes for a whole ``.ci/run``, against
+Summed, these come to about 54 core-minutes for a whole ``.ci/run``, against
 131 in the last whole run; the range rows' 10 to 15 core-minutes would bring it
-to about 68, inside the 100 allowed. The wall time on 8 cores is still to be
+to about 69, inside the 100 allowed. The wall time on 8 cores is still to be
 measured by a whole run. ``make`` on a fresh clone of this tree with an empty
 HOME (``git clone ... && HOME=$(mktemp -d) make JOBS=3``, 2026-12-26) took 2.9
-minutes and ended with exit status 0; its benches took 164 s of it, and the
-model bench, 2.1 minutes at tt, is the longest, so ``make`` starts it first.
+minutes and ended with exit status 0; its benches took 164 s of it. The model
+bench, 2.1 minutes at tt, is the longest, so ``make`` now starts it first; the
+same test on the final tree took 3.3 minutes (188 s of benches, on a machine
+shared with other runs) and ended with exit status 0.
