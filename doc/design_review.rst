@@ -324,11 +324,11 @@ curvature trim and the 3.3 V variant and come with them.
        machine allows.
      - costs margin
      - The combined card's view leaves CI for make combined. The command
-       benches solve with KLU and drop each solve's plot once its values are
-       echoed.
-     - the core-minute table in the design notes (CI time). Not yet met:
-       its figures come from single-bench runs, and the whole CI run is
-       still to be timed.
+       benches solve with KLU, start each solve by gmin stepping from zero,
+       and drop each solve's plot once its values are echoed.
+     - the core-minute table in the design notes (CI time): about 54
+       core-minutes summed from single-bench runs, against 131. Not yet met:
+       the whole CI run is still to be timed, with the range rows in it.
 
 Branch-imbalance budget
 -----------------------
