@@ -2127,7 +2127,10 @@ The figures before and after, from ``signoff sim signoff/grove_bias.toml BENCH
 KLU, the plots dropped and gmin stepping first; samples, 10 at each corner
 where the rows have them). They agree within the solver's tolerance (ngspice's
 reltol of 1e-3): the largest shift of an output current is 0.04%, on ss_cold
-sample 6, which moves its trim error from 0.036% to 0.0037%.
+sample 6, which moves its trim error from 0.036% to 0.0037%. The box drift is
+a difference of such currents, so shifts of that size move drift_rtc at
+ss_cold from 256.19 to 258.88 ppm/C; at tt, where the row applies, it is
+unchanged.
 
 .. list-table::
    :header-rows: 1
