@@ -205,6 +205,7 @@ def model_deck(card, sources, control):
         "* grove_bias model run",
         f".include {card}",
         f"nmodel vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 {PINS} {model.MODEL_NAME}",
+        f".param vout={os.environ['SIGNOFF_VOUT']}",
         f".include {ROOT / 'benches/outputs.sp'}",
         sources,
         ".control",

@@ -1,13 +1,13 @@
 * output loads
-* outputs at 2 V through the bench's source, 5 pF at each pin
-vo0 h0 0 2
-vo1 h1 0 2
-vo2 h2 0 2
-vo3 h3 0 2
-vo4 h4 0 2
-vo5 h5 0 2
-vo6 h6 0 2
-vo7 h7 0 2
+* outputs at vout through the bench's source, 5 pF at each pin
+vo0 h0 0 {vout}
+vo1 h1 0 {vout}
+vo2 h2 0 {vout}
+vo3 h3 0 {vout}
+vo4 h4 0 {vout}
+vo5 h5 0 {vout}
+vo6 h6 0 {vout}
+vo7 h7 0 {vout}
 ro0 o0 h0 100
 ro1 o1 h1 100
 ro2 o2 h2 100

@@ -42,41 +42,48 @@ def expand(path, depth=0):
     return lines
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench")
-    parser.add_argument("--view", choices=("rtc", "plain"), default="rtc")
-    arguments = parser.parse_args()
-    folder, header, netlist = environment()
-    deck, post = bench_entry(arguments.bench)
+def run_bench(name, view, folder, header, netlist):
+    """Run a sign-off deck bench in one view and return the figures it prints, as lines."""
+    deck, post = bench_entry(name)
 
     # restore the resistor TC in a copy of the cells
     cells = netlist
-    if arguments.view == "rtc":
+    if view == "rtc":
         library = rtc.write_rtc_library(folder)
         cells = folder / "cells_rtc.spice"
         cells.write_text(f".include {library}\n" + rtc.rtc_netlist(netlist.read_text()))
 
     # drop the deck's title and .end, then run it on those cells
     body = [line for line in expand(deck)[1:] if line.strip().lower() != ".end"]
-    text = "\n".join([f"* {arguments.bench} in the {arguments.view} view", f".include {header}",
+    text = "\n".join([f"* {name} in the {view} view", f".include {header}",
                       f".include {cells}", *body, ".end", ""])
-    print(f"restored: running {deck.relative_to(ROOT)} in the {arguments.view} view", file=sys.stderr)
+    print(f"restored: running {deck.relative_to(ROOT)} in the {view} view", file=sys.stderr)
     values = run(folder, "run", text)
     errors = [line for line in (folder / "run.out").read_text().splitlines() if ERROR.search(line)]
     if errors:
         sys.exit(f"restored: ngspice reported {errors[0].strip()}; see {folder / 'run.out'}")
-    for name, value in values.items():
-        print(f"{name} = {value:.10g}")
+    lines = [f"{key} = {value:.10g}" for key, value in values.items()]
 
     # the bench's own post-processing, on this run's folder
     if post:
         result = subprocess.run(shlex.split(post), cwd=ROOT, capture_output=True, text=True,
                                 env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-        sys.stdout.write(result.stdout)
+        lines += result.stdout.splitlines()
         sys.stderr.write(result.stderr)
         if result.returncode != 0:
+            sys.stdout.write("\n".join(lines) + "\n")
             sys.exit(f"restored: {post} failed with exit code {result.returncode}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench")
+    parser.add_argument("--view", choices=("rtc", "plain"), default="rtc")
+    arguments = parser.parse_args()
+    folder, header, netlist = environment()
+    for line in run_bench(arguments.bench, arguments.view, folder, header, netlist):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from grove_bias.measure import SettleError, injection_share_pct, settling_time  # noqa: E402
+from grove_bias.measure import SettleError, injection_share_pct, overshoot_pct, settling_time  # noqa: E402
 
 LEAK_LIMIT_PCT = 0.1
 COLUMNS = ("io0", "io1", "io2", "io3", "io4", "io5", "io6", "io7", "iinj", "icore", "ptat", "decision")
@@ -43,8 +43,9 @@ def main():
 
     # report the core's overshoot and the PTAT drop's low point after the last release
     after = time > t0
-    overshoot_pct = 100 * (np.max(waves["icore"][after]) / dc[8] - 1)
-    print(f"core_overshoot_pct = {overshoot_pct:.6g}")
+    core_overshoot = 100 * (np.max(waves["icore"][after]) / dc[8] - 1)
+    print(f"core_overshoot_pct = {core_overshoot:.6g}")
+    print(f"output_overshoot_pct = {overshoot_pct(time, outputs, dc[:8], t0):.6g}")
     on = waves["decision"] > 0.5 * np.max(waves["decision"])
     released = np.nonzero(on & after)[0]
     if released.size and released[-1] + 1 < time.size:

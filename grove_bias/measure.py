@@ -166,6 +166,67 @@ def injection_share_pct(t, injected, core, tail=0.5e-6):
     return 100 * float(np.mean(injection[end])) / core_mean
 
 
+def overshoot_pct(t, outputs, finals, t0=0.0):
+    """Largest excursion of any output above its DC value after t0, in percent.
+
+    outputs holds one column for each output and finals their DC operating
+    points, solved separately. An output that never rises above its DC value
+    counts as zero.
+    """
+    time, waves, dc = _record(t, outputs, finals)
+    t0 = number(t0, "start time")
+    after = time >= t0
+    if not after.any():
+        raise ValueError(f"start time {t0!r} is after the record's end {time[-1]!r}")
+    return float(max(100 * np.max(waves[after] / dc - 1), 0.0))
+
+
+def peak_deviation_pct(t, outputs, finals, start, stop):
+    """Largest |output - DC value| over any output in [start, stop), in percent."""
+    time, waves, dc = _record(t, outputs, finals)
+    start = number(start, "start time")
+    stop = number(stop, "stop time")
+    window = (time >= start) & (time < stop)
+    if not window.any():
+        raise ValueError(f"no sample between {start!r} and {stop!r}")
+    return float(100 * np.max(np.abs(waves[window] / dc - 1)))
+
+
+def firings(t, decision, threshold):
+    """Times the start-up decision rises through threshold, one more if it starts above."""
+    time = _vector(t, "time")
+    wave = _vector(decision, "decision")
+    _same_length(time, wave, ("time", "decision"))
+    threshold = number(threshold, "threshold")
+    high = wave > threshold
+    return int(high[0]) + int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
+def _record(t, outputs, finals):
+    """Checked time, outputs as columns, and one positive DC value for each output."""
+    time = _vector(t, "time")
+    _increasing(time, "time")
+    if outputs is None:
+        raise ValueError("outputs are missing")
+    try:
+        shape = np.shape(outputs)
+    except ValueError as error:
+        raise ValueError(f"outputs are ragged: {error}") from None
+    if len(shape) == 1:
+        outputs = np.asarray(outputs, dtype=object)[:, None]
+    elif len(shape) != 2:
+        raise ValueError(f"outputs must be one column for each output, got shape {shape}")
+    columns = np.asarray(outputs, dtype=object)
+    waves = np.column_stack([_vector(columns[:, k], f"output {k}") for k in range(columns.shape[1])])
+    _same_length(time, waves[:, 0], ("time", "outputs"))
+    dc = _vector(finals, "DC values")
+    if dc.size != waves.shape[1]:
+        raise ValueError(f"{dc.size} DC values for {waves.shape[1]} outputs")
+    if np.any(dc <= 0):
+        raise ValueError("DC values must be positive")
+    return time, waves, dc
+
+
 # loops
 
 def tian_return_ratio(run_v, run_i):

@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from grove_bias.measure import (SettleError, box_drift_ppm_c, deviation_pct, injection_share_pct, mean_step_pct,
-                                reversals, settling_time, span_pct, worst_error_pct)
+from grove_bias.measure import (SettleError, box_drift_ppm_c, deviation_pct, firings, injection_share_pct,
+                                mean_step_pct, overshoot_pct, peak_deviation_pct, reversals, settling_time,
+                                span_pct, worst_error_pct)
 
 GARBLED_VECTORS = [None, [], [1.0, math.nan], [1.0, math.inf], "abc", [[1.0, 2.0], [3.0, 4.0]]]
 
@@ -253,3 +254,93 @@ def test_injection_share_refuses_garbled_input(case):
         injected[-1] = np.nan
     with pytest.raises(ValueError):
         injection_share_pct(time, injected, core, tail=20e-6 if case == "tail" else 0.5e-6)
+
+
+# overshoot and supply steps
+
+def _two_outputs():
+    time = np.linspace(0, 10e-6, 1001)
+    first = 10e-6 * (1 + 0.04 * np.exp(-((time - 3e-6) / 0.5e-6) ** 2))
+    second = 10e-6 * (1 + 0.02 * np.exp(-((time - 6e-6) / 0.5e-6) ** 2))
+    return time, first, second
+
+
+def test_overshoot_known_answer():
+    print("measure: overshoot of a 4% bump above the DC value")
+    time, first, _ = _two_outputs()
+    assert overshoot_pct(time, first, [10e-6], t0=1e-6) == pytest.approx(4, rel=1e-3)
+    assert overshoot_pct(time, first, [10e-6], t0=5e-6) < 0.01
+    assert overshoot_pct(time, 10e-6 - first + 10e-6, [10e-6]) == 0.0
+
+
+def test_overshoot_worst_in_both_orders():
+    print("measure: overshoot picks the worst of two outputs in either order")
+    time, first, second = _two_outputs()
+    forward = overshoot_pct(time, np.column_stack([first, second]), [10e-6, 10e-6])
+    backward = overshoot_pct(time, np.column_stack([second, first]), [10e-6, 10e-6])
+    assert forward == pytest.approx(4, rel=1e-3)
+    assert backward == forward
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "rows", "finals", "zero", "late"])
+def test_overshoot_refuses_garbled_input(case):
+    print(f"measure: overshoot with {case}")
+    time, first, second = _two_outputs()
+    outputs, finals, t0 = np.column_stack([first, second]), [10e-6, 10e-6], 0.0
+    if case == "missing":
+        outputs = None
+    elif case == "nan":
+        outputs[5, 1] = np.nan
+    elif case == "rows":
+        outputs = outputs[:-1]
+    elif case == "finals":
+        finals = [10e-6]
+    elif case == "zero":
+        finals = [10e-6, 0.0]
+    elif case == "late":
+        t0 = 20e-6
+    with pytest.raises(ValueError):
+        overshoot_pct(time, outputs, finals, t0)
+
+
+def test_peak_deviation_window_and_sign():
+    print("measure: step peak takes either sign inside its window only")
+    time, first, second = _two_outputs()
+    dip = 20e-6 - second
+    outputs = np.column_stack([first, dip])
+    assert peak_deviation_pct(time, outputs, [10e-6, 10e-6], 0, 10e-6) == pytest.approx(4, rel=1e-3)
+    assert peak_deviation_pct(time, outputs, [10e-6, 10e-6], 5e-6, 10e-6) == pytest.approx(2, rel=1e-3)
+    assert peak_deviation_pct(time, outputs[:, ::-1], [10e-6, 10e-6], 0, 10e-6) == pytest.approx(4, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "empty window", "finals"])
+def test_peak_deviation_refuses_garbled_input(case):
+    print(f"measure: step peak with {case}")
+    time, first, _ = _two_outputs()
+    outputs, finals, window = first, [10e-6], (0, 10e-6)
+    if case == "missing":
+        outputs = None
+    elif case == "garbled":
+        outputs = "abc"
+    elif case == "empty window":
+        window = (11e-6, 12e-6)
+    elif case == "finals":
+        finals = [-1e-6]
+    with pytest.raises(ValueError):
+        peak_deviation_pct(time, outputs, finals, *window)
+
+
+def test_firings_counts_rising_edges():
+    print("measure: start-up firings of a decision with two pulses")
+    time = np.linspace(0, 10e-6, 101)
+    decision = np.where(((time > 2e-6) & (time < 3e-6)) | ((time > 6e-6) & (time < 7e-6)), 5.0, 0.0)
+    assert firings(time, decision, 2.5) == 2
+    assert firings(time, 5.0 - decision, 2.5) == 3
+    assert firings(time, np.zeros_like(time), 2.5) == 0
+
+
+@pytest.mark.parametrize("decision", [None, [0.0, math.nan], "abc", [0.0, 1.0, 0.0]])
+def test_firings_refuses_garbled_input(decision):
+    print(f"measure: start-up firings with {decision!r}")
+    with pytest.raises(ValueError):
+        firings([0.0, 1e-6], decision, 2.5)

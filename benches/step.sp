@@ -1,0 +1,88 @@
+* step bench
+.include benches/dut.sp
+
+* steps of 0.3 V in 100 ns that stay inside the range: up from vmin, down from vmax, both between
+.param step_up = {vdd + 0.3 <= vmax + 1m ? 0.3 : 0}
+.param step_down = {vdd - 0.3 >= vmin - 1m ? 0.3 : 0}
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.1u {vdd+step_up} 7u {vdd+step_up} 7.1u {vdd}
++ 12u {vdd} 12.1u {vdd-step_down} 17u {vdd-step_down} 17.1u {vdd})
+vup up 0 {step_up}
+vdown down 0 {step_down}
+
+* inputs follow the supply at their legal levels: PD low, code 32
+epd pds 0 vdd 0 0.2
+rpd pds pd_pin 10k
+et0 ts0 0 vdd 0 0.2
+et1 ts1 0 vdd 0 0.2
+et2 ts2 0 vdd 0 0.2
+et3 ts3 0 vdd 0 0.2
+et4 ts4 0 vdd 0 0.2
+et5 ts5 0 vdd 0 0.8
+rt0 ts0 tr0 10k
+rt1 ts1 tr1 10k
+rt2 ts2 tr2 10k
+rt3 ts3 tr3 10k
+rt4 ts4 tr4 10k
+rt5 ts5 tr5 10k
+
+.control
+* supplies of the starting point and the two plateaus
+op
+let plateau = v(vdd)
+set supply_base = "$&plateau"
+let plateau = v(vdd) + v(up)
+set supply_up = "$&plateau"
+let plateau = v(vdd) - v(down)
+set supply_down = "$&plateau"
+
+* an operating point at each, repeated when it lands off it: with finer gmin steps, then reset
+set index = 0
+foreach supply $supply_base $supply_up $supply_down
+  reset
+  alter vdd dc = $supply
+  op
+  let retry = -i(vo0)
+  let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+  if (retry < 2e-6) | (retry_ptat > 0.2)
+    option gminsteps=50
+    op
+    option gminsteps=10
+  end
+  let retry = -i(vo0)
+  let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+  if (retry < 2e-6) | (retry_ptat > 0.2)
+    reset
+    alter vdd dc = $supply
+    op
+  end
+  let d0 = -i(vo0)
+  let d1 = -i(vo1)
+  let d2 = -i(vo2)
+  let d3 = -i(vo3)
+  let d4 = -i(vo4)
+  let d5 = -i(vo5)
+  let d6 = -i(vo6)
+  let d7 = -i(vo7)
+  let dsupply = v(vdd)
+  wrdata step_dc_{$index}.txt d0 d1 d2 d3 d4 d5 d6 d7 dsupply
+  let next = $index + 1
+  set index = "$&next"
+end
+reset
+
+* steps from the settled part
+save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(vdd) v(xdut.xopen.xcore.startup_decision)
+tran 5n 22u 0 10n
+let io0 = -i(vo0)
+let io1 = -i(vo1)
+let io2 = -i(vo2)
+let io3 = -i(vo3)
+let io4 = -i(vo4)
+let io5 = -i(vo5)
+let io6 = -i(vo6)
+let io7 = -i(vo7)
+let supply = v(vdd)
+let decision = v(xdut.xopen.xcore.startup_decision)
+wrdata step_tran.txt io0 io1 io2 io3 io4 io5 io6 io7 supply decision
+.endc
+.end
