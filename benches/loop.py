@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from grove_bias.measure import (dc_gain, gain_margin_db, phase_margin_deg,  # noqa: E402
-                                tian_return_ratio)
+                                tian_return_ratio, unity_gain_hz)
 
 
 def read_run(path):
@@ -32,6 +32,7 @@ def main():
     print(f"neg_dc_gain = {dc_gain(negative):.6g}")
     print(f"pm_deg = {phase_margin_deg(freqs, negative):.6g}")
     print(f"gm_db = {gain_margin_db(freqs, negative):.6g}")
+    print(f"unity_khz = {unity_gain_hz(freqs, negative) / 1e3:.6g}")
 
     # positive loop, printed with regeneration positive
     positive = tian_return_ratio(pos_v, pos_i)

@@ -47,11 +47,13 @@ let d6 = -i(vo6)
 let d7 = -i(vo7)
 let d8 = v(xdut.xopen.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)) / (v(rep_ptat) / 1.2u)
 wrdata settle_dc.txt d0 d1 d2 d3 d4 d5 d6 d7 d8
+let dvp = v(xdut.xopen.vp)
+wrdata settle_vp_dc.txt dvp
 
 * supply ramp from every node at 0 V, which is exact at 0 V of supply
 * A solved start here once landed on the resistor's false point, thousands of volts
 * across R_PTAT, and the core never started.
-save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xopen.xcore.b) v(xdut.xopen.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_source) v(xdut.xopen.xcore.startup_decision)
+save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(xdut.xopen.xcore.b) v(xdut.xopen.xcore.e8) v(rep_ptat) v(rep_vbe) i(vrep_source) v(xdut.xopen.xcore.startup_decision) v(xdut.xopen.vp)
 tran 10n 16u 0 10n uic
 let io0 = -i(vo0)
 let io1 = -i(vo1)
@@ -66,5 +68,7 @@ let icore = v(xdut.xopen.xcore.b) / (v(rep_vbe) / 3.8u) + (v(xdut.xopen.xcore.b)
 let ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
 let decision = v(xdut.xopen.xcore.startup_decision)
 wrdata settle_tran.txt io0 io1 io2 io3 io4 io5 io6 io7 iinj icore ptat decision
+let vp = v(xdut.xopen.vp)
+wrdata settle_vp.txt vp
 .endc
 .end

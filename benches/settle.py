@@ -9,7 +9,44 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from grove_bias.measure import SettleError, injection_share_pct, overshoot_pct, settling_time  # noqa: E402
 
 LEAK_LIMIT_PCT = 0.1
+THRESHOLD = np.log(5) / np.log(8)
 COLUMNS = ("io0", "io1", "io2", "io3", "io4", "io5", "io6", "io7", "iinj", "icore", "ptat", "decision")
+
+
+def report_parts(run, time, decision, ptat, t0):
+    """Print when the start-up decides and when VP settles, from t0.
+
+    The decision's lag is taken from the PTAT drop's last rise through VT ln 5 / VT ln 8
+    of its final value, the comparator's nominal threshold, to the decision's last fall.
+    """
+    level = np.max(decision)
+    high = decision > 0.5 * level
+    first = int(np.argmax(time > t0))
+    rises = np.nonzero(high[first:])[0]
+    falls = np.nonzero(~high[first + 1:] & high[first:-1])[0] + first + 1
+    if rises.size:
+        print(f"t_inject_us = {(time[first + rises[0]] - t0) * 1e6:.6g}")
+    if falls.size:
+        fall = falls[-1]
+        print(f"t_decide_us = {(time[fall] - t0) * 1e6:.6g}")
+        threshold = THRESHOLD * ptat[-1]
+        below = np.nonzero(ptat[:fall] < threshold)[0]
+        if below.size and below[-1] + 1 < fall:
+            crossing = below[-1] + 1
+            print(f"decision_lag_ns = {(time[fall] - time[crossing]) * 1e9:.6g}")
+        top = np.nonzero(decision[:fall] > 0.9 * level)[0]
+        bottom = np.nonzero(decision[fall:] < 0.1 * level)[0]
+        if top.size and bottom.size:
+            print(f"decision_fall_ns = {(time[fall + bottom[0]] - time[top[-1]]) * 1e9:.6g}")
+    vp_dc = np.loadtxt(run / "settle_vp_dc.txt", ndmin=2)[0, 1]
+    vp = np.loadtxt(run / "settle_vp.txt", ndmin=2)
+    if vp.shape[0] != time.size:
+        sys.exit(f"settle: VP record holds {vp.shape[0]} points, not {time.size}")
+    try:
+        t_vp = settling_time(time, vp[:, 1], vp_dc, band=0.05 / abs(vp_dc), t0=t0)
+        print(f"t_vp_us = {t_vp * 1e6:.6g}")
+    except SettleError as error:
+        print(f"settle: VP not within 50 mV by the end of the record: {error}")
 
 
 def main():
@@ -51,6 +88,9 @@ def main():
     if released.size and released[-1] + 1 < time.size:
         ptat_min = float(np.min(waves["ptat"][released[-1] + 1:]))
         print(f"ptat_min_after_release_mv = {1e3 * ptat_min:.6g}")
+
+    # part times: the start-up's decision and VP within 50 mV of its DC point
+    report_parts(run, time, waves["decision"], waves["ptat"], t0)
 
     # last entry into 1% of each output's DC point
     times = []

@@ -361,6 +361,19 @@ def gain_margin_db(freqs, T):
     return float(min(margins))
 
 
+def unity_gain_hz(freqs, T):
+    """Lowest frequency at which |T| falls through 1, interpolated on log f and log |T|."""
+    frequency, ratio, _ = _negative_loop(freqs, T)
+    log_gain = np.log(np.abs(ratio))
+    falls = np.flatnonzero((log_gain[:-1] > 0) & (log_gain[1:] <= 0))
+    if falls.size == 0:
+        raise ValueError(
+            f"|T| does not fall through 1 between {frequency[0]:.4g} and {frequency[-1]:.4g} Hz")
+    k = falls[0]
+    fraction = log_gain[k] / (log_gain[k] - log_gain[k + 1])
+    log_f = np.log(frequency[k]) + fraction * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+    return float(np.exp(log_f))
+
 def dc_gain(T, max_phase_deg=3.0):
     """Real return ratio at the lowest frequency of the sweep.
 

@@ -7,7 +7,7 @@ import pytest
 
 from grove_bias.measure import (SettleError, box_drift_ppm_c, deviation_pct, firings, injection_share_pct,
                                 mean_step_pct, overshoot_pct, peak_deviation_pct, reversals, settling_time,
-                                span_pct, worst_error_pct)
+                                span_pct, unity_gain_hz, worst_error_pct)
 
 GARBLED_VECTORS = [None, [], [1.0, math.nan], [1.0, math.inf], "abc", [[1.0, 2.0], [3.0, 4.0]]]
 
@@ -344,3 +344,36 @@ def test_firings_refuses_garbled_input(decision):
     print(f"measure: start-up firings with {decision!r}")
     with pytest.raises(ValueError):
         firings([0.0, 1e-6], decision, 2.5)
+
+
+# unity gain of a loop
+
+def test_unity_gain_single_pole():
+    print("measure: unity gain of a 100-gain loop with its pole at 10 kHz")
+    freqs = np.logspace(2, 8, 601)
+    ratio = 100 / (1 + 1j * freqs / 1e4)
+    assert unity_gain_hz(freqs, ratio) == pytest.approx(1e6 * np.sqrt(1 - 1e-4), rel=2e-3)
+
+
+def test_unity_gain_takes_the_lowest_fall():
+    print("measure: unity gain of a loop whose |T| falls through 1 twice")
+    freqs = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    ratio = np.array([10, 2, 0.5, 3, 0.2]) * np.exp(-0.1j)
+    assert unity_gain_hz(freqs, ratio) == pytest.approx(np.sqrt(1e4 * 1e5), rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "never falls", "negative loop"])
+def test_unity_gain_refuses_garbled_input(case):
+    print(f"measure: unity gain with {case}")
+    freqs = np.logspace(2, 8, 61)
+    ratio = 100 / (1 + 1j * freqs / 1e4)
+    if case == "missing":
+        ratio = None
+    elif case == "nan":
+        ratio[3] = np.nan
+    elif case == "never falls":
+        ratio = ratio * 1e6
+    elif case == "negative loop":
+        ratio = -ratio
+    with pytest.raises(ValueError):
+        unity_gain_hz(freqs, ratio)
