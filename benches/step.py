@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from grove_bias.measure import SettleError, firings, peak_deviation_pct, settling_time  # noqa: E402
 
 # edges of the step deck: start, which plateau it goes to, and its sign
-EDGES = ((2e-6, "up"), (7e-6, "base"), (12e-6, "down"), (17e-6, "base"))
+EDGES = ((10e-6, "up"), (15e-6, "base"), (20e-6, "down"), (25e-6, "base"))
+SETTLED = 8e-6
 STEP_V = 0.3
 COLUMNS = ("io0", "io1", "io2", "io3", "io4", "io5", "io6", "io7", "supply", "decision")
 
@@ -33,9 +34,9 @@ def main():
     waves = dict(zip(COLUMNS, tran[:, 1::2].T))
     outputs = tran[:, 1::2][:, :8]
 
-    # check that the part starts settled
+    # check that the part has settled after its wake-up, before the first edge
     first = EDGES[0][0]
-    start_dev = peak_deviation_pct(time, outputs, points["base"][0], 0, first)
+    start_dev = peak_deviation_pct(time, outputs, points["base"][0], SETTLED, first)
     print(f"start_dev_pct = {start_dev:.6g}")
 
     # keep the edges that the corner's range allows, read from the supply itself
@@ -83,7 +84,8 @@ def main():
         settle_us = time[-1] * 1e6
     print(f"peak_pct = {max(peaks):.6g}")
     print(f"settle_us = {settle_us:.6g}")
-    print(f"firings = {firings(time, waves['decision'], 0.5 * np.min(waves['supply']))}")
+    settled = time >= SETTLED
+    print(f"firings = {firings(time[settled], waves['decision'][settled], 0.5 * np.min(waves['supply']))}")
 
 
 if __name__ == "__main__":

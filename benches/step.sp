@@ -4,13 +4,17 @@
 * steps of 0.3 V in 100 ns that stay inside the range: up from vmin, down from vmax, both between
 .param step_up = {vdd + 0.3 <= vmax + 1m ? 0.3 : 0}
 .param step_down = {vdd - 0.3 >= vmin - 1m ? 0.3 : 0}
-vdd vdd 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.1u {vdd+step_up} 7u {vdd+step_up} 7.1u {vdd}
-+ 12u {vdd} 12.1u {vdd-step_down} 17u {vdd-step_down} 17.1u {vdd})
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u {vdd+step_up} 15u {vdd+step_up} 15.1u {vdd}
++ 20u {vdd} 20.1u {vdd-step_down} 25u {vdd-step_down} 25.1u {vdd})
 vup up 0 {step_up}
 vdown down 0 {step_down}
 
-* inputs follow the supply at their legal levels: PD low, code 32
-epd pds 0 vdd 0 0.2
+* inputs follow the supply at their legal levels: PD released at 1 us, code 32
+* The part wakes up in the record rather than from a solved point, since a solve of the
+* whole macro can land on the res_xhigh_po body's false point with every output off.
+* The operating points below take PD low from the select line's DC value.
+vpdsel pdsel 0 dc 0 pwl(0 1 1u 1 1.02u 0)
+bpd pds 0 v = v(vdd) * (0.2 + 0.6 * v(pdsel))
 rpd pds pd_pin 10k
 et0 ts0 0 vdd 0 0.2
 et1 ts1 0 vdd 0 0.2
@@ -70,9 +74,9 @@ foreach supply $supply_base $supply_up $supply_down
 end
 reset
 
-* steps from the settled part
+* wake-up, then steps from the settled part
 save i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) i(vo6) i(vo7) v(vdd) v(xdut.xopen.xcore.startup_decision)
-tran 5n 22u 0 10n
+tran 5n 30u 0 10n
 let io0 = -i(vo0)
 let io1 = -i(vo1)
 let io2 = -i(vo2)

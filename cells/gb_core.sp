@@ -51,26 +51,15 @@ xmje VSS VSS E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd
 
 * VP stage
 xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 ps=26 $ VP diode at twice the branch current: its gm sets the VP pole
-xmn3 VP ERR_IN s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ VP stage, degenerated
-xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ triode, about 100 kohm: sets the stage gm, hence the loop bandwidth; a poly resistor here had a false operating point at hundreds of kV
+xmn3 VP ERR_IN s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ VP stage, degenerated, 6.7 to 11.4 uA with its gate at 1.95 to 2.98 V
+xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ triode, 53 to 173 kohm over the corners and crossings (90 kohm at tt): sets the stage gm, hence the loop bandwidth
 
-* compensation, error node dominant; the zero sits under the VP pole
-* A PMOS gate capacitor stays inverted while the error node swings low; an NMOS one collapsed there and the loop fell into a limit cycle.
-xcc1 zc ERR zc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=20.6 ps=20.6 $ gate capacitor to VDD, 0.45 pF, inverted over the error node's whole swing; with the node's wiring, unity gain 250 to 650 kHz
-xmrz zc PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ triode, 330 to 400 kohm: the zero near 1 MHz
-* supply-ramp cancellation
-* The compensation's plate follows VDD, so a fast supply ramp drives about 0.45 pF times
-* dVDD/dt into the error node. A copy of the ramp current, taken by a gate capacitor on VDD
-* into a diode, is sunk from the error node. A triode leg grounds the diode's node at a
-* steady supply, so the copy is zero there and dies within a few tenths of a microsecond
-* of the ramp's end instead of trailing off in weak inversion.
-* The copy was sized for a 2 pF plate and now exceeds the coupled current, so it holds the
-* error node near VSS during a 1 us ramp until the start-up's floor lifts it. Copies of
-* 0.6 and 0.3 pF settled later on that ramp at ss_cold.
-xch h VDD h VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=12 as=12 pd=81 ps=81 $ gate capacitor on VDD, about 1.2 pF once inverted
-xmh h h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ diode for the ramp current
-xmhr h VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ triode, a few hundred kohm: takes the diode's share below about 0.5 V
-xmhm ERR h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 ad=4.2 as=4.2 pd=29 ps=29 $ 7 times the diode
+* compensation, error node dominant, referred to VSS
+* No capacitor couples VDD into the error node, so a supply step inside the range moves
+* the outputs by under 3.5% (step bench, extracted core). The gate capacitor is inverted
+* from about 0.9 V up, and the error node sits well above that once the core runs.
+xrz ERR zc VSS sky130_fd_pr__res_xhigh_po_0p35 l=61 $ about 350 kohm: the zero near 1 MHz
+xcc1 VSS zc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=20.6 ps=20.6 $ gate capacitor to VSS, about 0.45 pF
 
 * positive loop copy
 xmp4 CPY VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=4 ad=0.76 as=0.76 pd=6.1 ps=6.1 $ 0.2 of the VP diode: positive loop gain 0.2, well under 1
@@ -83,7 +72,5 @@ xsu VDD VSS PWRDN PWRDN_B B E8 Y ERR startup_decision startup_gate startup_floor
 * power-down
 xmpd1 VP PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ VP to VDD
 xmpd2 ERR PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ discharges the error node
-xck ERR PWRDN_B ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.5 as=1.5 pd=11 ps=11 $ 0.25 pF from the power-down line: PD release kicks the error node about 0.5 V up from 0 V, ahead of the start-up's floor
-xmpd4 zc PWRDN_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ holds the compensation's far plate at VDD, which left floating kicked the error node by up to 1.3 V at release
 xmpd3 CPY_IN PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ copy line to VSS
 .ends

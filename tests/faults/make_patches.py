@@ -55,8 +55,8 @@ def main():
     (FAULTS / "startup_cut.patch").write_text(patch(
         "cells/gb_startup.sp", cut_injection,
         "Deliberate test bug: the load of the start-up's decision stage sits on a dead net, so\n"
-        "the decision never asks for injection and nothing lifts the core out of its zero\n"
-        "state. A wake-up or ramp row must fail.\n"))
+        "on a supply ramp with PD low the decision never asks for injection and nothing lifts\n"
+        "the core out of its zero state. The ramp_slow row must fail.\n"))
     (FAULTS / "copy_tripled.patch").write_text(patch(
         "cells/gb_core.sp", triple_copy,
         "Deliberate test bug: the positive loop copy device is repeated three times, which\n"
