@@ -494,8 +494,9 @@ a copy of the cells with the kit card's tc1 and tc2 restored. The plain view
 through that script gives exactly the deck bench's figures (loop, iq and iout
 at ss_cold, checked once).
 
-On the final cells (``make crossings``, 2026-12-25, extracted core, 9.4
-minutes, two simulations at a time) every loop, ramp_slow and trim figure is
+On the final cells (``make crossings``, 2026-12-25, 9.4 minutes, two
+simulations at a time; schematic core, since the crossings configuration then
+had no layout key for gb_core) every loop, ramp_slow and trim figure is
 met at every crossing, and so is every row at ss_cold and ff_hot. These miss:
 
 .. list-table::
@@ -2014,3 +2015,330 @@ Run times
 In the first cut the trim bench dominated the CPU time (64 DC solves in one
 ngspice run per sample, 33 runs in all). Now the accuracy bench does: three
 views of 25 solves each, for 3 nominal parts and 20 samples.
+
+Whole-range redesign
+--------------------
+
+The third review found the macro outside the range at three places between the
+corners: the wake-up hot at 4.5 V, supply steps inside the range, and overshoot
+cold at 5.5 V. The core now has no capacitor from VDD into the error node. The
+compensation is an NMOS gate capacitor of about 0.45 pF whose channel and body
+are on VSS, reached from the error node through a 350 kohm poly resistor for
+the zero, so it is inverted whenever the core runs (error node 1.95 to 2.98 V).
+The supply-ramp cancellation mirror, which patched the old plate's coupling,
+and the power-down kick from PWRDN_B are gone. The start-up's decision is
+forced to its injecting state while PD is high, so injection starts at
+release, and the kick line that lifted the decision there is gone; PD now also
+grounds the two follower gates, which the released decision no longer holds
+down in power-down. Elsewhere the comparator is unchanged: it follows the
+R_PTAT drop with hysteresis on every ramp and after every release, and PD only
+forces it.
+
+The range rows (project rows, ``signoff/grove_bias.toml``) run on the
+extracted core. The crossings are the locked corners with ``at``. The
+restored-TC crossings come from the command bench ``benches/hot_low_rtc.py``,
+which builds the wake and ramp_fast decks through ``benches/restored.py`` at
+125 C and the corner's vmin. Every wake and ramp bench prints the output
+overshoot and three part times: release to the start-up's decision (its last
+fall, t_decide_us), VP within 50 mV of its DC point (t_vp_us) and every output
+within 1% (t_settle_us). It also prints the decision's lag behind the drop's
+rise through VT ln 5 over VT ln 8 of its final value (decision_lag_ns). The
+step bench (``benches/step.sp``) wakes the part, lets it settle for 9 us, then
+steps VDD by 0.3 V in 100 ns and back 5 us later, up from vmin, down from vmax
+and both between. It seeds its solves at the operating point, as every deck
+that includes ``benches/dut.sp`` now does, because an unseeded solve of one
+variant landed on the res_xhigh_po body's false point with every output off.
+
+Attempts
+~~~~~~~~
+
+Every figure below comes from ``signoff sim signoff/grove_bias.toml BENCH
+--corner C --samples 0 -j 1``, with ``--at vdd=V --at temp=T`` for a crossing,
+2026-12-25 and 2026-12-26. "Schematic" runs used a scratch copy of the
+configuration without gb_core's layout key; "extracted" runs used the layout
+drawn by ``make layout`` from the same cells. Step figures read tt / ss_cold /
+ff_hot, and "hot, 4.5 V" reads ff / ss at 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 55
+
+   * - Attempt
+     - Change
+     - Netlist
+     - Result
+   * - 0
+     - None (the cells before the redesign)
+     - extracted
+     - Wake hot, 4.5 V 7.19 / 6.41 us, ramp_fast 5.57 / 4.13 us, restored
+       view 8.28 / 8.38 and 6.63 / 6.20 us. Step peak 12.2 / 15.4 / 10.5%,
+       back within 1% in 2.23 / 2.19 / 2.76 us. Outputs 22.6% over at ss,
+       -40 C, 5.5 V. Loop unity gain 435 / 644 / 254 kHz, 195 / 183 kHz hot
+       at 4.5 V.
+   * - a
+     - Compensation to VSS through a poly zero resistor; ramp mirror and
+       PWRDN_B kick removed
+     - schematic
+     - Step peak 1.6 / 1.5 / 2.3%, back in 0.85 / 0.32 / 1.25 us. Wake hot,
+       4.5 V 4.40 / 3.70 us. Outputs 6.2% over at ss, -40 C, 5.5 V. Unity
+       gain 982 / 1773 / 463 kHz, 348 / 341 kHz hot at 4.5 V; ss_cold at 50
+       degrees and 6.8 dB.
+   * - a
+     - The same
+     - extracted
+     - Step peak 2.86 / 2.68 / 3.33%. Wake hot, 4.5 V 5.75 / 7.19 us: the
+       start-up began injecting 1.2 and 2.0 us after release, because the
+       kick on its decision no longer reached the inverter's threshold.
+       Locked rows met, accuracy at tt unchanged (2.49%, 163 ppm/C restored).
+   * - b
+     - a with the VP stage's degeneration a 100 kohm poly resistor (clamped
+       by a junction on VDD), and the floor's replica copy likewise
+     - schematic
+     - Unity gain 757 / 960 / 572 kHz and 751 / 542 kHz hot at 4.5 V, phase
+       margin 80 degrees or more and gain margin 10.9 dB or more at all five.
+       Wake hot, 4.5 V 3.26 / 3.55 us; steps 1.1 / 1.3 / 1.1%. But ramp_slow
+       at ss_cold 4.87 us: through the ramp the core sits with both PNPs off
+       and the drop near zero, a state the floor (about 0.6 of the operating
+       current) cannot lift it from, and it leaves it only 4 us after the ramp.
+       drift_rtc at tt 181 ppm/C. Not kept.
+   * - b2
+     - b with the replica's triode copy restored
+     - schematic
+     - ramp_slow never settled at ss_cold and took 5.02 us at ff, -40 C,
+       5.5 V. Not kept.
+   * - c1
+     - b with the floor's replica fed at ten times the trickle
+     - schematic
+     - The wake bench's solve at ss_cold landed on the false point (outputs
+       off). Not kept.
+   * - c2
+     - b with the decision forced in PD, the kick line removed and the
+       comparator's tails doubled
+     - extracted
+     - Unity gain 689 kHz at ss_cold (87 degrees, 12.5 dB), 575 kHz at ff
+       hot, 4.5 V. ramp_slow at ss_cold 5.57 us (locked row missed), wake at
+       tt on the false point. Not kept.
+   * - a+c2
+     - a with c2's start-up
+     - extracted
+     - Wake at ss, -40 C, 5.5 V never settled: the core overshot 101%, the
+       drop fell to -6.9 mV and the core stayed off its point. ramp_fast
+       outputs 14.9% over at ss_cold. Not kept.
+   * - d
+     - a with the decision forced in PD, the kick line removed, the trickle
+       through a 2.3 Mohm poly resistor, the floor at 6.5 times the trickle
+     - extracted
+     - Floor 0.75 to 1.27 of the VP stage's current (0.64 to 1.38 before).
+       Wake hot, 4.5 V 4.26 / 4.23 us, ramp_fast 3.74 / 3.62 us; steps
+       2.94 / 2.81 / 3.38%. But the accuracy bench at tt stopped on an
+       ngspice overflow in a res_xhigh_po body during the plain view's
+       sweep, so a locked row gave no value. Not kept.
+   * - d2
+     - d with the trickle of three long PMOS as before and the floor at six
+       times it (kept)
+     - extracted
+     - See the tables below.
+   * - e
+     - d2 with the comparator's tails doubled
+     - extracted
+     - Wake hot, 4.5 V 5.19 / 5.12 us, restored view 6.07 / 6.04 us; the
+       drop fell to 3.1 mV after release at ss, -40 C, 5.5 V. Not kept.
+
+Attempt b met the loop budget at all five points, but its slow-ramp state
+needs a floor that lands at the operating level, and the trickle that feeds
+the floor moves with the supply (0.77 to 2.38 uA with the PMOS trickle). A
+trickle through a poly resistor tracks the core (attempt d), but one more
+res_xhigh_po body on the solver's path made the accuracy bench's solves
+overflow. The VP stage therefore keeps its triode, and the loop budget stays
+open (see below).
+
+Kept cells
+~~~~~~~~~~
+
+The part times of the kept cells (d2) and of the cells before the redesign
+(0), extracted core, same commands as above. Each cell reads release to
+decision / VP within 50 mV / outputs within 1%, in us, from PD release on
+wake and from the end of the ramp on ramp_fast. A dash means the figure was
+not printed by the bench at that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench and point
+     - Before (0)
+     - Kept (d2)
+   * - wake, tt
+     - 2.01 / 1.80 / 2.55
+     - 1.73 / 1.42 / 2.64
+   * - wake, ss_cold
+     - 2.35 / 2.04 / 2.90
+     - 2.03 / 1.54 / 2.97
+   * - wake, ff_hot
+     - 2.51 / 1.43 / 2.82
+     - 1.76 / 1.03 / 2.50
+   * - wake, ff, 125 C, 4.5 V
+     - 5.79 / 3.30 / 7.19
+     - 3.24 / 1.86 / 5.01
+   * - wake, ss, 125 C, 4.5 V
+     - 6.23 / 3.42 / 6.41
+     - 3.08 / 1.79 / 3.95
+   * - wake, ff, -40 C, 5.5 V
+     - 0.97 / 1.36 / 2.59
+     - 0.93 / 0.93 / 1.42
+   * - wake, ss, -40 C, 5.5 V
+     - 3.38 / 3.23 / 4.61
+     - 1.15 / 1.38 / 1.90
+   * - ramp_fast, tt
+     - - / - / 2.06
+     - 1.50 / 1.00 / 2.32
+   * - ramp_fast, ss_cold
+     - - / - / 2.23
+     - 2.40 / 1.17 / 2.95
+   * - ramp_fast, ff_hot
+     - - / - / 2.03
+     - 1.49 / 0.49 / 2.04
+   * - ramp_fast, ff, 125 C, 4.5 V
+     - - / - / 5.57
+     - 3.47 / 1.18 / 4.09
+   * - ramp_fast, ss, 125 C, 4.5 V
+     - - / - / 4.13
+     - 3.67 / 1.23 / 3.38
+
+Injection now starts under 1 ns after release (0.03 to 1.5 us before). The
+decision itself falls in 9 to 21 ns, but it falls 0.23 to 0.88 us after the
+drop crosses the threshold on wake and 0.67 to 2.04 us on ramp_fast, against
+the 50 ns that the range section of the plan asks for. The comparator runs on
+tails of 0.21 to 0.79 uA into pairs of W 40 um, whose drains and the mirror
+node carry 65 to 75 fF of wiring each on the extracted core, so it slews for
+hundreds of nanoseconds. Doubled tails (attempt e) did not shorten the
+wake-up at 125 C and 4.5 V.
+
+The range rows on the kept cells, extracted core, same commands; the
+restored-view rows from ``signoff sim signoff/grove_bias.toml hot_low_rtc
+--corner C --samples 0 -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - wakeup_hot_low
+     - 5 us
+     -
+     - 3.95
+     - 5.01
+     - missed at ff
+   * - ramp_fast_hot_low
+     - 5 us
+     -
+     - 3.38
+     - 4.09
+     - met
+   * - wakeup_hot_low_rtc
+     - 5 us
+     -
+     - 5.59
+     - 5.88
+     - missed
+   * - ramp_fast_hot_low_rtc
+     - 5 us
+     -
+     - 5.02
+     - 5.08
+     - missed
+   * - wakeup_cold_high
+     - 5 us
+     -
+     - 1.90
+     - 1.42
+     - met
+   * - wake_overshoot, %
+     - 5
+     - 1.48
+     - 2.91
+     - 0.0013
+     - met
+   * - ramp_fast_overshoot, %
+     - 5
+     - 1.59
+     - 1.67
+     - 0.35
+     - met
+   * - cold_high_overshoot, %
+     - 5
+     -
+     - 0.31
+     - 0.86
+     - met
+   * - hot_low_overshoot, %
+     - 5
+     -
+     - 0
+     - 0.00003
+     - met
+   * - step_peak, %
+     - 3
+     - 2.84
+     - 2.68
+     - 3.30
+     - missed at ff_hot
+   * - step_settle, us
+     - 2
+     - 1.13
+     - 0.87
+     - 1.51
+     - met
+   * - step_refire
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+
+The loop on the kept cells (loop bench, extracted core). Its unity gain rose
+where the compensation no longer carries the kick's 0.25 pF, but it still
+follows the VP stage's triode, so the spread over the five points is 4.8
+times and the budget (400 kHz, 60 degrees, 10 dB) is met at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Unity gain, kHz
+     - Phase margin, deg
+     - Gain margin, dB
+   * - tt
+     - 728
+     - 76.9
+     - 10.7
+   * - ss_cold
+     - 1278
+     - 56.1
+     - 7.8
+   * - ff_hot
+     - 367
+     - 81.7
+     - 15.0
+   * - ff, 125 C, 4.5 V
+     - 270
+     - 94.4
+     - 17.1
+   * - ss, 125 C, 4.5 V
+     - 264
+     - 90.2
+     - 16.1
+
+The device figures in the cells' comments come from operating points of the
+schematic cells (an own deck under ``build/``, not committed) at tt, ss_cold,
+ff_hot, at 125 C and 4.5 V (tt, ff, ss) and at -40 C and 5.5 V (ff, ss). The
+trickle reads 0.77 to 2.38 uA (1.37 uA at tt), the VP stage's triode 53 to 173
+kohm (90 kohm at tt) and the VP stage 6.7 to 11.4 uA. Six times the trickle,
+which feeds the floor's replica, is 0.64 to 1.38 of the VP stage's operating
+current at these points, so the floor lands below the error node's level hot
+at 4.5 V and above it cold at 5.5 V. After release the start-up's bias line
+stops 33 to 180 mV above its DC level (a transient of the same deck).
