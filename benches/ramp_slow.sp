@@ -37,6 +37,16 @@ if (retry < 2e-6) | (retry_ptat > 0.2)
   reset
   op
 end
+* then with gmin stepping from zero in finer steps, which left both false points
+let retry = -i(vo0)
+let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+if (retry < 2e-6) | (retry_ptat > 0.2)
+  option noopiter
+  option gminfactor=2
+  op
+  option noopiter=0
+  option gminfactor=10
+end
 let d0 = -i(vo0)
 let d1 = -i(vo1)
 let d2 = -i(vo2)

@@ -39,7 +39,8 @@ set supply_up = "$&plateau"
 let plateau = v(vdd) - v(down)
 set supply_down = "$&plateau"
 
-* an operating point at each, repeated when it lands off it: with finer gmin steps, then reset
+* an operating point at each, repeated when it lands off it: with finer gmin steps, then
+* reset, then with gmin stepping from zero in finer steps
 set index = 0
 foreach supply $supply_base $supply_up $supply_down
   reset
@@ -58,6 +59,15 @@ foreach supply $supply_base $supply_up $supply_down
     reset
     alter vdd dc = $supply
     op
+  end
+  let retry = -i(vo0)
+  let retry_ptat = v(xdut.xopen.xcore.b) - v(xdut.xopen.xcore.e8)
+  if (retry < 2e-6) | (retry_ptat > 0.2)
+    option noopiter
+    option gminfactor=2
+    op
+    option noopiter=0
+    option gminfactor=10
   end
   let d0 = -i(vo0)
   let d1 = -i(vo1)

@@ -17,13 +17,16 @@ def patch(path, edit, header):
 
 
 def cut_injection(lines):
-    """Point the load of the start-up's decision stage at a dead net."""
+    """Point the drains of the start-up's two followers at a dead net."""
     out = []
     for line in lines:
-        if line.startswith("xmgl Sa pb VDD VDD"):
-            device = line.split(" $ ")[0].replace("xmgl Sa ", "xmgl decision_cut ", 1)
-            line = f"{device} $ loads a dead net\n"
+        for name in ("xmf VDD ", "xmfly VDD "):
+            if line.startswith(name):
+                device = line.split(" $ ")[0].replace(name, name.replace("VDD", "injection_cut"), 1)
+                line = f"{device} $ drain on a dead net\n"
         out.append(line)
+    if sum("injection_cut" in line for line in out) != 2:
+        raise SystemExit("cells/gb_startup.sp: the two followers xmf and xmfly are not both there")
     return out
 
 
@@ -54,9 +57,9 @@ def shorten_ptat(lines):
 def main():
     (FAULTS / "startup_cut.patch").write_text(patch(
         "cells/gb_startup.sp", cut_injection,
-        "Deliberate test bug: the load of the start-up's decision stage sits on a dead net, so\n"
-        "on a supply ramp with PD low the decision never asks for injection and nothing lifts\n"
-        "the core out of its zero state. The ramp_slow row must fail.\n"))
+        "Deliberate test bug: the drains of the start-up's two followers sit on a dead net, so\n"
+        "the start-up decides but injects nothing, and the core must leave its zero state by\n"
+        "leakage alone. A wake-up or ramp row must fail.\n"))
     (FAULTS / "copy_tripled.patch").write_text(patch(
         "cells/gb_core.sp", triple_copy,
         "Deliberate test bug: the positive loop copy device is repeated three times, which\n"
