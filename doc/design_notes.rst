@@ -2342,3 +2342,53 @@ which feeds the floor's replica, is 0.64 to 1.38 of the VP stage's operating
 current at these points, so the floor lands below the error node's level hot
 at 4.5 V and above it cold at 5.5 V. After release the start-up's bias line
 stops 33 to 180 mV above its DC level (a transient of the same deck).
+
+The kept cells were confirmed from the worktree itself on the extracted core,
+2026-12-26, after the deck benches' solves were seeded at VP and the error
+node and given one more retry (gmin stepping from zero in finer steps). Before
+that, the wake and ramp decks' solves landed on two false points on 2 of 10
+samples at ss_cold: hundreds of volts across R_PTAT, or VP 0.3 V below VSS
+with the decision half on, every output off in both, while the transients
+themselves settled. Each figure below names its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Figures
+   * - ``signoff sim ... wake --corner ss_cold,ff_hot -j 3`` (10 samples
+       each)
+     - wakeup_mc 2.81 to 3.07 us at ss_cold, 2.42 to 2.56 us at ff_hot;
+       outputs 1.84% to 2.89% over at ss_cold
+   * - ``signoff sim ... ramp_slow --corner ss_cold -j 3`` (10 samples)
+     - ramp_slow_mc 0 to 1.31 us; outputs 0.09% to 0.78% over
+   * - ``signoff sim ... step --corner tt,ss_cold,ff_hot --samples 0 -j 3``
+     - 2.84 / 2.68 / 3.30%, 1.13 / 0.87 / 1.51 us, no firing
+   * - ``signoff sim ... ramp_slow ramp_fast --corner tt,ff_hot --samples 0
+       -j 3``
+     - ramp_fast 2.35 / 1.88 us, outputs 2.17 / 0.77% over; ramp_slow 0 / 0
+       us, outputs 0.34 / 0.60% over
+   * - ``signoff sim ... mismatch --corner tt -j 3`` (30 samples)
+     - 0.208% sigma
+   * - ``signoff sim ... BENCH --corner C --samples 0 -j 1`` for iq, ipd,
+       iout, trim and accuracy
+     - iq 53.6 uA, ipd 0.063 uA, iout 0.517%; trim error 0.271% at tt and
+       0.11% at ss_cold, no reversal, span 50.21%, step 0.797%; accuracy at
+       ss_cold 3.68% restored (the accuracy at tt, 2.49% and 163 ppm/C
+       restored, comes from a copy of the same cells)
+   * - ``signoff run signoff/gb_core.toml``
+     - SIGNOFF PASS; core_wake 2.35 to 2.61 us; 182.2 um x 686.7 um,
+       125,123 um^2
+
+The planted fault that cut the decision stage's load no longer failed
+ramp_slow: with nothing holding the error node at VSS during a ramp, the core
+leaves its zero state by itself on the 100 us ramp (0 to 0.08 us at the three
+corners with the fault in). The fault now cuts the drains of the start-up's
+two followers, so the start-up decides but injects nothing. With it, ramp_slow
+and wakeup never settle at any of the three corners (the outputs stay off and
+the decision stays high, against a valid DC point of 5.0 uA). copy_tripled
+still fails loop_gain (0.58 to 0.64). ptat_short still applies; the model
+bench that it must fail was not run. Neither were the model bench,
+iout_trimmed_rtc_mc, the trim and accuracy benches at ff_hot or on samples,
+nor ``make crossings``.
