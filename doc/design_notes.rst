@@ -528,18 +528,21 @@ on tails matched at W L 100 um^2 per unit, compare the two differences into one
 NMOS mirror; a gain stage and two inverters make the decision S (high while the
 start-up acts) and its complement K. Once released, half of the threshold
 pair's tail drops out, so the start-up re-arms only below about half the drop.
-All of it runs from a trickle of 1.2 to 1.5 uA that is off in power-down, and
-PD release kicks its bias line to its level.
+All of it runs from a trickle that is off in power-down, 0.77 to 2.38 uA over
+the corners and crossings (schematic operating points, whole-range redesign
+below), and PD release kicks its bias line down from VDD to 33 to 180 mV above
+its level.
 
 While S is high, the start-up puts a floor under two nodes instead of injecting
 a current:
 
-- The error node cannot fall below the level at which the VP stage sinks about
-  0.9 of its operating current. An NMOS follower from VDD sets this floor; its
+- The error node cannot fall below the level at which the VP stage sinks the
+  replica's current, 0.64 to 1.38 of its operating current at DC over the
+  corners and crossings (0.51 to 0.62 during injection in the third review's
+  runs). An NMOS follower from VDD sets this floor; its
   gate comes from a replica (a follower diode on a copy of the VP-stage device
   and its degeneration) fed with six times the trickle. The follower only
-  sources, so the loop still lifts the error node and the floor never holds the
-  core below its operating point.
+  sources, so the loop still lifts the error node.
 - The NMOS pair's gate line Y cannot fall below the replica's middle node less a
   threshold, through a weak follower. Without it the right branch charges that
   line for most of a microsecond with the left branch off, and the error node
