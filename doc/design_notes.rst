@@ -537,9 +537,9 @@ While S is high, the start-up puts a floor under two nodes instead of injecting
 a current:
 
 - The error node cannot fall below the level at which the VP stage sinks the
-  replica's current, 0.64 to 1.38 of its operating current at DC over the
-  corners and crossings (0.51 to 0.62 during injection in the third review's
-  runs). An NMOS follower from VDD sets this floor; its
+  replica's current. Six times the trickle is 0.64 to 1.38 of the VP stage's
+  operating current over the corners and crossings (schematic operating
+  points, whole-range redesign below). An NMOS follower from VDD sets this floor; its
   gate comes from a replica (a follower diode on a copy of the VP-stage device
   and its degeneration) fed with six times the trickle. The follower only
   sources, so the loop still lifts the error node.
