@@ -2146,10 +2146,27 @@ ff_hot, and "hot, 4.5 V" reads ff / ss at 125 C.
      - extracted
      - Wake hot, 4.5 V 5.19 / 5.12 us, restored view 6.07 / 6.04 us; the
        drop fell to 3.1 mV after release at ss, -40 C, 5.5 V. Not kept.
+   * - f
+     - d2 with the threshold pair at 1:4 (VT ln 4)
+     - extracted
+     - The decision fell 0.8 us earlier at ff, 125 C, 4.5 V (2.41 against
+       3.24 us), yet the outputs settled at the same 5.01 us, and VP within
+       50 mV at the same 1.86 us. The last 1% there is the loop's own tail.
+       Not kept.
+   * - g
+     - d2 with b's poly degeneration and its replica copy
+     - extracted
+     - Wake at ff, 125 C, 4.5 V 3.86 us, ss 4.16 us; ramp_fast at ss_cold
+       2.24 us. But ramp_slow at ss_cold 6.16 us, the same stuck state as b,
+       and drift_rtc at tt 182 ppm/C. Not kept.
 
-Attempt b met the loop budget at all five points, but its slow-ramp state
-needs a floor that lands at the operating level, and the trickle that feeds
-the floor moves with the supply (0.77 to 2.38 uA with the PMOS trickle). A
+Attempts b and g met or neared the loop budget, but their slow-ramp state
+needs a floor that lands at the operating level. At ss_cold the VBE/R share is
+about 85% of the branch current, so the PNPs conduct only above that, and a
+floor near 0.87 of the current (six times the trickle there) barely lifts the
+core out of it. The trickle that feeds the floor moves with the supply (0.77
+to 2.38 uA with the PMOS trickle), so a higher floor overshoots cold at
+5.5 V. A
 trickle through a poly resistor tracks the core (attempt d), but one more
 res_xhigh_po body on the solver's path made the accuracy bench's solves
 overflow. The VP stage therefore keeps its triode, and the loop budget stays
