@@ -2408,7 +2408,9 @@ corners with the fault in). The fault now cuts the drains of the start-up's
 two followers, so the start-up decides but injects nothing. With it, ramp_slow
 and wakeup never settle at any of the three corners (the outputs stay off and
 the decision stays high, against a valid DC point of 5.0 uA). copy_tripled
-still fails loop_gain (0.58 to 0.64). ptat_short still applies; the model
-bench that it must fail was not run. Neither were the model bench,
-iout_trimmed_rtc_mc, the trim and accuracy benches at ff_hot or on samples,
-nor ``make crossings``.
+still fails loop_gain (0.58 to 0.64), and ptat_short model_drift (291 ppm/C at
+tt). The model bench at tt (``signoff sim ... model --corner tt -j 1``) reads
+model_agreement 0.205%, model_wake 0.0033 us, model_charge 0.54%,
+model_trimmed 2.59%, model_drift 165 ppm/C and wakeup_rtc 2.64 us. The model
+bench at ss_cold and ff_hot, iout_trimmed_rtc_mc, the trim and accuracy
+benches at ff_hot or on samples, and ``make crossings`` were not run.
