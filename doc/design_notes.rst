@@ -2411,6 +2411,8 @@ the decision stays high, against a valid DC point of 5.0 uA). copy_tripled
 still fails loop_gain (0.58 to 0.64), and ptat_short model_drift (291 ppm/C at
 tt). The model bench at tt (``signoff sim ... model --corner tt -j 1``) reads
 model_agreement 0.205%, model_wake 0.0033 us, model_charge 0.54%,
-model_trimmed 2.59%, model_drift 165 ppm/C and wakeup_rtc 2.64 us. The model
-bench at ss_cold and ff_hot, iout_trimmed_rtc_mc, the trim and accuracy
-benches at ff_hot or on samples, and ``make crossings`` were not run.
+model_trimmed 2.59%, model_drift 165 ppm/C and wakeup_rtc 2.64 us. At ss_cold
+and ff_hot it reads model_agreement 0.190% and 0.264% and wakeup_rtc 2.91 and
+2.98 us (3.21 and 4.15 us before). At ff_hot the accuracy bench reads 3.44%
+restored and the trim bench 0.171%, no reversal. iout_trimmed_rtc_mc, the trim
+and accuracy benches on samples, and ``make crossings`` were not run.
