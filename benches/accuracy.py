@@ -1,39 +1,38 @@
 """Accuracy bench"""
 import sys
 
-from simulate import ROOT, currents, deck, environment, run, set_inputs, solve_lines
+from simulate import ROOT, currents, deck, environment, millivolts, run, set_inputs, solve_lines, supplies
 
 from grove_bias import measure, rtc
 from grove_bias.trim import trim_code
 
 TARGET = 10e-6
 TEMPS = (-40, -20, 0, 27, 50, 75, 100, 125)
-SUPPLIES = (4.5, 5.0, 5.5)
 
 
 def view(folder, header, netlist, name):
     """Trim one part in one view, then sweep it; return its figures."""
     top = ROOT / "cells/grove_bias.sp"
+    vnom, vmin, vmax, _ = supplies()
 
-    # trim at 27 C and 5.0 V with the production function
-    control = solve_lines("trim", ["set temp = 27"] + set_inputs(32, 5.0))
-    values = run(folder, f"{name}_trim", deck(header, netlist, top, "", "\n".join(control)))
+    # trim at 27 C and the trim supply with the production function
+    control = solve_lines("trim", ["set temp = 27"] + set_inputs(32, vnom))
+    values = run(folder, f"{name}_trim", deck(header, netlist, top, "", "\n".join(control), vnom))
     code = trim_code(currents(values, "trim")[0])
     print(f"accuracy: {name} view trims to code {code}", file=sys.stderr)
 
     # sweep temperature and supply at that code
+    points = [(temp, vdd, f"t{temp + 40}v{millivolts(vdd)}") for temp in TEMPS for vdd in (vmin, vnom, vmax)]
     control = []
-    for temp in TEMPS:
-        for vdd in SUPPLIES:
-            setup = [f"set temp = {temp}"] + set_inputs(code, vdd)
-            control += solve_lines(f"t{temp + 40}v{int(vdd * 10)}", setup)
-    values = run(folder, f"{name}_sweep", deck(header, netlist, top, "", "\n".join(control)))
-    sweep = {(temp, vdd): currents(values, f"t{temp + 40}v{int(vdd * 10)}") for temp in TEMPS for vdd in SUPPLIES}
+    for temp, vdd, tag in points:
+        control += solve_lines(tag, [f"set temp = {temp}"] + set_inputs(code, vdd))
+    values = run(folder, f"{name}_sweep", deck(header, netlist, top, "", "\n".join(control), vnom))
+    sweep = {(temp, vdd): currents(values, tag) for temp, vdd, tag in points}
 
-    # worst output over the box, drift at 5.0 V
+    # worst output over the box, drift at the trim supply
     err = measure.worst_error_pct([sweep[key] for key in sweep], TARGET)
     drift = max(
-        measure.box_drift_ppm_c(TEMPS, [sweep[(temp, 5.0)][output] for temp in TEMPS])
+        measure.box_drift_ppm_c(TEMPS, [sweep[(temp, vnom)][output] for temp in TEMPS])
         for output in range(8))
     return code, err, drift
 

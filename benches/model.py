@@ -8,17 +8,18 @@ import time
 import numpy as np
 
 from restored import expand
-from simulate import ROOT, SOLVER, currents, deck, environment, run, set_inputs, solve_lines
+from simulate import ROOT, SOLVER, currents, deck, environment, millivolts, run, set_inputs, solve_lines, supplies
 
 from grove_bias import measure, model, rtc
 from grove_bias.trim import trim_code
 
 TARGET = 10e-6
 TEMPS = (-40, -20, 0, 27, 50, 75, 100, 125)
-SUPPLIES = (4.5, 5.0, 5.5)
 CODES = range(64)
-OUTPUT_VOLTS = (1.5, 2.5)
 BAND = 0.01
+
+# output 0 either side of the corner's vout, for the output conductance
+OUTPUT_SWING = 0.5
 
 # wake bench timing: PD falls from 1.0 to 1.02 us and crosses VDD/2 half-way
 RELEASE = 1.0e-6
@@ -51,6 +52,12 @@ def corner():
         fail("SIGNOFF_VDD and SIGNOFF_TEMP must be set: run this through signoff")
 
 
+# trim supply, supply range and output voltage of the corner
+VNOM, VMIN, VMAX, VOUT = supplies()
+SUPPLIES = (VMIN, VNOM, VMAX)
+OUTPUT_VOLTS = (VOUT - OUTPUT_SWING, VOUT + OUTPUT_SWING)
+
+
 # transistor decks
 
 def replicas(view):
@@ -76,7 +83,7 @@ def replicas(view):
     return rtc.rtc_netlist(text) if view == "rtc" else text
 
 
-def setup(temp, code, vdd, vout=2.0):
+def setup(temp, code, vdd, vout=VOUT):
     return [f"set temp = {temp}"] + set_inputs(code, vdd) + [f"alter vo0 dc = {vout}"]
 
 
@@ -112,16 +119,20 @@ def value(values, name):
 
 
 def sweep_tag(temp, vdd):
-    return f"t{int(round(temp)) + 40}v{int(round(vdd * 10))}"
+    return f"t{int(round(temp)) + 40}v{millivolts(vdd)}"
+
+
+def output_tag(vout):
+    return f"g{millivolts(vout)}"
 
 
 def transistor_codes(folder, header, cells, view, vdd, temp, power_down):
-    """Codes 0 to 63 and output 0 at other voltages, at 27 C and 5.0 V; PD high at the corner."""
+    """Codes 0 to 63 and output 0 at other voltages, at 27 C and the trim supply; PD high at the corner."""
     control = []
     for code in CODES:
-        control += point_lines(f"c{code}", setup(27, code, 5.0))
+        control += point_lines(f"c{code}", setup(27, code, VNOM))
     for vout in OUTPUT_VOLTS:
-        control += point_lines(f"g{int(vout * 10)}", setup(27, 32, 5.0, vout))
+        control += point_lines(output_tag(vout), setup(27, 32, VNOM, vout))
 
     # PD high: every block off, so no operating-point check applies
     if power_down:
@@ -129,14 +140,15 @@ def transistor_codes(folder, header, cells, view, vdd, temp, power_down):
             f"alter vpd dc = {0.8 * vdd}", "op", "let pd_idd = -i(vdd)", "print pd_idd"]
     progress(f"{view}: {len(CODES) + len(OUTPUT_VOLTS) + power_down} solves of codes, output voltage and PD")
     values = simulate(folder, f"{view}_codes", deck(header, cells, ROOT / "cells/grove_bias.sp", replicas(view),
-                                                    "\n".join(control)))
-    for tag in ("g15", "g25"):
+                                                    "\n".join(control), VNOM))
+    low, high = (output_tag(vout) for vout in OUTPUT_VOLTS)
+    for tag in (low, high):
         currents(values, tag)
     blocks = {
         "codes": np.array([currents(values, f"c{code}") for code in CODES]),
         "code_core": np.array([value(values, f"c{code}_core") for code in CODES]),
-        "vout0": np.array([value(values, f"{tag}_vout0") for tag in ("g15", "c32", "g25")]),
-        "out0": np.array([value(values, f"{tag}_out0") for tag in ("g15", "c32", "g25")]),
+        "vout0": np.array([value(values, f"{tag}_vout0") for tag in (low, "c32", high)]),
+        "out0": np.array([value(values, f"{tag}_out0") for tag in (low, "c32", high)]),
     }
     if power_down:
         blocks["ipd"] = value(values, "pd_idd")
@@ -159,7 +171,7 @@ def transistor_sweep(folder, header, cells, view, code, vdd, temp):
         control += point_lines(idle, setup(temp, code, vdd))
     progress(f"{view}: sweep of {len(points) + (idle == 'idle')} solves at code {code}")
     values = simulate(folder, f"{view}_sweep", deck(header, cells, ROOT / "cells/grove_bias.sp", replicas(view),
-                                                    "\n".join(control)))
+                                                    "\n".join(control), VNOM))
     currents(values, idle)
     return {
         "temps": np.array([point[0] for point in points], dtype=float),
@@ -206,7 +218,7 @@ def model_deck(card, sources, control):
         "* grove_bias model run",
         f".include {card}",
         f"nmodel vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 {PINS} {model.MODEL_NAME}",
-        f".param vout={os.environ['SIGNOFF_VOUT']}",
+        f".param vout={VOUT}",
         f".include {ROOT / 'benches/outputs.sp'}",
         sources,
         ".control",
@@ -218,7 +230,7 @@ def model_deck(card, sources, control):
 
 
 def static_sources():
-    lines = ["vdd vdd 0 5.0", "vpd pds 0 1.0", "rpd pds pd_pin 10k"]
+    lines = [f"vdd vdd 0 {VNOM}", "vpd pds 0 1.0", "rpd pds pd_pin 10k"]
     for bit in range(6):
         lines += [f"vt{bit} ts{bit} 0 1.0", f"rt{bit} ts{bit} tr{bit} 10k"]
     return "\n".join(lines)
@@ -293,10 +305,11 @@ def fit_dc(blocks, dynamic=None):
     level = np.ones_like(blocks["vdds"])
     if dynamic is not None:
         level = model.enabled_state(blocks["vdds"], dynamic)
-    params.update(model.fit_core(blocks["temps"], blocks["vdds"], blocks["core"] / level))
+    params.update(model.fit_core(blocks["temps"], blocks["vdds"], blocks["core"] / level, VNOM))
     params["nfix"] = model.fit_trim(list(CODES), blocks["codes"])
     params["ksink"] = model.fit_sink(blocks["codes"][32], blocks["code_core"][32], params["nfix"])
     params["gout"] = model.fit_gout(blocks["vout0"], blocks["out0"])
+    params["vout0"] = VOUT
     return params
 
 
@@ -311,9 +324,9 @@ def fit_dynamic(blocks, wake, ramp, kv, vdd):
     time_ramp = ramp["time"][keep]
     supply = np.minimum(time_ramp / RAMP_END, 1.0) * vdd
     output = ramp["outputs"][keep].mean(axis=1)
-    rate = model.fit_supply_rate(time_ramp, supply, output, ramp["final"].mean(), kv=kv)
-    head = model.fit_headroom(supply, output, ramp["final"].mean(), time=time_ramp, chain=chain, kv=kv, rate=rate,
-                              full=min(SUPPLIES))
+    rate = model.fit_supply_rate(time_ramp, supply, output, ramp["final"].mean(), kv=kv, vnom=VNOM)
+    head = model.fit_headroom(supply, output, ramp["final"].mean(), time=time_ramp, chain=chain, kv=kv, vnom=VNOM,
+                              rate=rate, full=VMIN)
     progress(f"headroom: von {head['von']:.4g} V, vw {head['vw']:.3g} V; supply rate: ksupply "
              f"{rate['ksupply']:.4g} /V, tsupply {rate['tsupply'] * 1e6:.3g} us")
 
@@ -360,7 +373,7 @@ def main():
 
         # model at the transistors' code, and its own trim
         model_at_code = model_sweep(folder, osdi, card, "model_sweep", code)
-        trim_point = model_points(folder, osdi, card, "model_trim", [("trim", 27, 32, 5.0)])["trim"]
+        trim_point = model_points(folder, osdi, card, "model_trim", [("trim", 27, 32, VNOM)])["trim"]
         model_code = trim_code(trim_point[0])
         model_trimmed = model_sweep(folder, osdi, card, "model_trimmed", model_code)
         model_wake = model_transient(folder, osdi, card, "wake", vdd)
@@ -384,9 +397,9 @@ def main():
     charge = model.wake_charge(model_wake["time"], model_wake["idd"], RELEASE)
     charge_tr = model.wake_charge(wake["time"], wake["idd"], RELEASE)
 
-    # the model's own trimmed accuracy, drift at 5.0 V
+    # the model's own trimmed accuracy, drift at the trim supply
     trimmed_err = measure.worst_error_pct(model_trimmed.reshape(-1, 8), TARGET)
-    middle = SUPPLIES.index(5.0)
+    middle = SUPPLIES.index(VNOM)
     drift = max(measure.box_drift_ppm_c(TEMPS, model_trimmed[middle][:, output]) for output in range(8))
 
     (folder / "model_params.json").write_text(json.dumps({

@@ -75,9 +75,34 @@ def environment():
     return tuple(Path(os.environ[name]) for name in names)
 
 
-def deck(header, netlist, top, body, control):
+def supplies():
+    """Trim supply, supply range and output voltage of the corner, from its params."""
+    names = ("SIGNOFF_VNOM", "SIGNOFF_VMIN", "SIGNOFF_VMAX", "SIGNOFF_VOUT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"missing {', '.join(missing)}: the corner needs the params vnom, vmin, vmax and vout")
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(os.environ[name])
+        except ValueError:
+            sys.exit(f"{name} is {os.environ[name]!r}, not a voltage")
+        if not values[name] > 0:
+            sys.exit(f"{name} is {os.environ[name]}, not a positive voltage")
+    vnom, vmin, vmax, vout = (values[name] for name in names)
+    if not vmin < vnom < vmax:
+        sys.exit(f"the trim supply {vnom:g} V lies outside the supply range {vmin:g} to {vmax:g} V")
+    return vnom, vmin, vmax, vout
+
+
+def millivolts(volts):
+    """A voltage as whole millivolts, for tags that stay unique at any supply."""
+    return int(round(volts * 1000))
+
+
+def deck(header, netlist, top, body, control, vdd):
     """A whole deck around the macro at code inputs driven by vt0..vt5 and vpd."""
-    inputs = ["vdd vdd 0 5.0", "vpd pds 0 1.0", "rpd pds pd_pin 10k"]
+    inputs = [f"vdd vdd 0 {vdd}", "vpd pds 0 1.0", "rpd pds pd_pin 10k"]
     for bit in range(6):
         inputs.append(f"vt{bit} ts{bit} 0 1.0")
         inputs.append(f"rt{bit} ts{bit} tr{bit} 10k")

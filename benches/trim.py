@@ -1,7 +1,7 @@
 """Trim bench"""
 import sys
 
-from simulate import ROOT, currents, deck, environment, run, set_inputs, solve_lines
+from simulate import ROOT, currents, deck, environment, run, set_inputs, solve_lines, supplies
 
 from grove_bias import measure
 from grove_bias.trim import trim_code
@@ -11,13 +11,14 @@ TARGET = 10e-6
 
 def main():
     folder, header, netlist = environment()
+    vnom = supplies()[0]
 
     # every code as a DC solve, each seeded by the one before
     control = []
     for code in range(64):
-        control += solve_lines(f"c{code}", ["set temp = 27"] + set_inputs(code, 5.0))
-    print("trim: solving codes 0 to 63 at 27 C and 5.0 V", file=sys.stderr)
-    values = run(folder, "codes", deck(header, netlist, ROOT / "cells/grove_bias.sp", "", "\n".join(control)))
+        control += solve_lines(f"c{code}", ["set temp = 27"] + set_inputs(code, vnom))
+    print(f"trim: solving codes 0 to 63 at 27 C and {vnom:g} V", file=sys.stderr)
+    values = run(folder, "codes", deck(header, netlist, ROOT / "cells/grove_bias.sp", "", "\n".join(control), vnom))
     output0 = [currents(values, f"c{code}")[0] for code in range(64)]
 
     # production trim on output 0 at code 32

@@ -17,15 +17,20 @@ MODEL_NAME = "gbm"
 MODULE = "grove_bias"
 
 REFERENCE_TEMP_C = 27.0
-REFERENCE_VDD = 5.0
 CODE_DIVISOR = 63
 CENTRE_CODE = 32
 
 # power-down reset of the chain, as the model's default
 TOFF = 20e-9
 
+# widest headroom step the fit tries, in volts; a width, not a supply
+WIDTH_MAX = 5.0
+
+# the supply and output voltage that a card stands for, with no default taken from the model
+CORNER_PARAMETERS = ("vnom", "vout0")
+
 # card order: core, trim and sinks, headroom, chain, supply
-CARD_ORDER = ("i0", "tc1", "tc2", "tc3", "kv", "nfix", "ksink", "gout", "vout0", "vsat", "von", "vw",
+CARD_ORDER = ("i0", "tc1", "tc2", "tc3", "kv", "vnom", "nfix", "ksink", "gout", "vout0", "vsat", "von", "vw",
               "ksupply", "tsupply", "tau1", "tau2", "w0", "zeta", "iq", "ipd", "qwake")
 
 
@@ -84,19 +89,21 @@ def core_current(params, temps_c, vdds):
     """I_core of the model at each temperature and supply."""
     try:
         i0, tc1, tc2, tc3, kv = (measure.number(params[name], name) for name in ("i0", "tc1", "tc2", "tc3", "kv"))
+        vnom = measure.number(params["vnom"], "vnom", positive=True)
     except (KeyError, TypeError):
-        raise ValueError("params must hold i0, tc1, tc2, tc3 and kv") from None
+        raise ValueError("params must hold i0, tc1, tc2, tc3, kv and vnom") from None
     delta = _array(np.atleast_1d(temps_c), "temperatures") - REFERENCE_TEMP_C
-    supply = _array(np.atleast_1d(vdds), "supplies") - REFERENCE_VDD
+    supply = _array(np.atleast_1d(vdds), "supplies") - vnom
     current = i0 * (1 + tc1 * delta + tc2 * delta ** 2 + tc3 * delta ** 3) * (1 + kv * supply)
     return current if np.ndim(temps_c) or np.ndim(vdds) else float(current[0])
 
 
-def fit_core(temps_c, vdds, icore):
-    """i0, tc1, tc2, tc3 and kv of I_core(T, VDD), least squares on the relative error."""
+def fit_core(temps_c, vdds, icore, vnom):
+    """i0, tc1, tc2, tc3 and kv of I_core(T, VDD) about 27 C and vnom, least squares on the relative error."""
     temps = _array(temps_c, "temperatures")
     supplies = _array(vdds, "supplies")
     current = _currents(icore, "core currents")
+    vnom = measure.number(vnom, "vnom", positive=True)
     _same_length((temps, supplies, current), ("temperatures", "supplies", "core currents"))
     if np.unique(temps).size < 4:
         raise ValueError("the core fit needs at least four temperatures")
@@ -105,11 +112,11 @@ def fit_core(temps_c, vdds, icore):
 
     # start from the linear fit in scaled units, then refine the product form
     scaled = (temps - REFERENCE_TEMP_C) / 100
-    supply = supplies - REFERENCE_VDD
+    supply = supplies - vnom
     basis = np.column_stack([np.ones_like(scaled), scaled, scaled ** 2, scaled ** 3, supply])
     linear, *_ = np.linalg.lstsq(basis, current, rcond=None)
     if linear[0] <= 0:
-        raise ValueError("core currents give no positive value at 27 C and 5.0 V")
+        raise ValueError(f"core currents give no positive value at 27 C and {vnom:g} V")
     start = np.concatenate([[1.0], linear[1:] / linear[0]])
 
     def residual(x):
@@ -121,7 +128,7 @@ def fit_core(temps_c, vdds, icore):
         raise ValueError(f"core fit did not converge: {result.message}")
     x = result.x
     return {"i0": float(x[0] * linear[0]), "tc1": float(x[1] / 100), "tc2": float(x[2] / 1e4),
-            "tc3": float(x[3] / 1e6), "kv": float(x[4])}
+            "tc3": float(x[3] / 1e6), "kv": float(x[4]), "vnom": vnom}
 
 
 # trim and sinks
@@ -387,13 +394,24 @@ def supply_lag(time, vdd, tsupply, initial=None):
     return lag
 
 
-def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, full=None, sag=1e-3):
+def _supply_scale(supply, kv, vnom):
+    """The core's supply term over the record, relative to its last sample."""
+    kv = measure.number(kv, "kv")
+    if kv == 0:
+        return np.ones_like(supply)
+    if vnom is None:
+        raise ValueError("the supply term kv needs its reference supply vnom")
+    vnom = measure.number(vnom, "vnom", positive=True)
+    return (1 + kv * (supply - vnom)) / (1 + kv * (supply[-1] - vnom))
+
+
+def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, vnom=None, rate=None, full=None, sag=1e-3):
     """von and vw of the headroom factor, fitted to a supply-ramp record.
 
     The record is normalised to final, the output's DC point at the ramp's
     end supply. With time and chain (tau1, tau2, w0, zeta) given, the model
     factor passes through the chain, as it does in the model; kv scales the
-    current with the supply as the core fit does, and rate (ksupply, tsupply)
+    current with the supply about vnom as the core fit does, and rate (ksupply, tsupply)
     adds the supply-rate term. With full given, the lowest supply at which the
     macro is specified, the fit is held to headroom factors whose DC level
     there (through the chain's reset, with the chain) is short of 1 by sag at
@@ -404,7 +422,6 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, 
     values = _array(current, "ramp currents")
     _same_length((supply, values), ("supply voltages", "ramp currents"))
     final = measure.number(final, "final current", positive=True)
-    kv = measure.number(kv, "kv")
     if supply.size < 20:
         raise ValueError(f"ramp record has {supply.size} samples, too few to fit")
     if (chain is not None or rate is not None) and time is None:
@@ -421,7 +438,7 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, 
     target = values / final
     if target[-1] < 0.5:
         raise ValueError(f"ramp record ends at {target[-1]:.3g} of its final value, so the part never started")
-    scale = (1 + kv * (supply - REFERENCE_VDD)) / (1 + kv * (supply[-1] - REFERENCE_VDD))
+    scale = _supply_scale(supply, kv, vnom)
     if rate is not None:
         try:
             ksupply, tsupply = rate["ksupply"], rate["tsupply"]
@@ -455,11 +472,11 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, 
     spread = max(float(np.ptp(rise)) / 4.4 if rise.size else 0.0, 0.02)
     widths = [math.log(spread * factor) for factor in (0.25, 0.5, 1.0, 2.0)]
     if full is None:
-        lower, upper = [0.0, math.log(1e-3)], [float(supply.max()), math.log(5.0)]
+        lower, upper = [0.0, math.log(1e-3)], [float(supply.max()), math.log(WIDTH_MAX)]
         grid = [[min(max(crossing - shift, 0.0), upper[0]), width]
                 for shift in (0.0, 0.25, 0.5, 0.75, 1.0) for width in widths]
     else:
-        lower, upper = [0.0, math.log(1e-3)], [100.0, math.log(5.0)]
+        lower, upper = [0.0, math.log(1e-3)], [100.0, math.log(WIDTH_MAX)]
         grid = [[margin, width] for margin in (0.0, 1.0, 3.0, 6.0) for width in widths]
     start = min(grid, key=lambda x: float(np.sum((predicted(x) - target) ** 2)))
 
@@ -470,7 +487,7 @@ def fit_headroom(vdd, current, final, time=None, chain=None, kv=0.0, rate=None, 
     return {"von": float(von), "vw": float(vw)}
 
 
-def fit_supply_rate(time, vdd, current, final, kv=0.0, band=0.01):
+def fit_supply_rate(time, vdd, current, final, kv=0.0, vnom=None, band=0.01):
     """ksupply and tsupply of the output's supply-rate term, from the top of a ramp record.
 
     The output gains ksupply (VDD - lag), with lag the supply through a lag
@@ -486,7 +503,6 @@ def fit_supply_rate(time, vdd, current, final, kv=0.0, band=0.01):
     values = _array(current, "ramp currents")
     _same_length((t, supply, values), ("time", "supply voltages", "ramp currents"))
     final = measure.number(final, "final current", positive=True)
-    kv = measure.number(kv, "kv")
     end = int(np.argmax(supply >= supply.max()))
     first = int(np.argmax(supply >= 0.9 * supply.max()))
     if end - first < 10 or end >= supply.size - 20:
@@ -494,7 +510,7 @@ def fit_supply_rate(time, vdd, current, final, kv=0.0, band=0.01):
     target = values[first:] / final
     t, supply = t[first:], supply[first:]
     end -= first
-    scale = (1 + kv * (supply - REFERENCE_VDD)) / (1 + kv * (supply[-1] - REFERENCE_VDD))
+    scale = _supply_scale(supply, kv, vnom)
     rate = (supply[end] - supply[0]) / (t[end] - t[0])
     entry = _entry(t[end:] - t[end], target[end:], band)
     if entry is None:
@@ -601,6 +617,10 @@ def write_card(path, params):
     unknown = sorted(set(params) - set(CARD_ORDER))
     if unknown:
         raise ValueError(f"unknown model parameters: {', '.join(unknown)}")
+    missing = [name for name in CORNER_PARAMETERS if name not in params]
+    if missing:
+        raise ValueError(f"a card must set {', '.join(missing)}, so that it stands for its corner's supply "
+                         "and output voltage")
     pairs = []
     for name in CARD_ORDER:
         if name in params:

@@ -72,7 +72,7 @@ def trim_code(i_code32_amps, target=TARGET_AMPS):
     """Code whose predicted output is nearest the target.
 
     i_code32_amps is one output's current in amperes, measured at code 32,
-    27 C and 5.0 V. A measurement outside trim_range(target) is rejected
+    27 C and the trim supply. A measurement outside trim_range(target) is rejected
     rather than clamped, because a clamped code would leave the part out of
     its trim window without notice.
     """

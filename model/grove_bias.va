@@ -17,18 +17,19 @@ module grove_bias(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5,
     // supply through a lag, for the supply-rate term
     electrical supply_lag;
 
-    // core current: I_core(T, VDD) = i0 (1 + tc1 dT + tc2 dT^2 + tc3 dT^3) (1 + kv (VDD - 5))
-    parameter real i0 = 4.76e-6 from (0:inf);     // A, at 27 C and 5.0 V
+    // core current: I_core(T, VDD) = i0 (1 + tc1 dT + tc2 dT^2 + tc3 dT^3) (1 + kv (VDD - vnom))
+    parameter real i0 = 4.76e-6 from (0:inf);     // A, at 27 C and vnom
     parameter real tc1 = 0.0;                      // 1/C
     parameter real tc2 = 0.0;                      // 1/C^2
     parameter real tc3 = 0.0;                      // 1/C^3
-    parameter real kv = 0.0;                       // 1/V, about 5.0 V
+    parameter real kv = 0.0;                       // 1/V, about vnom
+    parameter real vnom = 5.0 from (0:inf);        // V, trim supply of the card's corner
 
     // trim and sinks: I_out = I_core (nfix + code) / 63 ksink
     parameter real nfix = 94 from (0:inf);         // fixed section, in LSB
     parameter real ksink = 1.0 from (0:inf);       // sink mirror ratio
     parameter real gout = 0.0 from [0:inf);        // S, each output about vout0
-    parameter real vout0 = 2.0;                    // V, where the outputs are specified
+    parameter real vout0 = 2.0;                    // V, the card's corner's output voltage
     parameter real vsat = 0.2 from (0:inf);        // V, output compliance knee
 
     // input thresholds at VDD/2
@@ -67,7 +68,7 @@ module grove_bias(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5,
         dt = $temperature - `P_CELSIUS0 - 27.0;
 
         // core current
-        icore = i0 * (1.0 + tc1 * dt + tc2 * dt * dt + tc3 * dt * dt * dt) * (1.0 + kv * (vdd - 5.0));
+        icore = i0 * (1.0 + tc1 * dt + tc2 * dt * dt + tc3 * dt * dt * dt) * (1.0 + kv * (vdd - vnom));
 
         // trim code from the pins
         code = step_up(V(TRIM0, VSS), vdd / 2, vin_w)

@@ -1,6 +1,7 @@
 """PD duty cycling on the model"""
 import argparse
 import datetime
+import math
 import re
 import subprocess
 import sys
@@ -52,6 +53,14 @@ class Cycle:
 
 
 @dataclass(frozen=True)
+class Conditions:
+    vdd: float
+    temp: float
+    vnom: float
+    vout: float
+
+
+@dataclass(frozen=True)
 class CycleResult:
     settle: float | None
     output: int | None
@@ -84,7 +93,7 @@ def pd_source(cycles, vdd):
     return "\n".join(lines)
 
 
-def deck(card, cycles, vdd, temp):
+def deck(card, cycles, vdd, temp, vout):
     """Transient deck of the model under the PD schedule, with the DC solve ahead of it."""
     pins = " ".join(f"o{output}" for output in range(OUTPUTS))
     saves = " ".join(f"i(vo{output})" for output in range(OUTPUTS))
@@ -98,6 +107,7 @@ def deck(card, cycles, vdd, temp):
     return "\n".join([
         "* duty cycling of the grove_bias model",
         f".param vdd={vdd}",
+        f".param vout={vout}",
         f".temp {temp}",
         card,
         f"vdd vdd 0 {vdd}",
@@ -121,8 +131,11 @@ def model_parameters(source):
     return set(PARAMETER.findall(source))
 
 
-def read_card(path, known):
-    """The one .model line of a fitted card, every parameter of it declared in the model."""
+def read_card(path, known, conditions):
+    """The one .model line of a fitted card, every parameter of it declared in the model.
+
+    The card must carry the trim supply and output voltage of the corner it is run at.
+    """
     if not path.is_file():
         raise RecordError(f"no fitted card at {path}")
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
@@ -134,6 +147,18 @@ def read_card(path, known):
     unknown = [name for name in names if name not in known]
     if unknown:
         raise RecordError(f"{path} sets {', '.join(unknown)}, which model/grove_bias.va does not declare")
+
+    # refuse a card fitted for another supply or output voltage, or one that leaves them to the model's defaults
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", lines[0]))
+    for name, wanted in (("vnom", conditions.vnom), ("vout0", conditions.vout)):
+        try:
+            given = float(values[name])
+        except KeyError:
+            raise RecordError(f"{path} sets no {name}; the corner needs {wanted:g} V") from None
+        except ValueError:
+            raise RecordError(f"{path} sets {name}={values[name]}, not a number") from None
+        if not math.isclose(given, wanted, rel_tol=1e-9):
+            raise RecordError(f"{path} sets {name}={given:g} V, but the corner's is {wanted:g} V")
     return lines[0]
 
 
@@ -267,12 +292,20 @@ def show(path):
 
 
 def corner_conditions():
-    """Supply and temperature of each corner, from the specification's corners."""
+    """Supply, temperature, trim supply and output voltage of each corner, from the specification's corners."""
     corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise RecordError(f"{LIMITS.name} lacks the corners {', '.join(missing)}")
-    return {name: (float(corners[name]["vdd"]), float(corners[name]["temp"])) for name in CORNERS}
+    conditions = {}
+    for name in CORNERS:
+        params = corners[name].get("params", {})
+        lacking = [key for key in ("vnom", "vout") if key not in params]
+        if lacking:
+            raise RecordError(f"{LIMITS.name}: corner {name} has no param {', '.join(lacking)}")
+        conditions[name] = Conditions(float(corners[name]["vdd"]), float(corners[name]["temp"]),
+                                      float(params["vnom"]), float(params["vout"]))
+    return conditions
 
 
 def fit(corner):
@@ -298,14 +331,15 @@ def compile_model():
     return osdi
 
 
-def simulate(corner, card, osdi, cycles, vdd, temp):
+def simulate(corner, card, osdi, cycles, conditions):
     """One transient of every cycle at one corner; returns its record and DC values."""
     folder = BUILD / corner
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / "duty.raw"
     raw.unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    (folder / "duty.sp").write_text(deck(card, cycles, vdd, temp))
+    vdd, temp = conditions.vdd, conditions.temp
+    (folder / "duty.sp").write_text(deck(card, cycles, vdd, temp, conditions.vout))
     print(f"duty: {corner}, {len(cycles)} cycles over {cycles[-1].end * 1e3:.2f} ms at {vdd} V, {temp} C",
           flush=True)
     result = subprocess.run(["ngspice", "-b", "duty.sp"], cwd=folder, capture_output=True, text=True)
@@ -321,10 +355,10 @@ def simulate(corner, card, osdi, cycles, vdd, temp):
     return time, vectors, finals
 
 
-def run_corner(corner, card_path, osdi, vdd, temp):
-    card = read_card(card_path, model_parameters((ROOT / "model/grove_bias.va").read_text()))
+def run_corner(corner, card_path, osdi, conditions):
+    card = read_card(card_path, model_parameters((ROOT / "model/grove_bias.va").read_text()), conditions)
     cycles = schedule()
-    time, vectors, finals = simulate(corner, card, osdi, cycles, vdd, temp)
+    time, vectors, finals = simulate(corner, card, osdi, cycles, conditions)
     outputs = [vectors[f"io{output}"] for output in range(OUTPUTS)]
     results = [measure_cycle(time, outputs, vectors["supply"], finals, cycle) for cycle in cycles]
     return summarize(cycles, results)
@@ -380,8 +414,7 @@ def main():
         date = datetime.date.today().isoformat()
         figures = {}
         for corner in CORNERS:
-            vdd, temp = conditions[corner]
-            figures[corner] = run_corner(corner, cards[corner], osdi, vdd, temp)
+            figures[corner] = run_corner(corner, cards[corner], osdi, conditions[corner])
             figure = figures[corner]
             print(f"duty: {corner} done, {len(figure['failed'])} of {figure['cycles']} cycles failed", flush=True)
     except RecordError as error:

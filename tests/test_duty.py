@@ -118,20 +118,50 @@ def test_finals_garbled(log):
 
 
 def test_card(tmp_path):
-    print("duty: a fitted card is one .model line of parameters the model declares")
+    print("duty: a fitted card is one .model line of parameters the model declares, for the corner's supply")
     known = duty.model_parameters((duty.ROOT / "model/grove_bias.va").read_text())
-    assert {"i0", "tc1", "tau1", "w0", "iq", "qwake"} <= known
+    assert {"i0", "tc1", "tau1", "w0", "iq", "qwake", "vnom", "vout0"} <= known
+    conditions = duty.Conditions(vdd=4.5, temp=-40.0, vnom=5.0, vout=2.0)
     path = tmp_path / "model_params.spice"
-    path.write_text("* card\n.model gbm grove_bias i0=4.8e-6 tc1=1.2e-4 tau1=3e-7\n")
-    assert duty.read_card(path, known).startswith(".model gbm grove_bias")
-    for text in ("", ".model gbm grove_bias\n", ".model other grove_bias i0=1\n",
-                 ".model gbm grove_bias i0=1\n.model gbm grove_bias i0=2\n",
-                 ".model gbm grove_bias i0=1 spare_gain=2\n"):
+    path.write_text("* card\n.model gbm grove_bias i0=4.8e-6 tc1=1.2e-4 kv=2e-3 vnom=5 vout0=2 tau1=3e-7\n")
+    assert duty.read_card(path, known, conditions).startswith(".model gbm grove_bias")
+    for text in ("", ".model gbm grove_bias\n", ".model other grove_bias i0=1 vnom=5 vout0=2\n",
+                 ".model gbm grove_bias i0=1 vnom=5 vout0=2\n.model gbm grove_bias i0=2 vnom=5 vout0=2\n",
+                 ".model gbm grove_bias i0=1 vnom=5 vout0=2 spare_gain=2\n"):
         path.write_text(text)
         with pytest.raises(duty.RecordError):
-            duty.read_card(path, known)
+            duty.read_card(path, known, conditions)
     with pytest.raises(duty.RecordError, match="no fitted card"):
-        duty.read_card(tmp_path / "absent.spice", known)
+        duty.read_card(tmp_path / "absent.spice", known, conditions)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".model gbm grove_bias i0=4.8e-6 vout0=2\n", "no vnom"),
+    (".model gbm grove_bias i0=4.8e-6 vnom=5\n", "no vout0"),
+    (".model gbm grove_bias i0=4.8e-6 vnom=3.3 vout0=1.5\n", "corner's is 5 V"),
+])
+def test_card_for_another_corner(tmp_path, text, message):
+    print(f"duty: a card that leaves out or differs in the corner's supply or output voltage fails ({message})")
+    known = duty.model_parameters((duty.ROOT / "model/grove_bias.va").read_text())
+    path = tmp_path / "model_params.spice"
+    path.write_text(text)
+    with pytest.raises(duty.RecordError, match=message):
+        duty.read_card(path, known, duty.Conditions(vdd=5.0, temp=27.0, vnom=5.0, vout=2.0))
+
+
+def test_corner_conditions():
+    print("duty: each corner's supply, temperature, trim supply and output voltage come from the limits")
+    conditions = duty.corner_conditions()
+    assert set(conditions) == set(duty.CORNERS)
+    for corner in conditions.values():
+        assert corner.vnom > 0 and corner.vout > 0 and corner.vdd > 0
+
+
+def test_deck_sets_the_output_voltage():
+    print("duty: the deck sets vout for the shared output loads")
+    text = duty.deck(".model gbm grove_bias i0=4.8e-6", duty.schedule(2), 3.3, 27.0, 1.5)
+    assert ".param vout=1.5" in text.splitlines()
+    assert "benches/outputs.sp" in text
 
 
 # per-cycle figures

@@ -12,7 +12,7 @@ from grove_bias import measure, model
 
 TEMPS = np.repeat([-40.0, -20.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0], 3)
 SUPPLIES = np.tile([4.5, 5.0, 5.5], 8)
-CORE = {"i0": 5.04e-6, "tc1": 1.8e-4, "tc2": -3.1e-6, "tc3": -4.4e-9, "kv": 2.2e-3}
+CORE = {"i0": 5.04e-6, "tc1": 1.8e-4, "tc2": -3.1e-6, "tc3": -4.4e-9, "kv": 2.2e-3, "vnom": 5.0}
 CHAIN = {"tau1": 0.6e-6, "tau2": 0.3e-6, "w0": 3.0e6, "zeta": 0.6}
 GARBLED = [None, [], "abc", [1e-6, math.nan], [1e-6, math.inf]]
 
@@ -26,31 +26,45 @@ def wake_record(chain=CHAIN, final=10e-6, length=15e-6):
 
 def test_core_recovered():
     print("model: core polynomial and supply term recovered from a known curve")
-    fitted = model.fit_core(TEMPS, SUPPLIES, model.core_current(CORE, TEMPS, SUPPLIES))
+    fitted = model.fit_core(TEMPS, SUPPLIES, model.core_current(CORE, TEMPS, SUPPLIES), 5.0)
     for name, value in CORE.items():
         assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
+
+
+def test_core_about_its_own_supply():
+    print("model: core fitted about the 3.3 V variant's trim supply")
+    core = {**CORE, "vnom": 3.3}
+    supplies = np.tile([3.0, 3.3, 3.6], 8)
+    fitted = model.fit_core(TEMPS, supplies, model.core_current(core, TEMPS, supplies), 3.3)
+    for name, value in core.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
+    assert model.core_current(core, 27.0, 3.3) == pytest.approx(core["i0"], rel=1e-12)
 
 
 @pytest.mark.parametrize("currents", GARBLED)
 def test_core_garbled(currents):
     print(f"model: core fit refuses garbled currents {currents!r}")
     with pytest.raises(ValueError):
-        model.fit_core(TEMPS[:2], SUPPLIES[:2], currents)
+        model.fit_core(TEMPS[:2], SUPPLIES[:2], currents, 5.0)
 
 
 def test_core_missing_points():
     print("model: core fit refuses a missing block result, a bad shape and a negative current")
     currents = model.core_current(CORE, TEMPS, SUPPLIES)
     with pytest.raises(ValueError, match="length"):
-        model.fit_core(TEMPS, SUPPLIES, currents[:-1])
+        model.fit_core(TEMPS, SUPPLIES, currents[:-1], 5.0)
     with pytest.raises(ValueError, match="dimension"):
-        model.fit_core(TEMPS, SUPPLIES, currents.reshape(8, 3))
+        model.fit_core(TEMPS, SUPPLIES, currents.reshape(8, 3), 5.0)
     with pytest.raises(ValueError, match="positive"):
-        model.fit_core(TEMPS, SUPPLIES, -currents)
+        model.fit_core(TEMPS, SUPPLIES, -currents, 5.0)
     with pytest.raises(ValueError, match="supplies"):
-        model.fit_core(TEMPS[::3], SUPPLIES[::3], currents[::3])
+        model.fit_core(TEMPS[::3], SUPPLIES[::3], currents[::3], 5.0)
+    with pytest.raises(ValueError):
+        model.fit_core(TEMPS, SUPPLIES, currents, None)
     with pytest.raises(ValueError):
         model.core_current({"i0": 1e-6}, TEMPS, SUPPLIES)
+    with pytest.raises(ValueError, match="vnom"):
+        model.core_current({name: value for name, value in CORE.items() if name != "vnom"}, TEMPS, SUPPLIES)
 
 
 # trim and sinks
@@ -159,7 +173,7 @@ def ramp_record(von=2.6, vw=0.2, ksupply=0.8, tsupply=0.9e-6, kv=2e-3, vdd=5.0):
     time = np.linspace(1e-6, 115e-6, 5750)
     supply = np.minimum(time / 100e-6, 1.0) * vdd
     state = model.chain_response(time, model.headroom(supply, von, vw), **CHAIN)
-    scale = (1 + kv * (supply - 5.0)) / (1 + kv * (vdd - 5.0))
+    scale = (1 + kv * (supply - CORE["vnom"])) / (1 + kv * (vdd - CORE["vnom"]))
     lag = model.supply_lag(time, supply, tsupply)
     return time, supply, state * scale * (1 + ksupply * (supply - lag))
 
@@ -175,10 +189,10 @@ def test_supply_lag_exact():
 def test_headroom_and_supply_rate_recovered():
     print("model: headroom and supply-rate term recovered from a ramp made by the model")
     time, supply, record = ramp_record()
-    rate = model.fit_supply_rate(time, supply, record * 10e-6, 10e-6, kv=2e-3)
+    rate = model.fit_supply_rate(time, supply, record * 10e-6, 10e-6, kv=2e-3, vnom=5.0)
     assert rate["ksupply"] == pytest.approx(0.8, rel=0.02)
     assert rate["tsupply"] == pytest.approx(0.9e-6, rel=0.02)
-    head = model.fit_headroom(supply, record * 10e-6, 10e-6, time=time, chain=CHAIN, kv=2e-3, rate=rate)
+    head = model.fit_headroom(supply, record * 10e-6, 10e-6, time=time, chain=CHAIN, kv=2e-3, vnom=5.0, rate=rate)
     assert head["von"] == pytest.approx(2.6, abs=0.01)
     assert head["vw"] == pytest.approx(0.2, rel=0.05)
 
@@ -187,9 +201,9 @@ def test_headroom_held_at_full_supply():
     print("model: headroom held to at most 0.1% short of 1 at 4.5 V")
     time, supply, record = ramp_record(von=1.2, vw=0.5)
     rate = {"ksupply": 0.8, "tsupply": 0.9e-6}
-    head = model.fit_headroom(supply, record, 1.0, time=time, chain=CHAIN, kv=2e-3, rate=rate, full=4.5)
+    head = model.fit_headroom(supply, record, 1.0, time=time, chain=CHAIN, kv=2e-3, vnom=5.0, rate=rate, full=4.5)
     assert 1 - model.enabled_state(4.5, {**head, **CHAIN}) == pytest.approx(1e-3, rel=0.01)
-    free = model.fit_headroom(supply, record, 1.0, time=time, chain=CHAIN, kv=2e-3, rate=rate)
+    free = model.fit_headroom(supply, record, 1.0, time=time, chain=CHAIN, kv=2e-3, vnom=5.0, rate=rate)
     assert free["von"] == pytest.approx(1.2, abs=0.01)
 
 
@@ -214,6 +228,10 @@ def test_headroom_garbled():
         model.fit_supply_rate(time[:5000], supply[:5000], record[:5000], 1.0)
     with pytest.raises(ValueError):
         model.fit_supply_rate(time, supply, record[:-1], 1.0)
+    with pytest.raises(ValueError, match="vnom"):
+        model.fit_supply_rate(time, supply, record, 1.0, kv=2e-3)
+    with pytest.raises(ValueError, match="vnom"):
+        model.fit_headroom(supply, record, 1.0, kv=2e-3)
 
 
 def test_enabled_state():
@@ -276,7 +294,7 @@ def test_compare_garbled():
 
 def test_card_round_trip(tmp_path):
     print("model: card written and read back")
-    params = {**CORE, **CHAIN, "nfix": 94.0, "ksink": 1.0008}
+    params = {**CORE, **CHAIN, "nfix": 94.0, "ksink": 1.0008, "vout0": 2.0}
     card = model.write_card(tmp_path / "card.spice", params)
     text = card.read_text()
     assert text.splitlines()[1].startswith(".model gbm grove_bias i0=")
@@ -287,6 +305,9 @@ def test_card_round_trip(tmp_path):
         model.write_card(tmp_path / "bad.spice", {"i0": math.nan})
     with pytest.raises(ValueError):
         model.write_card(tmp_path / "bad.spice", {})
+    for name in ("vnom", "vout0"):
+        with pytest.raises(ValueError, match=name):
+            model.write_card(tmp_path / "bad.spice", {key: value for key, value in params.items() if key != name})
 
 
 def test_compile_failures(tmp_path, monkeypatch):
@@ -302,16 +323,18 @@ def test_compile_failures(tmp_path, monkeypatch):
         model.compile_model(tmp_path)
 
 
-def test_model_matches_its_equations(tmp_path):
-    print("model: compiled model in ngspice against the fit's equations")
+@pytest.mark.parametrize("vnom, vmin, vmax, vout", [(5.0, 4.5, 5.5, 2.0), (3.3, 3.0, 3.6, 1.5)])
+def test_model_matches_its_equations(tmp_path, vnom, vmin, vmax, vout):
+    print(f"model: compiled model in ngspice against the fit's equations, card for {vnom} V")
     osdi = model.compile_model(tmp_path)
-    params = {**CORE, **CHAIN, "nfix": 94.0, "ksink": 1.002, "von": 2.5, "vw": 0.25}
+    params = {**CORE, **CHAIN, "vnom": vnom, "vout0": vout, "nfix": 94.0, "ksink": 1.002, "gout": 4e-10,
+              "von": 2.5, "vw": 0.25}
     card = model.write_card(tmp_path / "card.spice", params)
-    points = [(-40, 4.5, 13), (27, 5.0, 32), (125, 5.5, 49)]
+    points = [(-40, vmin, 13), (27, vnom, 32), (125, vmax, 49)]
     lines = ["* model check", f".include {card}",
              "nmodel vdd 0 pd t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 o5 o6 o7 gbm",
-             "vdd vdd 0 5", "vpd pd 0 0"] + [f"vt{bit} t{bit} 0 0" for bit in range(6)]
-    lines += [f"vo{output} o{output} 0 2" for output in range(8)] + [".control"]
+             f"vdd vdd 0 {vnom}", "vpd pd 0 0"] + [f"vt{bit} t{bit} 0 0" for bit in range(6)]
+    lines += [f"vo{output} o{output} 0 {vout}" for output in range(8)] + [".control"]
     for index, (temp, vdd, code) in enumerate(points):
         lines += [f"set temp = {temp}", f"alter vdd dc = {vdd}"]
         lines += [f"alter vt{bit} dc = {0.8 * vdd if (code >> bit) & 1 else 0.2 * vdd}" for bit in range(6)]

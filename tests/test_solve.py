@@ -98,7 +98,7 @@ def test_setup_must_set_the_temperature():
 
 def test_deck_adds_no_kit_device():
     print("solve: the deck adds no kit device, whose mismatch draws would move the sample")
-    text = simulate.deck("header.spice", "cells.spice", ROOT / "cells/grove_bias.sp", "", "op")
+    text = simulate.deck("header.spice", "cells.spice", ROOT / "cells/grove_bias.sp", "", "op", 5.0)
     lines = text.splitlines()
     for line in list(lines):
         words = line.split()
@@ -116,3 +116,36 @@ def test_each_solve_drops_the_earlier_plots():
     assert lines[0] == "destroy all"
     assert lines.count("destroy all") == 1
     assert lines.index("op") > 0
+
+
+SUPPLIES = {"SIGNOFF_VNOM": "3.3", "SIGNOFF_VMIN": "3.0", "SIGNOFF_VMAX": "3.6", "SIGNOFF_VOUT": "1.5"}
+
+
+def test_supplies_read_from_the_corner(monkeypatch):
+    print("solve: trim supply, supply range and output voltage come from the corner's params")
+    for name, value in SUPPLIES.items():
+        monkeypatch.setenv(name, value)
+    assert simulate.supplies() == (3.3, 3.0, 3.6, 1.5)
+    assert simulate.millivolts(3.3) != simulate.millivolts(3.35)
+
+
+@pytest.mark.parametrize("name", sorted(SUPPLIES))
+def test_supplies_refuse_a_missing_variable(monkeypatch, name):
+    print(f"solve: a corner without {name} stops the bench")
+    for other, value in SUPPLIES.items():
+        monkeypatch.setenv(other, value)
+    monkeypatch.delenv(name)
+    with pytest.raises(SystemExit) as caught:
+        simulate.supplies()
+    assert name in str(caught.value.code)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VNOM", "3,3"), ("SIGNOFF_VOUT", "-1.5"),
+                                         ("SIGNOFF_VNOM", "3.7")])
+def test_supplies_refuse_a_garbled_variable(monkeypatch, name, value):
+    print(f"solve: {name}={value} stops the bench")
+    for other, given in SUPPLIES.items():
+        monkeypatch.setenv(other, given)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit):
+        simulate.supplies()

@@ -215,7 +215,7 @@ def test_command_bench_deck_instantiates_the_top_level(tmp_path):
     print("top level: the command benches' deck instantiates grove_bias under the shared loads")
     sys.path.insert(0, str(ROOT / "benches"))
     import simulate
-    text = simulate.deck("header.spice", "cells.spice", ROOT / TOP, "", "op")
+    text = simulate.deck("header.spice", "cells.spice", ROOT / TOP, "", "op", 5.0)
     lines = [statement for statement in statements(text)
              if not statement.startswith(".include header") and
              not statement.startswith(".include cells.spice")]
