@@ -10,10 +10,9 @@ TARGET = 10e-6
 TEMPS = (-40, -20, 0, 27, 50, 75, 100, 125)
 
 
-def view(folder, header, netlist, name):
-    """Trim one part in one view, then sweep it; return its figures."""
+def view(folder, header, netlist, name, vnom, vmin, vmax):
+    """Trim one part in one view at vnom, then sweep it over vmin to vmax; return its figures."""
     top = ROOT / "cells/grove_bias.sp"
-    vnom, vmin, vmax, _ = supplies()
 
     # trim at 27 C and the trim supply with the production function
     control = solve_lines("trim", ["set temp = 27"] + set_inputs(32, vnom))
@@ -39,6 +38,7 @@ def view(folder, header, netlist, name):
 
 def main():
     folder, header, netlist = environment()
+    vnom, vmin, vmax, _ = supplies()
 
     # the combined card's view gates no row, so it runs only when named (make combined)
     views = sys.argv[1:] or ["plain", "original"]
@@ -48,7 +48,7 @@ def main():
 
     # plain view: the kit as ngspice reads it
     if "plain" in views:
-        code, err, drift = view(folder, header, netlist, "plain")
+        code, err, drift = view(folder, header, netlist, "plain", vnom, vmin, vmax)
         print(f"code = {code}")
         print(f"err_pct = {err:.6g}")
         print(f"drift_ppm_c = {drift:.6g}")
@@ -60,7 +60,7 @@ def main():
         library = rtc.write_rtc_library(folder, view=view_name)
         copy = folder / f"cells_{tag}.spice"
         copy.write_text(f".include {library}\n" + rtc.rtc_netlist(netlist.read_text(), view_name))
-        code, err, drift = view(folder, header, copy, tag)
+        code, err, drift = view(folder, header, copy, tag, vnom, vmin, vmax)
         print(f"code_{tag} = {code}")
         print(f"err_{tag}_pct = {err:.6g}")
         print(f"drift_{tag}_ppm_c = {drift:.6g}")
