@@ -55,6 +55,13 @@ RETRIES = (
 )
 RESTORE = (FIRST_PATH, "option gminsteps=1", "option gminfactor=10")
 
+# Let a solver path that overflows in a res_xhigh_po body count as refused, in decks whose
+# solves are retried and judged by currents(). Gmin and source stepping can drive the body
+# of the compensation's zero resistor, whose far end has no other DC path, to 1e304 V, and
+# ngspice then reports an error and goes on to its next path. Any other error still fails.
+RETRY_MARK = "let retry_ptat"
+OVERFLOW = re.compile(r"^Error: [^\n]* out of range for [^\n]*\n\s*in line b\.\S*brbody$", re.M)
+
 # Cut ngspice's transient fallback to 10 ns. It takes the end of its record as the operating
 # point, part-settled after its default 10 us, while after 10 ns the core has not started. A
 # solve that only the fallback reaches is then refused and repeated, never taken.
@@ -183,8 +190,13 @@ def run(folder, name, text, start_file=True):
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
+    overflows = len(OVERFLOW.findall(result.stderr)) if RETRY_MARK in text else 0
+    errors = result.stderr.lower().count("error")
+    if result.returncode != 0 or errors > overflows:
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.out')}")
+    if overflows:
+        print(f"{name}: {overflows} solver paths overflowed in a res_xhigh_po body and were retried",
+              file=sys.stderr)
     values = {}
     for line in result.stdout.splitlines():
         match = VALUE.match(line.strip())

@@ -2822,3 +2822,35 @@ and ff_hot it reads model_agreement 0.190% and 0.264% and wakeup_rtc 2.91 and
 2.98 us (3.21 and 4.15 us before). At ff_hot the accuracy bench reads 3.44%
 restored and the trim bench 0.171%, no reversal. iout_trimmed_rtc_mc, the trim
 and accuracy benches on samples, and ``make crossings`` were not run.
+
+Solver paths through the zero resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole sign-off of the redesigned cells on the compact core (``.ci/run``
+on a clean clone, 2026-12-26) lost 5 of 33 trim runs and 4 of 23 accuracy runs
+(tt samples 1, 7 and 9, ss_cold sample 4 and ff_hot sample 7 of trim; ss_cold
+samples 4, 5 and 9 and ff_hot sample 9 of accuracy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each lost run stopped on "ngspice failed" although every code or
+       sweep point had printed released, in-window values (tt sample 1: code
+       9 solved on its sixth path at 8.248 uA, between 8.169 and 8.330 uA).
+     - The compensation's zero resistor (``xrz``, extracted as x74) has no
+       other DC path at its far end, the gate of the compensation capacitor.
+       Gmin and source stepping drove its res_xhigh_po body to 1e304 V on one
+       to six retry paths a run, and ngspice printed "out of range" as an
+       error and went on to the next path. The command benches failed on any
+       error in ngspice's output.
+     - A body overflow now counts as a refused path in decks whose solves
+       are retried and judged (``benches/simulate.py``), and the bench names
+       how many paths overflowed. Any other error, an overflow outside a
+       resistor body, or one in a deck without retries still fails
+       (``tests/test_solve.py``). ``signoff sim ... trim --corner tt -j 3``
+       then gave every sample a value: trim_error 0.014% to 0.546%, no
+       reversal, 7.3 CPU-minutes for 11 runs.

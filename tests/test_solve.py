@@ -149,3 +149,39 @@ def test_supplies_refuse_a_garbled_variable(monkeypatch, name, value):
     monkeypatch.setenv(name, value)
     with pytest.raises(SystemExit):
         simulate.supplies()
+
+
+OVERFLOW_TEXT = ("Note: Starting dynamic gmin stepping\n"
+                 "Error: inf, -inf out of range for -\n"
+                 "    in line b.xdut.xopen.xcore.x74.x0.brbody\n"
+                 "Warning: Dynamic gmin stepping failed\n")
+
+
+def fake_ngspice(monkeypatch, stderr, returncode=0):
+    class Result:
+        pass
+    result = Result()
+    result.stdout, result.stderr, result.returncode = "c5_o0 = 7.7e-06\n", stderr, returncode
+    monkeypatch.setattr(simulate.subprocess, "run", lambda *args, **kwargs: result)
+
+
+def test_body_overflow_in_a_retried_solve_is_refused_and_retried(monkeypatch, tmp_path):
+    print("solve: a solver path that overflows in a resistor body counts as refused when solves are retried")
+    fake_ngspice(monkeypatch, OVERFLOW_TEXT * 2)
+    deck = "\n".join(simulate.solve_lines("c5", ["set temp = 27"]))
+    assert simulate.run(tmp_path, "codes", deck) == {"c5_o0": 7.7e-06}
+
+
+@pytest.mark.parametrize("stderr, returncode, retried", [
+    (OVERFLOW_TEXT, 0, False),
+    (OVERFLOW_TEXT + "Error: no such vector v(xdut.o9)\n", 0, True),
+    ("Error: inf, -inf out of range for -\n    in line b.xdut.xopen.xcore.m3\n", 0, True),
+    (OVERFLOW_TEXT, 1, True),
+])
+def test_other_errors_still_fail(monkeypatch, tmp_path, stderr, returncode, retried):
+    print("solve: any other error, an overflow outside a resistor body or in a deck without retries fails")
+    fake_ngspice(monkeypatch, stderr, returncode)
+    deck = "\n".join(simulate.solve_lines("c5", ["set temp = 27"])) if retried else "op"
+    with pytest.raises(SystemExit) as caught:
+        simulate.run(tmp_path, "codes", deck)
+    assert "ngspice failed" in str(caught.value.code)
