@@ -2565,6 +2565,70 @@ ff_hot, and "hot, 4.5 V" reads ff / ss at 125 C.
      - Wake at ff, 125 C, 4.5 V 3.86 us, ss 4.16 us; ramp_fast at ss_cold
        2.24 us. But ramp_slow at ss_cold 6.16 us, the same stuck state as b,
        and drift_rtc at tt 182 ppm/C. Not kept.
+   * - d2, again
+     - None, on the compact drawing that ``make layout`` now writes
+       (163.1 um x 259.1 um)
+     - extracted
+     - Wake hot, 4.5 V 5.17 / 4.01 us, restored view 6.11 / 5.70 us, its
+       ramp_fast 5.13 / 3.94 us. Steps 2.99 / 2.81 / 3.44%. Unity gain
+       719 / 1283 / 364 kHz, 268 / 262 kHz hot at 4.5 V; ss_cold at 56.9
+       degrees and 7.9 dB. The reference for the rows below.
+   * - h
+     - d2 with the gate capacitor at l = 11 (about 0.31 pF) and the zero
+       resistor at l = 89 (about 510 kohm), so the zero stays near 1 MHz
+     - extracted
+     - ss_cold at 1577 kHz, 37.9 degrees and 5.4 dB, under loop_pm's 45
+       degrees, and the wake at ss_cold never settled in its record. Hot,
+       4.5 V at ff 375 kHz, wake 4.89 us, restored view 5.80 us. Step at
+       ff_hot 3.24%. Not kept.
+   * - i
+     - d2 with the VP stage's degeneration split into a 60 kohm
+       res_xhigh_po (l = 10.5) above a triode of w = 1.3, l = 20 gated from
+       PWRDN_B, a p+ junction clamping the top; the floor's replica copied
+       likewise, its triode gated by the decision
+     - extracted
+     - Unity gain 554 / 789 kHz at tt and ss_cold (80.3 degrees, 11.5 dB
+       there), 359 kHz at ff hot, 4.5 V. Steps at ff_hot 1.79%. But wake hot,
+       4.5 V 5.46 / 5.43 us and restored view 6.10 us at ff: the outputs
+       now approach from below. Not kept.
+   * - i2
+     - i with the gate capacitor at l = 11 (about 0.31 pF, zero near
+       1.5 MHz)
+     - extracted
+     - Unity gain 638 / 841 / 439 kHz, 454 / 382 kHz hot at 4.5 V, 70
+       degrees and 11.3 dB or more at all five. Wake hot, 4.5 V 4.51 / 4.84
+       us, ramp_fast 4.09 / 4.42 us, restored view 5.04 / 5.07 us and
+       4.54 / 4.66 us. Steps 1.63 / 1.75 / 1.80%, back in 0.45 / 0.36 /
+       0.81 us, no firing. Wake 2.91 / 2.98 / 3.36 us, ramp_slow 0 / 2.53 /
+       0 us. Not kept: the restored-view wake is missed.
+   * - i3
+     - i with the gate capacitor at l = 8, and at l = 10
+     - extracted
+     - At both, the loop bench at ff, 125 C, 4.5 V gave no value: its solve
+       found a point with a return ratio of -0.13 at 10 Hz. At l = 8 the
+       wake at ss, 125 C, 4.5 V never settled. At l = 10 the restored view
+       read 4.81 / 4.95 us on wake and 4.24 / 4.50 us on ramp_fast. Not kept.
+   * - i4
+     - i with the gate capacitor at l = 10.5 (about 0.3 pF)
+     - extracted
+     - Unity gain 653 / 855 / 451 kHz (70.3 / 68.9 / 71.8 degrees, 12.4 /
+       11.3 / 14.3 dB), 469 / 393 kHz hot at 4.5 V. Wake hot, 4.5 V 4.38 /
+       4.78 us, ramp_fast 3.85 / 4.33 us, restored view 4.90 / 4.99 us and
+       4.30 / 4.55 us. Steps 1.63 / 1.75 / 1.79%, back in 0.45 / 0.36 / 0.79
+       us, no firing. Wake 2.88 / 3.00 / 3.29 us, 2.42 / 1.89 us at -40 C,
+       5.5 V (ss / ff); ramp_fast 2.34 / 3.31 / 2.74 us; ramp_slow 0 / 2.31
+       / 0 us; every output overshoot under 0.3%. But ramp_slow at ss_cold
+       on 10 samples (``--samples 10 -j 3``) read 6.75 and 6.00 us on two
+       samples and the record's end (15 us) on a third. Not kept.
+   * - i5
+     - i4 with the floor at seven times the trickle (xmfs w = 14)
+     - extracted
+     - ramp_slow at ss_cold on the same 10 samples 0 to 2.23 us on nine. On
+       sample 2 the bench's seeded solve, with its three retries, landed on
+       a point with every output at 58 uA, VP at 1.55 V and 1.2 V across
+       R_PTAT, while the transient itself settled at 9.4 uA per output by
+       the end of the ramp; the record's end in i4 had the same signature.
+       Not kept, and the other benches were not run.
 
 Attempts b and g met or neared the loop budget, but their slow-ramp state
 needs a floor that lands at the operating level. At ss_cold the VBE/R share is
@@ -2577,6 +2641,17 @@ trickle through a poly resistor tracks the core (attempt d), but one more
 res_xhigh_po body on the solver's path made the accuracy bench's solves
 overflow. The VP stage therefore keeps its triode, and the loop budget stays
 open (see below).
+
+Attempts i to i5 split the degeneration instead: the poly part holds the
+stage's gm over the range and the triode part still follows the supply. With
+the compensation cut to about 0.3 pF this met the loop budget at four of the
+five points (393 kHz at ss, 125 C, 4.5 V), step_peak at every corner and the
+restored-view rows at 125 C and vmin. It still leaves a slow-ramp state on
+some ss_cold samples, which a floor at seven times the trickle lifts, and a
+DC point at several times the operating current that a seeded solve of the
+ramp bench can land on. Neither was resolved in these attempts, so the cells
+stay at d2. The figures of d2 in the tables below come from the earlier
+drawing; row d2, again, above gives the compact drawing's.
 
 Kept cells
 ~~~~~~~~~~
