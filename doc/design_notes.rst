@@ -2628,7 +2628,17 @@ ff_hot, and "hot, 4.5 V" reads ff / ss at 125 C.
        a point with every output at 58 uA, VP at 1.55 V and 1.2 V across
        R_PTAT, while the transient itself settled at 9.4 uA per output by
        the end of the ramp; the record's end in i4 had the same signature.
-       Not kept, and the other benches were not run.
+       That point is the res_xhigh_po body's false point on the new poly
+       part: 160 V across it, its top at -1.3 V (the sample's own deck,
+       solved again). Not kept, and the other benches were not run.
+   * - i6
+     - i5 with junction clamps on both ends of each new poly part (n+ in
+       the substrate on the top, p+ in the VDD well on the bottom)
+     - extracted
+     - ramp_slow at ss_cold on 10 samples: 0 to 1.35 us on seven, 4.68 and
+       6.83 us on two, and on the third the bench's solve found every output
+       off (6.5e-11 A) while the transient settled at 9.4 uA by the end of
+       the ramp. Not kept, and the other benches were not run.
 
 Attempts b and g met or neared the loop budget, but their slow-ramp state
 needs a floor that lands at the operating level. At ss_cold the VBE/R share is
@@ -2647,10 +2657,10 @@ stage's gm over the range and the triode part still follows the supply. With
 the compensation cut to about 0.3 pF this met the loop budget at four of the
 five points (393 kHz at ss, 125 C, 4.5 V), step_peak at every corner and the
 restored-view rows at 125 C and vmin. It still leaves a slow-ramp state on
-some ss_cold samples, which a floor at seven times the trickle lifts, and a
-DC point at several times the operating current that a seeded solve of the
-ramp bench can land on. Neither was resolved in these attempts, so the cells
-stay at d2. The figures of d2 in the tables below come from the earlier
+some ss_cold samples, which a floor at seven times the trickle shortens but
+does not remove, and one more res_xhigh_po body on the solver's path, whose
+false point the ramp bench's seeded solve can land on, clamped or not.
+Neither was resolved in these attempts, so the cells stay at d2. The figures of d2 in the tables below come from the earlier
 drawing; row d2, again, above gives the compact drawing's.
 
 Kept cells
