@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-VALUE = re.compile(r"^(\w+) = (\S+)$")
+VALUE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|inf|nan))$", re.IGNORECASE)
 CORE = "xdut.xopen.xcore"
 
 # Take a solve as released only with the start-up's decision and both follower gates within
@@ -55,12 +55,20 @@ RETRIES = (
 )
 RESTORE = (FIRST_PATH, "option gminsteps=1", "option gminfactor=10")
 
-# Let a solver path that overflows in a res_xhigh_po body count as refused, in decks whose
-# solves are retried and judged by currents(). Gmin and source stepping can drive the body
-# of the compensation's zero resistor, whose far end has no other DC path, to 1e304 V, and
-# ngspice then reports an error and goes on to its next path. Any other error still fails.
-RETRY_MARK = "let retry_ptat"
+# Mark each solve refused before its op. An op that every path fails leaves no plot, so the
+# check that follows cannot be evaluated and the mark stands, and the next path is tried. Had
+# the check read the last plot instead, the solve would have been skipped and every later
+# point started from the failed state.
+REFUSE = "let refused = 1"
+
+# In decks whose solves are retried, an ngspice error marks a refused path, and every point
+# is judged by the values it echoes (currents()); a point with no value stops the bench. Gmin
+# and source stepping can drive the body of the compensation's zero resistor, whose far end
+# has no other DC path, to 1e304 V, and a solve can fail on every path from a bad start.
+# In any other deck an error fails the run.
+RETRY_MARK = "let refused = 1"
 OVERFLOW = re.compile(r"^Error: [^\n]* out of range for [^\n]*\n\s*in line b\.\S*brbody$", re.M)
+FAILED_OP = re.compile(r"^Error: The operating point could not be simulated", re.M)
 
 # Cut ngspice's transient fallback to 10 ns. It takes the end of its record as the operating
 # point, part-settled after its default 10 us, while after 10 ns the core has not started. A
@@ -156,18 +164,19 @@ def solve_lines(tag, setup):
     """
     if not setup or not setup[0].startswith("set temp = "):
         raise ValueError("setup must start by setting the temperature")
-    check = ["let retry = -i(vo0)", f"let retry_ptat = {PTAT}"]
-    check += [f"let retry_{name} = v({CORE}.{name})" for name in STARTUP]
-    check.append(f"if (retry < {OUTPUT_MIN}) | (retry_ptat < v(ptat_low)) | (retry_ptat > v(ptat_high)) | "
-                 + " | ".join(f"(abs(retry_{name}) > {RELEASE_MAX})" for name in STARTUP))
+    # lt and gt, since a let reads < and > as redirections
+    condition = (f"(-i(vo0) lt {OUTPUT_MIN}) | ({PTAT} lt v(ptat_low)) | ({PTAT} gt v(ptat_high)) | "
+                 + " | ".join(f"(abs(v({CORE}.{name})) gt {RELEASE_MAX})" for name in STARTUP))
+    check = [f"let refused = {condition}", "if refused"]
     stepped = ["option noopiter=0", "reset", "set temp = 27"] + list(setup[1:]) + ["op", setup[0]]
 
     # drop the earlier solves' plots, whose values are echoed already; ngspice keeps every
     # plot, and 64 solves in one run spent four fifths of their time on the pile
-    lines = ["destroy all"] + list(setup) + ["op"]
+    lines = ["destroy all"] + list(setup) + [REFUSE, "op"]
     for options in RETRIES + (stepped,):
         expanded = [line for option in options for line in (setup if option == SETUP else [option])]
-        lines += check + expanded + ["op"] + list(RESTORE) + ["end"]
+        expanded = [marked for line in expanded for marked in ([REFUSE, line] if line == "op" else [line])]
+        lines += check + expanded + [REFUSE, "op"] + list(RESTORE) + ["end"]
     for output in range(8):
         lines.append(f"let i{output} = -i(vo{output})")
         lines.append(f'echo "{tag}_o{output} = $&i{output}"')
@@ -190,13 +199,13 @@ def run(folder, name, text, start_file=True):
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    overflows = len(OVERFLOW.findall(result.stderr)) if RETRY_MARK in text else 0
     errors = result.stderr.lower().count("error")
-    if result.returncode != 0 or errors > overflows:
+    if result.returncode != 0 or (errors and RETRY_MARK not in text):
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.out')}")
-    if overflows:
-        print(f"{name}: {overflows} solver paths overflowed in a res_xhigh_po body and were retried",
-              file=sys.stderr)
+    if errors:
+        print(f"{name}: {errors} errors on refused solver paths ({len(FAILED_OP.findall(result.stderr))} "
+              f"failed operating points, {len(OVERFLOW.findall(result.stderr))} resistor-body overflows); "
+              "every point is judged by its echoed values", file=sys.stderr)
     values = {}
     for line in result.stdout.splitlines():
         match = VALUE.match(line.strip())

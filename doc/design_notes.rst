@@ -2932,10 +2932,31 @@ samples 4, 5 and 9 and ff_hot sample 9 of accuracy).
        to six retry paths a run, and ngspice printed "out of range" as an
        error and went on to the next path. The command benches failed on any
        error in ngspice's output.
-     - A body overflow now counts as a refused path in decks whose solves
-       are retried and judged (``benches/simulate.py``), and the bench names
-       how many paths overflowed. Any other error, an overflow outside a
-       resistor body, or one in a deck without retries still fails
-       (``tests/test_solve.py``). ``signoff sim ... trim --corner tt -j 3``
-       then gave every sample a value: trim_error 0.014% to 0.546%, no
-       reversal, 7.3 CPU-minutes for 11 runs.
+     - A body overflow counts as a refused path (below).
+   * - The next whole run lost ff_hot sample 9 of accuracy (restored view,
+       0 C and 4.5 V): every path of the first solve failed, the next point
+       started from node voltages near 1e109 V, and no retry ran for any
+       later point.
+     - An op that fails on every path leaves no plot. The retry check then
+       could not be evaluated, ngspice skipped the retry block, and the
+       failed state became the start of every later solve.
+     - Each op is now preceded by ``let refused = 1``, and the check sets
+       ``refused`` in one expression, so a check that cannot be evaluated
+       leaves the mark and the next path (in the end a reset circuit solved
+       at 27 C and stepped) runs. In these retried decks an ngspice error
+       marks a refused path, and every point is judged by the values it
+       echoes: a point with no number, outside its window, with the start-up
+       held or the outputs off stops the bench. A deck without retries still
+       fails on any error (``tests/test_solve.py``). The check is written
+       with ``lt`` and ``gt``, because a ``let`` reads ``<`` and ``>`` as
+       redirections (a first form with them refused every solve and took
+       every code through all nine retries).
+
+With both changes, ``signoff sim signoff/grove_bias.toml trim --corner tt -j 4``
+(10 samples) gave the same figures as before (trim_error 0.014% to 0.546%, no
+reversal), and ``accuracy --corner ff_hot -j 4`` (10 samples) gave every sample
+a value, iout_trimmed_rtc_mc 3.70% to 5.11%. On ff_hot sample 9 the solve at
+0 C and 4.5 V failed on its first path and left a plot whose values passed the
+check, so they were taken: 9.984 uA, between 9.946 uA at -20 C and 9.999 uA at
+27 C on the same part. The next point then failed on its first path without a
+plot and was solved on a retry.

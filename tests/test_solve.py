@@ -55,7 +55,7 @@ def test_missing_start_up_value_is_refused():
     print("solve: a solve that printed no start-up node fails the run")
     values = solve_values()
     del values["c5_startup_gate"]
-    assert "printed no" in refusal(values)
+    assert refusal(values).startswith("c5: ")
 
 
 def test_retries_take_different_paths():
@@ -75,19 +75,29 @@ def test_last_retry_steps_from_27_c():
     print("solve: the last retry solves at 27 C, then at the solve's own temperature")
     lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
     last = max(index for index, line in enumerate(lines) if line == "reset")
-    assert lines[last + 1:last + 6] == ["set temp = 27", "alter vdd dc = 5.0", "op", "set temp = -40", "op"]
+    assert lines[last + 1:last + 8] == ["set temp = 27", "alter vdd dc = 5.0", simulate.REFUSE, "op",
+                                        "set temp = -40", simulate.REFUSE, "op"]
 
 
 def test_retry_condition_matches_the_final_check():
     print("solve: a retry is asked for on the window and on every start-up node, both signs")
     lines = simulate.solve_lines("c5", ["set temp = 27"])
-    conditions = [line for line in lines if line.startswith("if ")]
+    conditions = [line for line in lines if line.startswith("let refused = (")]
     assert len(conditions) == len(simulate.RETRIES) + 1
+    assert lines.count("if refused") == len(conditions)
     for condition in conditions:
-        assert f"retry < {simulate.OUTPUT_MIN}" in condition
+        assert f"(-i(vo0) lt {simulate.OUTPUT_MIN})" in condition
+        assert "<" not in condition and ">" not in condition, "a let reads < and > as redirections"
         assert "v(ptat_low)" in condition and "v(ptat_high)" in condition
         for name in simulate.STARTUP:
-            assert f"abs(retry_{name}) > {simulate.RELEASE_MAX}" in condition
+            assert f"(abs(v({simulate.CORE}.{name})) gt {simulate.RELEASE_MAX})" in condition
+
+
+def test_every_op_is_marked_refused_first():
+    print("solve: each op is preceded by the refused mark, so an op that leaves no plot is retried")
+    lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert ops and all(lines[index - 1] == simulate.REFUSE for index in ops)
 
 
 def test_setup_must_set_the_temperature():
@@ -165,23 +175,37 @@ def fake_ngspice(monkeypatch, stderr, returncode=0):
     monkeypatch.setattr(simulate.subprocess, "run", lambda *args, **kwargs: result)
 
 
-def test_body_overflow_in_a_retried_solve_is_refused_and_retried(monkeypatch, tmp_path):
-    print("solve: a solver path that overflows in a resistor body counts as refused when solves are retried")
-    fake_ngspice(monkeypatch, OVERFLOW_TEXT * 2)
+def test_errors_in_a_retried_deck_are_refused_paths(monkeypatch, tmp_path):
+    print("solve: errors on solver paths of a retried deck leave every point to be judged by its values")
+    failed = ("Error: Transient op failed, timestep too small\n"
+              "Error: The operating point could not be simulated successfully.\n")
+    fake_ngspice(monkeypatch, OVERFLOW_TEXT * 2 + failed)
     deck = "\n".join(simulate.solve_lines("c5", ["set temp = 27"]))
     assert simulate.run(tmp_path, "codes", deck) == {"c5_o0": 7.7e-06}
 
 
 @pytest.mark.parametrize("stderr, returncode, retried", [
     (OVERFLOW_TEXT, 0, False),
-    (OVERFLOW_TEXT + "Error: no such vector v(xdut.o9)\n", 0, True),
-    ("Error: inf, -inf out of range for -\n    in line b.xdut.xopen.xcore.m3\n", 0, True),
+    ("Error: The operating point could not be simulated successfully.\n", 0, False),
     (OVERFLOW_TEXT, 1, True),
 ])
-def test_other_errors_still_fail(monkeypatch, tmp_path, stderr, returncode, retried):
-    print("solve: any other error, an overflow outside a resistor body or in a deck without retries fails")
+def test_other_runs_with_errors_fail(monkeypatch, tmp_path, stderr, returncode, retried):
+    print("solve: an error in a deck without retries, or a failed ngspice exit, fails the run")
     fake_ngspice(monkeypatch, stderr, returncode)
     deck = "\n".join(simulate.solve_lines("c5", ["set temp = 27"])) if retried else "op"
     with pytest.raises(SystemExit) as caught:
         simulate.run(tmp_path, "codes", deck)
     assert "ngspice failed" in str(caught.value.code)
+
+
+def test_point_without_a_number_is_refused(monkeypatch, tmp_path):
+    print("solve: a point whose echo carries no number is missing, so currents() stops the bench")
+    fake_ngspice(monkeypatch, OVERFLOW_TEXT)
+    monkeypatch.setattr(simulate.subprocess, "run", lambda *args, **kwargs: type("Result", (), {
+        "stdout": "c5_o0 = $&i0\nc5_o1 = 7.7e-06\n", "stderr": "Error: &i0: no such variable.\n",
+        "returncode": 0})())
+    deck = "\n".join(simulate.solve_lines("c5", ["set temp = 27"]))
+    values = simulate.run(tmp_path, "codes", deck)
+    assert values == {"c5_o1": 7.7e-06}
+    values.update({key: value for key, value in solve_values().items() if key != "c5_o0"})
+    assert refusal(values).startswith("c5: ")

@@ -70,12 +70,12 @@ ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit 
 
 ## Drawn core
 
-gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic, and is judged alone by `signoff run signoff/gb_core.toml`: DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen), capacitance extraction, core_wake on the extracted core, and the planted layout fault caught by LVS. The figures below come from that command on the compact core, 2026-12-25, which ended SIGNOFF PASS. Each R_VBE is one bent body of eight legs. The two are folded side by side and mirrored with a dummy leg outside each, and R_PTAT stands beside them. The drawing's target is 50,000 um^2 or less with an aspect ratio of 2 or less. The whole-macro figures above were taken on the previous drawing (167.6 um x 688.1 um, two straight R_VBE bodies). The wake, accuracy and trim benches run on the compact core's extraction without samples are compared with them in the design notes, section Compact core layout.
+gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic, and is judged alone by `signoff run signoff/gb_core.toml`: DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen), capacitance extraction, core_wake on the extracted core, and the planted layout fault caught by LVS. The figures below come from that command in the same CI run, which ended SIGNOFF PASS. Each R_VBE is one bent body of eight legs with no series joint. The two are folded side by side and mirrored with a dummy leg outside each, and R_PTAT stands beside them in the same orientation. The two PNP arrays are stacked beside the resistors, and the MOS rows are placed above them.
 
 | Item | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro (extracted) | at most 5 us | 2.94 us | 3.12 us | 2.45 us | met |
-| gb_core.area_um2 | drawn core, 160.2 um x 258.9 um, aspect ratio 1.62 | none | 41,469 um^2 | | | reported |
+| core_wake | PD release to the branch current within 1% of its DC point, VP loaded as in the macro (extracted) | at most 5 us | 2.42 us | 2.56 us | 2.13 us | met |
+| gb_core.area_um2 | drawn core, 163.1 um x 259.1 um, aspect ratio 1.59 | 50,000 um^2 or less, aspect 2 or less (design target) | 42,271 um^2 | | | met |
 
 ![gb_core layout](doc/gb_core_layout.png)
 

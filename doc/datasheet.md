@@ -155,7 +155,7 @@ Nbias vdd 0 pd t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 o5 o6 o7 gbm
 
 Each output is a current source with the sinks' output conductance,
 
-    I_out = I_core(T, VDD) (nfix + code) / 63 ksink,   I_core = i0 (1 + tc1 dT + tc2 dT^2 + tc3 dT^3) (1 + kv (VDD - 5))
+    I_out = I_core(T, VDD) (nfix + code) / 63 ksink,   I_core = i0 (1 + tc1 dT + tc2 dT^2 + tc3 dT^3) (1 + kv (VDD - vnom))
 
 where dT is the temperature less 27 C and code comes from the TRIM pins through a smooth threshold at VDD/2. PD acts through the same threshold. A headroom factor in VDD makes the model sink nothing at low supply, as the macro does. The wake-up is built from two lags and a second-order stage on internal nodes, fitted to the transistors' wake record, and a supply-rate term reproduces the few percent by which the outputs run high while the supply rises. The model draws the idle and power-down supply currents and a fixed charge at each release.
 
