@@ -2425,6 +2425,70 @@ bench, 2.1 minutes at tt, is the longest, so ``make`` now starts it first; the
 same test on the final tree took 3.3 minutes (188 s of benches, on a machine
 shared with other runs) and ended with exit status 0.
 
+Final run
+~~~~~~~~~
+
+The clean-clone CI run of 2026-12-26 (``.ci/run`` with CI set and an empty
+HOME, on 8 cores and an otherwise idle machine, with the range rows, the
+redesigned core and the compact drawing) took 12.2 minutes of wall time and
+68.2 core-minutes (``/usr/bin/time -v``: 4,024 s user and 70 s system). An
+earlier run of the same tree, before the solver fixes below and with other
+simulations running beside it, took 13.4 minutes and 74 core-minutes and lost
+one accuracy sample.
+
+The table gives each bench's share, estimated from its run folders (the time
+from a run's first file to its last, summed over its runs; each run is one
+ngspice thread). The figures add up to 60 core-minutes for the sign-off's own
+benches, against the 68.2 measured for the whole script.
+
+.. list-table:: Core-minutes per bench, final CI run
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Bench or step
+     - Runs
+     - Core-minutes
+   * - trim
+     - 33: nominal at 3 corners, 10 samples at each
+     - 26.0
+   * - accuracy (plain and restored views)
+     - 23: nominal at 3 corners, 10 samples at ss_cold and ff_hot
+     - 15.7
+   * - model
+     - 3
+     - 6.4
+   * - ramp_slow
+     - 13, with ramp_slow_mc
+     - 4.6
+   * - wake
+     - 27, with wakeup_mc and the four crossing runs
+     - 4.1
+   * - mismatch
+     - 30 samples at tt
+     - 1.2
+   * - step
+     - 3
+     - 0.8
+   * - ramp_fast
+     - 5, with the two crossing runs
+     - 0.6
+   * - hot_low_rtc
+     - 2
+     - 0.4
+   * - loop, iq, ipd, iout
+     - 6
+     - 0.3
+   * - faults (startup_cut, copy_tripled, ptat_short)
+     - ramp_slow at 3 corners, loop at 3, model at tt
+     - 2.7
+   * - ``make``, every bench once at tt
+     - 13
+     - 3.5
+   * - Python tests, signoff/gb_core.toml, venv and layout
+     - 1 each
+     - about 8 (the rest of the measured total)
+
+
 Whole-range redesign
 --------------------
 

@@ -238,34 +238,44 @@ curvature trim and the 3.3 V variant and come with them.
        step of +0.2 V in 100 ns moved every output +7.1% for 1.27 us, and a
        larger fall fired the start-up again (extracted core, PD low).
      - costs the product
-     - No capacitive path from VDD into the error node or the NMOS gate
-       line, and the ramp-cancellation mirror removed with it.
-     - rows step_peak, step_settle and step_refire. Not yet met: the step
-       bench and its rows are not in this tree yet.
+     - The compensation is an NMOS gate capacitor to VSS behind a poly zero
+       resistor, and the power-down kick and the ramp-cancellation mirror
+       are gone. What remains comes through the VP line and the PMOS gate
+       lines, which are referred to VDD.
+     - rows step_peak, step_settle and step_refire (step bench). step_settle
+       and step_refire are met at every corner; step_peak reads 2.99, 2.81
+       and 3.44% at tt, ss_cold and ff_hot against 3% (12.2 to 15.4%
+       before) and stands in the pending list.
    * - R26
      - The start-up decides late on sub-microamp currents and its floor
        lands the error node low, so the core overshoots to 1.5 to 1.64 times
        its current and at ss, -40 C, 5.5 V fires twice (outputs +22.6%).
      - costs margin
-     - A regenerative decision that switches within 50 ns, a floor from a
-       replica at the VP stage's full current, and overshoot limits.
+     - PD forces the decision to its injecting state, so injection starts
+       within 1 ns of release, and the kick line is gone. The 50 ns decision
+       and the core's 25% overshoot rule are not reached (startup_rules in
+       the pending list); the outputs stay within 3.3%.
      - rows wake_overshoot, ramp_fast_overshoot, ramp_slow_overshoot,
-       cold_high_overshoot and hot_low_overshoot, and the crossing rows. Not
-       yet met: the rows are not in this tree yet, and the overshoot is still
-       open (startup_rules in the pending list).
+       cold_high_overshoot and hot_low_overshoot, all met (3.3% at most, 0.6%
+       at ss and ff, -40 C, 5.5 V), and wakeup_cold_high, met (1.83 and
+       1.43 us)
    * - R27
      - Wake-up misses at 125 C and 4.5 V (7.19 us at ff, 8.38 us restored
        at ss), and make crossings, which had no layout key, reported the
        schematic's figures as the extracted core's.
      - blocks the specification
-     - Loop-setting elements that track what they set, 400 kHz of unity
-       gain at every corner and crossing, and the crossings as rows on the
-       extracted core in both views. The crossing configuration now has the
-       core's layout key.
+     - The error node's new compensation and the earlier start-up raise the
+       loop's speed there; the VP stage's degeneration is still a triode
+       gated from VDD, because every poly or split degeneration that met the
+       400 kHz budget lost ramp_slow on samples at ss_cold (design notes,
+       Whole-range redesign). The crossing configuration has the core's
+       layout key.
      - rows wakeup_hot_low, ramp_fast_hot_low, wakeup_hot_low_rtc and
-       ramp_fast_hot_low_rtc, and make crossings on the extracted core. Not
-       yet met: the rows are not in this tree yet, and make crossings still
-       misses at 125 C and 4.5 V (crossings in the pending list).
+       ramp_fast_hot_low_rtc, and make crossings on the extracted core.
+       ramp_fast_hot_low is met; wakeup_hot_low (5.17 us at ff),
+       wakeup_hot_low_rtc (5.70 and 6.11 us) and ramp_fast_hot_low_rtc (5.13
+       us at ff) stand in the pending list, as does the loop budget
+       (loop_bandwidth).
    * - R28
      - The model bench integrated the supply current of the replica
        followers with the macro's, so qwake, model_charge and the duty table
@@ -273,7 +283,8 @@ curvature trim and the 3.3 V variant and come with them.
      - costs a row
      - The replica followers draw from vrep, a copy of the bench's VDD, so
        the bench's vdd source carries the macro's current only. The model
-       was refitted at the three corners and the duty-cycled run repeated.
+       is refitted by the model bench of every sign-off run, and the
+       duty-cycled run was repeated with the cards of the final run.
      - project row model_charge; tests/test_supply.py (the wake deck's mean
        supply current over its last microsecond against the iq bench, within
        1% at tt; met, 53.622 uA against 53.622 uA); tests/test_probe.py (no
@@ -284,10 +295,12 @@ curvature trim and the 3.3 V variant and come with them.
      - The drawn core is a 167.6 x 688.1 um stick, 115,345 um^2, mostly
        empty.
      - costs the product
-     - Each R_VBE a single bent body, the pair side by side and mirrored
-       with dummy legs, within 50,000 um^2 and an aspect ratio of 2.
-     - gb_core.area_um2, drc and lvs. Not yet met in this tree: the core
-       here is still the 115,345 um^2 layout.
+     - Each R_VBE one bent body of eight legs, the pair folded side by side
+       and mirrored with a dummy leg outside each, R_PTAT beside them, the
+       PNP arrays stacked beside the resistors.
+     - gb_core.area_um2 (42,271 um^2, 163.1 x 259.1 um, aspect 1.59), drc and
+       lvs in signoff/gb_core.toml, and every whole-macro row on the new
+       extraction
    * - R30
      - Records said what was not so: crossings called extracted, a trim
        range whose printed upper end trim_code refused, and device comments
@@ -295,29 +308,30 @@ curvature trim and the 3.3 V variant and come with them.
      - costs trust
      - Every record names the run and netlist that made it. The trim
        range's ends are rounded outward to the five digits that are printed.
+       The device comments of the redesigned core and start-up give measured
+       ranges.
      - tests/test_trim.py (the printed range typed back into trim_code);
-       make crossings recorded with its date on the extracted core. Not yet
-       met: the device comments in the core's cells are corrected with the
-       core's redesign.
+       make crossings rerun on the extracted core of the final cells and
+       recorded with its date
    * - R33
      - A start-up latch reset only by PD fails both supply ramps, which hold
        PD low from 0 V, and cannot fire again when the drop dips after
        release.
      - blocks the specification
-     - A hysteretic comparator that follows the drop, PD only forcing it,
-       and replica bias from a current that exists while the core is off.
+     - The decision is a comparator with hysteresis that follows the R_PTAT
+       drop on every ramp and after every release; PD only forces it.
      - rows ramp_fast and ramp_slow and their samples, wakeup_cold_high and
-       step_refire. Not yet met: wakeup_cold_high and step_refire are not in
-       this tree yet.
+       step_refire, all met
    * - R34
      - A deck's rows in the restored view ran in the plain view, because
        signoff supplies a deck's models, and the crossings that fail are the
        restored ones.
      - costs rows
-     - Restored figures from a command bench with their own names, and
-       overshoot rows split by bench and crossing.
-     - the restored crossing rows. Not yet met: they are not in this tree
-       yet.
+     - The restored crossing figures come from the command bench
+       hot_low_rtc, which builds the wake and ramp_fast decks in the restored
+       view at 125 C and the corner's vmin, under names of their own; the
+       overshoot rows are split by bench and crossing.
+     - rows wakeup_hot_low_rtc and ramp_fast_hot_low_rtc (pending, see R27)
    * - R35
      - The whole CI run took 131 core-minutes, and with the curvature rows
        and the 3.3 V variant it would pass the 120 minutes that a 2-core
@@ -325,10 +339,9 @@ curvature trim and the 3.3 V variant and come with them.
      - costs margin
      - The combined card's view leaves CI for make combined. The command
        benches solve with KLU, start each solve by gmin stepping from zero,
-       and drop each solve's plot once its values are echoed.
-     - the core-minute table in the design notes (CI time): about 54
-       core-minutes summed from single-bench runs, against 131. Not yet met:
-       the whole CI run is still to be timed, with the range rows in it.
+       drop each solve's plot once its values are echoed, and retry a solve
+       that left no plot.
+     - the CI time and the core-minute table in the design notes (CI time)
 
 Branch-imbalance budget
 -----------------------

@@ -102,7 +102,7 @@ def read_sweep(path, vdd):
     points = {}
     for line in read_file(path).splitlines():
         match = SWEEP_TAG.match(line.strip())
-        if match and int(match.group(2)) == round(vdd * 10):
+        if match and int(match.group(2)) == round(vdd * 1000):
             points[int(match.group(1)) - 40] = number(match.group(3), path.name)
     if len(points) < 2:
         raise PlotError(f"{path} holds {len(points)} temperatures at {vdd} V")

@@ -38,7 +38,7 @@ def test_sweep(tmp_path):
     lines = []
     for temp in (125, -40, 27):
         for vdd in (4.5, 5.0, 5.5):
-            lines.append(f"t{temp + 40}v{int(vdd * 10)}_o0 = {1e-5 + temp * 1e-9 + vdd * 1e-8:.6E}")
+            lines.append(f"t{temp + 40}v{round(vdd * 1000)}_o0 = {1e-5 + temp * 1e-9 + vdd * 1e-8:.6E}")
     path.write_text("\n".join(lines))
     temps, currents = plots.read_sweep(path, 5.5)
     assert list(temps) == [-40, 27, 125]

@@ -30,43 +30,56 @@ grove_bias is a bias-current macro in SKY130 for an automotive sensor interface 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-25, which ended SIGNOFF OPEN (23.3 minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Rows marked model come from the Verilog-A model, fitted at each corner by the model bench of the same run. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). A row with samples gives the range over its 10 fixed-seed mismatch samples. [doc/datasheet.md](doc/datasheet.md) has the same table with the curves, the production trim, the model and the duty-cycled run.
+Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-26, which ended SIGNOFF OPEN (12.2 minutes and 68 core-minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Rows marked model come from the Verilog-A model, fitted at each corner by the model bench of the same run. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples. [doc/datasheet.md](doc/datasheet.md) has the same table with the curves, the production trim, the model and the duty-cycled run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| iout_typical | worst output against 10 uA, code 32, before trim | at most 6 % | 0.514 |  |  | extracted core | met |
-| iout_trimmed | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as signoff's kit reads it | at most 6 % | 14.0 | 13.6 | 13.7 | extracted core | open (tool) |
+| iout_typical | worst output against 10 uA, code 32, before trim | at most 6 % | 0.564 |  |  | extracted core | met |
+| iout_trimmed | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as signoff's kit reads it | at most 6 % | 13.9 | 13.6 | 13.7 | extracted core | open (tool) |
 | drift | box drift after trim, as signoff's kit reads the resistor | at most 200 ppm/C | 1,362 |  |  | extracted core | open (tool) |
 | drift_stretch | the same, stretch goal | at most 100 ppm/C | 1,362 |  |  | extracted core | stretch, missed |
-| iout_trimmed_rtc | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, original card's TC restored | at most 6 % | 2.49 | 3.68 | 3.46 | extracted core | met |
-| drift_rtc | box drift after trim, original card's TC restored | at most 200 ppm/C | 163 |  |  | extracted core | met |
-| drift_rtc_stretch | the same, stretch goal | at most 100 ppm/C | 163 |  |  | extracted core | stretch, missed |
-| trim_error | output against 10 uA after one trim, 10 samples | at most 1 % | 0.0093 to 0.322 | 0.036 to 0.348 | 0.031 to 0.528 | extracted core | met |
+| iout_trimmed_rtc | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, original card's TC restored | at most 6 % | 2.43 | 3.62 | 4.31 | extracted core | met |
+| drift_rtc | box drift after trim, original card's TC restored | at most 200 ppm/C | 162 |  |  | extracted core | met |
+| drift_rtc_stretch | the same, stretch goal | at most 100 ppm/C | 162 |  |  | extracted core | stretch, missed |
+| trim_error | output against 10 uA after one trim, 10 samples | at most 1 % | 0.014 to 0.546 | 0.0388 to 0.418 | 0.0621 to 0.493 | extracted core | met |
 | trim_monotonic | reversals over codes 0 to 63, 10 samples | at most 0 steps | 0 | 0 | 0 | extracted core | met |
-| untrimmed_spread | output against 10 uA at code 32, 10 samples | none | 0.0093 to 1.95 | 11.1 to 14.3 | 15.6 to 19.5 | extracted core | reported |
+| untrimmed_spread | output against 10 uA at code 32, 10 samples | none | 0.086 to 2.09 | 11.0 to 14.6 | 15.3 to 19.7 | extracted core | reported |
 | trim_span | code 63 less code 0, over their mean | at least 50 % | 50.2 | 50.2 | 50.2 | extracted core | met |
 | trim_lsb | mean step | at most 0.8 % | 0.797 | 0.797 | 0.797 | extracted core | met |
-| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5 % | 0.240 (sigma) |  |  | extracted core | met |
-| wakeup | PD release to every output within 1% | at most 5 us | 2.55 | 2.90 | 2.82 | extracted core | met |
-| wakeup_stretch | the same, stretch goal | at most 2 us | 2.55 | 2.90 | 2.82 | extracted core | stretch, missed |
-| ramp_fast | 1 us supply ramp, end of ramp to every output within 1% | at most 5 us | 2.06 | 2.23 | 2.03 | extracted core | met |
-| ramp_slow | 100 us supply ramp, end of ramp to every output within 1% | at most 5 us | 0.472 | 0.235 | 0.924 | extracted core | met |
-| loop_pm | negative loop's phase margin, Tian | at least 45 deg | 72.5 | 63.6 | 79.9 | extracted core | met |
+| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5 % | 0.248 |  |  | extracted core | met |
+| wakeup | PD release to every output within 1% | at most 5 us | 2.61 | 2.76 | 2.53 | extracted core | met |
+| wakeup_stretch | the same, stretch goal | at most 2 us | 2.61 | 2.76 | 2.53 | extracted core | stretch, missed |
+| ramp_fast | 1 us supply ramp, end of ramp to every output within 1% | at most 5 us | 2.28 | 2.91 | 2.11 | extracted core | met |
+| ramp_slow | 100 us supply ramp, end of ramp to every output within 1% | at most 5 us | 0 | 0 | 0 | extracted core | met |
+| loop_pm | negative loop's phase margin, Tian | at least 45 deg | 76.7 | 56.9 | 82.4 | extracted core | met |
 | loop_gain | positive loop's net DC gain, Tian | at most 0.5 | 0.209 | 0.206 | 0.215 | extracted core | met |
 | iq | supply current, PD low, outputs excluded | at most 60 uA | 53.6 |  |  | extracted core | met |
-| ipd | supply current, PD high | at most 1 uA |  |  | 0.063 | extracted core | met |
-| model_agreement | model against transistors over the temperature and supply sweep | at most 1.5 % | 0.208 | 0.192 | 0.267 | model | met |
-| wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.85 to 3.08 | 2.70 to 3.30 | extracted core | met |
-| ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0.177 to 0.316 |  | extracted core | met |
-| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.12 to 4.24 | 3.75 to 4.60 | extracted core | met |
-| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0032 | 0.010 | 0.0043 | model | met |
-| model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0.00063 | 0.00079 | 0.00053 | model | met |
-| model_charge | model's charge per burst against the transistors' (project row; model bench runs of 2026-12-26, replicas on their own supply) | at most 10 % | 0.056 | 0.064 | 0.068 | model | met |
-| model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.59 | 3.75 | 3.20 | model | met |
-| model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
-| wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
+| ipd | supply current, PD high | at most 1 uA |  |  | 0.0631 | extracted core | met |
+| model_agreement | model against transistors over the temperature and supply sweep | at most 1.5 % | 0.212 | 0.195 | 0.275 | model | met |
+| wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.72 to 3.13 | 2.43 to 2.66 | extracted core | met |
+| ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0 to 3.67 |  | extracted core | met |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.46 to 4.67 | 3.70 to 5.11 | extracted core | met |
+| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0033 | 0.0095 | 0.0031 | model | met |
+| model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0 | 0 | 0 | model | met |
+| model_charge | model's charge per burst against the transistors', macro supply only (project row) | at most 10 % | 0.019 | 0.0532 | 0.00054 | model | met |
+| model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.54 | 3.70 | 4.05 | model | met |
+| model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 166 |  |  | model | met |
+| wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.62 | 2.93 | 3.04 | extracted core | met |
+| wakeup_hot_low | wake-up at 125 C and 4.5 V, ss and ff (project row) | at most 5 us |  | 4.01 | 5.17 | extracted core | missed (pending) |
+| ramp_fast_hot_low | 1 us ramp at 125 C and 4.5 V, ss and ff (project row) | at most 5 us |  | 3.02 | 3.80 | extracted core | met |
+| wakeup_hot_low_rtc | wake-up at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 5.70 | 6.11 | extracted core | missed (pending) |
+| ramp_fast_hot_low_rtc | 1 us ramp at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 3.94 | 5.13 | extracted core | missed (pending) |
+| wakeup_cold_high | wake-up at -40 C and 5.5 V, ss and ff (project row) | at most 5 us |  | 1.83 | 1.43 | extracted core | met |
+| wake_overshoot | largest output excursion above its DC value after PD release (project row) | at most 5 % | 1.65 | 3.26 | 0.0002 | extracted core | met |
+| ramp_fast_overshoot | the same after the 1 us ramp (project row) | at most 5 % | 1.96 | 2.42 | 0.375 | extracted core | met |
+| ramp_slow_overshoot | the same after the 100 us ramp (project row) | at most 5 % | 0.371 | 0.291 | 0.635 | extracted core | met |
+| cold_high_overshoot | the same after PD release at -40 C and 5.5 V (project row) | at most 5 % |  | 0.341 | 0.595 | extracted core | met |
+| hot_low_overshoot | the same after PD release at 125 C and 4.5 V (project row) | at most 5 % |  | 7.2e-06 | 0.0002 | extracted core | met |
+| step_peak | largest output move on a 0.3 V supply step in 100 ns (project row) | at most 3 % | 2.99 | 2.81 | 3.44 | extracted core | missed (pending) |
+| step_settle | step to every output back within 1% (project row) | at most 2 us | 1.18 | 0.924 | 1.55 | extracted core | met |
+| step_refire | start-up firings on the steps (project row) | at most 0 | 0 | 0 | 0 | extracted core | met |
 
-ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. Every item still open is listed, with its reason, in `signoff/pending`, which CI prints.
+ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. Four project rows of the supply and temperature range are missed: the wake-up at 125 C and 4.5 V at ff (5.17 us), the same point and the 1 us ramp there with the original card's TC restored (up to 6.11 us), and the output's move on a 0.3 V supply step at ff_hot (3.44%). Every item still open is listed, with its reason and the attempts made, in `signoff/pending`, which CI prints.
 
 ## Drawn core
 

@@ -46,43 +46,56 @@ PD high pulls the core's gate lines to their rails, stops the start-up and turns
 
 ## Specification
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, 23.3 minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own, beyond the specification.
+Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, 12.2 minutes and 68 core-minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own, beyond the specification.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| iout_typical | worst output against 10 uA, code 32, before trim | at most 6 % | 0.514 |  |  | extracted core | met |
-| iout_trimmed | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as signoff's kit reads it | at most 6 % | 14.0 | 13.6 | 13.7 | extracted core | open (tool) |
+| iout_typical | worst output against 10 uA, code 32, before trim | at most 6 % | 0.564 |  |  | extracted core | met |
+| iout_trimmed | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, resistor as signoff's kit reads it | at most 6 % | 13.9 | 13.6 | 13.7 | extracted core | open (tool) |
 | drift | box drift after trim, as signoff's kit reads the resistor | at most 200 ppm/C | 1,362 |  |  | extracted core | open (tool) |
 | drift_stretch | the same, stretch goal | at most 100 ppm/C | 1,362 |  |  | extracted core | stretch, missed |
-| iout_trimmed_rtc | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, original card's TC restored | at most 6 % | 2.49 | 3.68 | 3.46 | extracted core | met |
-| drift_rtc | box drift after trim, original card's TC restored | at most 200 ppm/C | 163 |  |  | extracted core | met |
-| drift_rtc_stretch | the same, stretch goal | at most 100 ppm/C | 163 |  |  | extracted core | stretch, missed |
-| trim_error | output against 10 uA after one trim, 10 samples | at most 1 % | 0.0093 to 0.322 | 0.036 to 0.348 | 0.031 to 0.528 | extracted core | met |
+| iout_trimmed_rtc | worst output after trim, -40 to 125 C, 4.5 to 5.5 V, original card's TC restored | at most 6 % | 2.43 | 3.62 | 4.31 | extracted core | met |
+| drift_rtc | box drift after trim, original card's TC restored | at most 200 ppm/C | 162 |  |  | extracted core | met |
+| drift_rtc_stretch | the same, stretch goal | at most 100 ppm/C | 162 |  |  | extracted core | stretch, missed |
+| trim_error | output against 10 uA after one trim, 10 samples | at most 1 % | 0.014 to 0.546 | 0.0388 to 0.418 | 0.0621 to 0.493 | extracted core | met |
 | trim_monotonic | reversals over codes 0 to 63, 10 samples | at most 0 steps | 0 | 0 | 0 | extracted core | met |
-| untrimmed_spread | output against 10 uA at code 32, 10 samples | none | 0.0093 to 1.95 | 11.1 to 14.3 | 15.6 to 19.5 | extracted core | reported |
+| untrimmed_spread | output against 10 uA at code 32, 10 samples | none | 0.086 to 2.09 | 11.0 to 14.6 | 15.3 to 19.7 | extracted core | reported |
 | trim_span | code 63 less code 0, over their mean | at least 50 % | 50.2 | 50.2 | 50.2 | extracted core | met |
 | trim_lsb | mean step | at most 0.8 % | 0.797 | 0.797 | 0.797 | extracted core | met |
-| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5 % | 0.240 (sigma) |  |  | extracted core | met |
-| wakeup | PD release to every output within 1% | at most 5 us | 2.55 | 2.90 | 2.82 | extracted core | met |
-| wakeup_stretch | the same, stretch goal | at most 2 us | 2.55 | 2.90 | 2.82 | extracted core | stretch, missed |
-| ramp_fast | 1 us supply ramp, end of ramp to every output within 1% | at most 5 us | 2.06 | 2.23 | 2.03 | extracted core | met |
-| ramp_slow | 100 us supply ramp, end of ramp to every output within 1% | at most 5 us | 0.472 | 0.235 | 0.924 | extracted core | met |
-| loop_pm | negative loop's phase margin, Tian | at least 45 deg | 72.5 | 63.6 | 79.9 | extracted core | met |
+| mismatch | sigma of one output against the mean of eight, 30 samples | at most 0.5 % | 0.248 |  |  | extracted core | met |
+| wakeup | PD release to every output within 1% | at most 5 us | 2.61 | 2.76 | 2.53 | extracted core | met |
+| wakeup_stretch | the same, stretch goal | at most 2 us | 2.61 | 2.76 | 2.53 | extracted core | stretch, missed |
+| ramp_fast | 1 us supply ramp, end of ramp to every output within 1% | at most 5 us | 2.28 | 2.91 | 2.11 | extracted core | met |
+| ramp_slow | 100 us supply ramp, end of ramp to every output within 1% | at most 5 us | 0 | 0 | 0 | extracted core | met |
+| loop_pm | negative loop's phase margin, Tian | at least 45 deg | 76.7 | 56.9 | 82.4 | extracted core | met |
 | loop_gain | positive loop's net DC gain, Tian | at most 0.5 | 0.209 | 0.206 | 0.215 | extracted core | met |
 | iq | supply current, PD low, outputs excluded | at most 60 uA | 53.6 |  |  | extracted core | met |
-| ipd | supply current, PD high | at most 1 uA |  |  | 0.063 | extracted core | met |
-| model_agreement | model against transistors over the temperature and supply sweep | at most 1.5 % | 0.208 | 0.192 | 0.267 | model | met |
-| wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.85 to 3.08 | 2.70 to 3.30 | extracted core | met |
-| ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0.177 to 0.316 |  | extracted core | met |
-| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.12 to 4.24 | 3.75 to 4.60 | extracted core | met |
-| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0032 | 0.010 | 0.0043 | model | met |
-| model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0.00063 | 0.00079 | 0.00053 | model | met |
-| model_charge | model's charge per burst against the transistors' (project row; model bench runs of 2026-12-26, replicas on their own supply) | at most 10 % | 0.056 | 0.064 | 0.068 | model | met |
-| model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.59 | 3.75 | 3.20 | model | met |
-| model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 165 |  |  | model | met |
-| wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.54 | 3.21 | 4.15 | extracted core | met |
+| ipd | supply current, PD high | at most 1 uA |  |  | 0.0631 | extracted core | met |
+| model_agreement | model against transistors over the temperature and supply sweep | at most 1.5 % | 0.212 | 0.195 | 0.275 | model | met |
+| wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.72 to 3.13 | 2.43 to 2.66 | extracted core | met |
+| ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0 to 3.67 |  | extracted core | met |
+| iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.46 to 4.67 | 3.70 to 5.11 | extracted core | met |
+| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0033 | 0.0095 | 0.0031 | model | met |
+| model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0 | 0 | 0 | model | met |
+| model_charge | model's charge per burst against the transistors', macro supply only (project row) | at most 10 % | 0.019 | 0.0532 | 0.00054 | model | met |
+| model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.54 | 3.70 | 4.05 | model | met |
+| model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 166 |  |  | model | met |
+| wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.62 | 2.93 | 3.04 | extracted core | met |
+| wakeup_hot_low | wake-up at 125 C and 4.5 V, ss and ff (project row) | at most 5 us |  | 4.01 | 5.17 | extracted core | missed (pending) |
+| ramp_fast_hot_low | 1 us ramp at 125 C and 4.5 V, ss and ff (project row) | at most 5 us |  | 3.02 | 3.80 | extracted core | met |
+| wakeup_hot_low_rtc | wake-up at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 5.70 | 6.11 | extracted core | missed (pending) |
+| ramp_fast_hot_low_rtc | 1 us ramp at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 3.94 | 5.13 | extracted core | missed (pending) |
+| wakeup_cold_high | wake-up at -40 C and 5.5 V, ss and ff (project row) | at most 5 us |  | 1.83 | 1.43 | extracted core | met |
+| wake_overshoot | largest output excursion above its DC value after PD release (project row) | at most 5 % | 1.65 | 3.26 | 0.0002 | extracted core | met |
+| ramp_fast_overshoot | the same after the 1 us ramp (project row) | at most 5 % | 1.96 | 2.42 | 0.375 | extracted core | met |
+| ramp_slow_overshoot | the same after the 100 us ramp (project row) | at most 5 % | 0.371 | 0.291 | 0.635 | extracted core | met |
+| cold_high_overshoot | the same after PD release at -40 C and 5.5 V (project row) | at most 5 % |  | 0.341 | 0.595 | extracted core | met |
+| hot_low_overshoot | the same after PD release at 125 C and 4.5 V (project row) | at most 5 % |  | 7.2e-06 | 0.0002 | extracted core | met |
+| step_peak | largest output move on a 0.3 V supply step in 100 ns (project row) | at most 3 % | 2.99 | 2.81 | 3.44 | extracted core | missed (pending) |
+| step_settle | step to every output back within 1% (project row) | at most 2 us | 1.18 | 0.924 | 1.55 | extracted core | met |
+| step_refire | start-up firings on the steps (project row) | at most 0 | 0 | 0 | 0 | extracted core | met |
 
-Only the two plain-view rows are open, and only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 3.7% of 10 uA at every corner and within 4.6% on every mismatch sample, and the drift at tt is 163 ppm/C. The stretch goals of 100 ppm/C and 2 us are missed.
+Every row of the specification is met at its corners except the two plain-view rows, which are open only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 4.4% of 10 uA at every corner and within 5.2% on every mismatch sample, and the drift at tt is 162 ppm/C. Four project rows at the edges of the supply and temperature range are missed: the wake-up at ff, 125 C and 4.5 V (5.17 us), the wake-up and the 1 us ramp at that point with the original card's TC restored (up to 6.11 and 5.13 us), and the output's move on a 0.3 V supply step at ff_hot (3.44%). The stretch goals of 100 ppm/C and 2 us are missed.
 
 ## Curves
 
@@ -120,9 +133,9 @@ The function solves the DAC ratio for the code whose predicted output is nearest
 
 ## Start-up
 
-The core has two stable states, so a start-up circuit (gb_startup, inside gb_core) lifts it out of its zero state. It compares the drop across R_PTAT with the delta-VBE of a 1:5 PNP pair at equal currents (VT ln 5, 0.77 of the final drop VT ln 8 at every temperature) and, while the drop is below that, puts a floor under the error node and under the NMOS pair's gate line through two source followers. Once the drop passes the threshold, the floors are released and the core reaches its operating point through its own loop. The comparator has hysteresis: after release, half of its threshold pair's tail drops out, so it re-arms only if the drop falls below about half the threshold.
+The core has two stable states, so a start-up circuit (gb_startup, inside gb_core) lifts it out of its zero state. It compares the drop across R_PTAT with the delta-VBE of a 1:5 PNP pair at equal currents (VT ln 5, 0.77 of the final drop VT ln 8 at every temperature) and, while the drop is below that, puts a floor under the error node and under the NMOS pair's gate line through two source followers. Once the drop passes the threshold, the floors are released and the core reaches its operating point through its own loop. The comparator has hysteresis: after release, half of its threshold pair's tail drops out, so it re-arms only if the drop falls below about half the threshold. It follows the drop on every supply ramp and after every release, and PD only forces it: while PD is high the decision is held in its injecting state, so injection starts within 1 ns of release.
 
-While PD is low the start-up stays armed and draws its bias, a trickle of 1.2 to 1.5 uA mirrored into a few units, which is part of the quiescent current. Once it has released, the followers' gates are held at VSS, and every wake and ramp bench bounds the start-up's injection at the end of its run at under 0.1% of the core current. PD release and a supply ramp kick the decision up through a small gate capacitor, so the start-up acts within a few tenths of a microsecond. A second gate capacitor on VDD copies a fast supply ramp's current into a mirror that holds the error node down while the supply rises, which keeps the core from being dragged far past its operating point on a 1 us ramp. Both draw nothing at a steady supply.
+While PD is low the start-up stays armed and draws its bias, a trickle of 0.77 to 2.38 uA over the corners and crossings (1.37 uA at tt) mirrored into a few units, which is part of the quiescent current. Once it has released, the followers' gates are held at VSS, and every wake and ramp bench bounds the start-up's injection at the end of its run at under 0.1% of the core current. No capacitor couples VDD into the error node: the compensation is a gate capacitor to VSS behind a poly resistor, so a 0.3 V supply step moves the outputs by 3.44% at most (ff_hot) and never fires the start-up again.
 
 ## Resistor temperature coefficient
 
@@ -161,26 +174,27 @@ where dT is the temperature less 27 C and code comes from the TRIM pins through 
 
 The model bench (`signoff sim signoff/grove_bias.toml model --corner CORNER`) fits every parameter at a corner from solves and transients of the macro on transistors in the restored-TC view, and writes the card into its run folder as model_params.spice, with every value in model_params.json. A card belongs to its corner: it holds that corner's process, supply and temperature terms.
 
-The fitted cards below come from the model bench runs of 2026-12-26 (`signoff sim signoff/grove_bias.toml model --corner CORNER -j 1` at each corner, extracted core, restored-TC view), made after the bench's replica followers moved to a supply of their own. model_params.json in each run folder holds the plain view's too.
+The fitted cards below come from the model benches of the same CI run (extracted core, restored-TC view). model_params.json in each run folder holds the plain view's too.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| i0, core current at 27 C and 5.0 V (uA) | 5.039 | 4.388 | 5.917 |
-| tc1 (ppm/C) | 178 | 334 | 15 |
-| tc2 (1e-6/C^2) | -3.14 | -2.84 | -3.42 |
-| tc3 (1e-9/C^3) | -4.27 | -4.69 | -3.43 |
-| kv (%/V) | 0.115 | 0.099 | 0.163 |
+| i0, core current at 27 C and vnom (uA) | 5.040 | 4.389 | 5.919 |
+| tc1 (ppm/C) | 179 | 337 | 20 |
+| tc2 (1e-6/C^2) | -3.13 | -2.83 | -3.39 |
+| tc3 (1e-9/C^3) | -4.51 | -4.97 | -4.07 |
+| kv (%/V) | 0.122 | 0.105 | 0.163 |
+| vnom, vout0 (V) | 5.0, 2.0 | 5.0, 2.0 | 5.0, 2.0 |
 | nfix (LSB) | 93.99 | 94.00 | 93.99 |
-| ksink | 1.0006 | 1.0016 | 0.9995 |
+| ksink | 1.0009 | 1.0019 | 0.9998 |
 | gout (nS) | 0.52 | 0.37 | 0.75 |
-| tau1 = tau2 (us) | 0.43 | 0.54 | 0.70 |
-| w0 (rad/us), zeta | 2.56, 0.60 | 2.03, 0.60 | 1.57, 0.60 |
-| von, vw (V) | 2.99, 0.149 | 2.75, 0.169 | 3.06, 0.136 |
-| ksupply (/V), tsupply (us) | 0.289, 1.07 | 0.294, 0.98 | 0.351, 1.16 |
-| iq (uA), ipd (nA) | 53.8, 1.6 | 45.4, 0.9 | 61.0, 63 |
-| qwake (nC) | 0.075 | 0.044 | 0.133 |
+| tau1 = tau2 (us) | 0.44 | 0.49 | 0.51 |
+| w0 (rad/us), zeta | 2.48, 0.60 | 2.22, 0.60 | 2.14, 0.60 |
+| von, vw (V) | 3.41, 0.107 | 2.92, 0.154 | 3.63, 0.084 |
+| ksupply (/V), tsupply (us) | 0.160, 0.55 | 0.139, 0.48 | 0.177, 0.80 |
+| iq (uA), ipd (nA) | 53.8, 1.6 | 45.4, 0.9 | 61.1, 63.1 |
+| qwake (nC) | 0.0054 | 0.0035 | 0.0294 |
 
-The model agrees with the transistors to 0.27% or better over the sweep, its wake-up time to 0.011 us, its settling after the 100 us ramp to 0.001 us, and its charge per burst to 0.07% (the same model bench runs). Only the macro's own supply current is integrated: the bench's replicas draw from a supply of their own, and the wake deck's mean supply current over its last microsecond equals the iq bench's (53.622 uA against 53.622 uA at tt, `tests/test_supply.py`). It does not model noise, supply rejection, mismatch between outputs, the outputs' behaviour below about 1 V, or the core's second state.
+The model agrees with the transistors to 0.28% or better over the sweep, its wake-up time to 0.010 us, its settling after the 100 us ramp exactly (both 0 us), and its charge per burst to 0.06% (the same CI run). Only the macro's own supply current is integrated: the bench's replicas draw from a supply of their own, and the wake deck's mean supply current over its last microsecond equals the iq bench's (53.622 uA against 53.622 uA at tt, `tests/test_supply.py`). It does not model noise, supply rejection, mismatch between outputs, the outputs' behaviour below about 1 V, or the core's second state.
 
 ## Duty-cycled operation
 
@@ -196,7 +210,7 @@ No cycle failed. The charge per cycle is the supply current times the cycle's le
 
 ## Drawn core
 
-gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic. It measures 160.2 um x 258.9 um, 41,469 um^2 (aspect ratio 1.62), and `signoff run signoff/gb_core.toml` of 2026-12-25 ends SIGNOFF PASS on it: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, capacitance extraction, and core_wake on the extracted core (2.94, 3.12 and 2.45 us at tt, ss_cold and ff_hot, against 5 us). Each R_VBE is one bent body of eight legs, the two are folded side by side and mirrored with a dummy leg outside each, and R_PTAT stands beside them in the same orientation, all inside one substrate tap ring. The PNPs of each subcircuit form a common-centroid array with dummies inside a substrate tap ring, the two arrays are stacked beside the resistors, and the matched MOS pairs are common-centroid rows with dummies. The trim, the sinks and the input buffers are not drawn. The rows above were taken on the previous drawing of the core (167.6 um x 688.1 um, two straight R_VBE bodies).
+gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in its schematic. It measures 163.1 um x 259.1 um, 42,271 um^2 (aspect ratio 1.59), and `signoff run signoff/gb_core.toml` in the same CI run ended SIGNOFF PASS on it: DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, capacitance extraction, and core_wake on the extracted core (2.42, 2.56 and 2.13 us at tt, ss_cold and ff_hot, against 5 us). Each R_VBE is one bent body of eight legs with no series joint, the two are folded side by side and mirrored with a dummy leg outside each, and R_PTAT stands beside them in the same orientation, all inside one substrate tap ring. The PNPs of each subcircuit form a common-centroid array with dummies inside a substrate tap ring, the two arrays are stacked beside the resistors, and the matched MOS pairs are common-centroid rows with dummies. The trim, the sinks and the input buffers are not drawn.
 
 ![gb_core layout](gb_core_layout.png)
 
@@ -204,8 +218,10 @@ gb_core, with its start-up, is drawn by `layout/gb_core.py` from the sizes in it
 
 Every item not yet met is listed, with its figure and reason, in `signoff/pending`. In plain words:
 
-- The plain-view rows iout_trimmed (14.0%) and drift (1362 ppm/C) fail because ngspice drops the resistor's temperature coefficient from the card that the sign-off's kit reads. The design is judged with the original card's TC restored, and no release can be cut while this holds.
-- The core overshoots its final current by up to 52% on a PD release and 55% on the 1 us ramp at ss_cold, against the design rule of 50%. Settling is not affected.
+- The plain-view rows iout_trimmed (13.9%) and drift (1362 ppm/C) fail because ngspice drops the resistor's temperature coefficient from the card that the sign-off's kit reads. The design is judged with the original card's TC restored, and no release can be cut while this holds.
+- At 125 C and 4.5 V, a corner of the specification's range that no sign-off corner holds, the wake-up takes 5.17 us at ff (4.01 us at ss), and with the original card's TC restored 6.11 us (ff) and 5.70 us (ss), and the 1 us ramp 5.13 us at ff. The loop's last approach is slowest there. Degenerations that made it faster lost the 100 us ramp at ss_cold on some mismatch samples, so they were not kept.
+- A 0.3 V supply step in 100 ns moves the outputs by up to 3.44% at ff_hot against the project's 3% (2.99% at tt). The outputs are back within 1% in 1.55 us or less, and the start-up never fires again.
+- The core loop's unity gain is 364 kHz at ff_hot and about 265 kHz at 125 C and 4.5 V against the plan's 400 kHz, and ss_cold has 56.9 degrees and 7.9 dB against the plan's 60 degrees and 10 dB. The specification's 45 degrees is met at every corner.
+- The start-up's decision follows the R_PTAT drop's crossing by 0.2 to 2 us against the plan's 50 ns, and the core's current overshoots by up to 56% against the plan's 25%. The outputs overshoot by 3.3% at most.
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
-- The core loop's unity gain is 254 kHz at ff_hot against the budget's 400 kHz, which tt (435 kHz) and ss_cold (644 kHz) meet (loop bench runs of 2026-12-25, read from their data). Every settling row is met.
-- Outside the specification's corners, at 125 C and 4.5 V, the wake-up reads 7.19 us (ff) and 6.41 us (ss) on the extracted core, up to 8.38 us with the original card's TC restored, and the 1 us ramp up to 6.63 us (`make crossings`, 2026-12-26). The specification's corners do not include this crossing, but its range does.
+- The quiescent current reads 71.7 uA at ff, -40 C, 5.5 V and 65.8 uA at ss with res low (`make crossings`) against the 60 uA that the specification states at tt.
