@@ -2337,7 +2337,7 @@ CPU time of each bench, in seconds (user and system, ``/usr/bin/time`` around
 ``signoff sim``), for the runs that a whole sign-off makes. Before comes from
 the single-bench runs above and the run times of the tree as it was; after
 comes from single-bench runs of 2026-12-26 on this tree with ``-j 1`` to ``-j
-3``, not from a whole CI run, which is still to be timed. The runs of the
+3``, not from a whole CI run, which is timed under Final run below. The runs of the
 range rows (about 10 to 15 core-minutes) are not in it.
 
 .. list-table:: Core-minutes per bench, grove_bias sign-off
@@ -2417,8 +2417,8 @@ range rows (about 10 to 15 core-minutes) are not in it.
 
 Summed, these come to about 54 core-minutes for a whole ``.ci/run``, against
 131 in the last whole run; the range rows' 10 to 15 core-minutes would bring it
-to about 69, inside the 100 allowed. The wall time on 8 cores is still to be
-measured by a whole run. ``make`` on a fresh clone of this tree with an empty
+to about 69, inside the 100 allowed. The whole run came to 68.2 core-minutes
+(Final run, below). ``make`` on a fresh clone of this tree with an empty
 HOME (``git clone ... && HOME=$(mktemp -d) make JOBS=3``, 2026-12-26) took 2.9
 minutes and ended with exit status 0; its benches took 164 s of it. The model
 bench, 2.1 minutes at tt, is the longest, so ``make`` now starts it first; the

@@ -198,13 +198,13 @@ The model agrees with the transistors to 0.28% or better over the sweep, its wak
 
 ## Duty-cycled operation
 
-`make duty` runs the model at each corner through 1,000 PD cycles in one transient, with the cards fitted by the model bench: on times of 6 us and 30 us in turn, off times of 2, 5, 10, 20 and 40 us in turn, PD and TRIM driven at their legal levels through 10 kohm, and the outputs held at 2 V with 5 pF. Settling is each output's last entry into 1% of its DC value after PD release, and a cycle fails if PD rises before that. The run of 2026-12-26 (`make duty DUTY_FITS=...`) used the cards of the model bench runs named under Model (model figures):
+`make duty` runs the model at each corner through 1,000 PD cycles in one transient, with the cards fitted by the model bench: on times of 6 us and 30 us in turn, off times of 2, 5, 10, 20 and 40 us in turn, PD and TRIM driven at their legal levels through 10 kohm, and the outputs held at 2 V with 5 pF. Settling is each output's last entry into 1% of its DC value after PD release, and a cycle fails if PD rises before that. The run of 2026-12-26 (`make duty DUTY_FITS=...`) used the cards that the model bench of the CI run named under Specification fitted at each corner (model figures):
 
 | Corner | Cycles | Worst settling (us) | Failed cycles | Over 5 us | Mean charge per cycle (nC) | Max charge per cycle (nC) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 2.539 | 0 | 0 | 1.0207 | 1.6653 |
-| ss_cold | 1000 | 3.193 | 0 | 0 | 0.8378 | 1.3825 |
-| ff_hot | 1000 | 4.131 | 0 | 0 | 1.1897 | 1.9238 |
+| tt | 1000 | 2.604 | 0 | 0 | 0.9528 | 1.5983 |
+| ss_cold | 1000 | 2.921 | 0 | 0 | 0.8012 | 1.3462 |
+| ff_hot | 1000 | 3.024 | 0 | 0 | 1.1011 | 1.8356 |
 
 No cycle failed. The charge per cycle is the supply current times the cycle's length plus a fixed charge at each release (qwake), so a burst of length t costs about qwake plus iq times t.
 
