@@ -492,8 +492,8 @@ a copy of the cells with the kit card's tc1 and tc2 restored. The plain view
 through that script gives exactly the deck bench's figures (loop, iq and iout
 at ss_cold, checked once).
 
-On the cells of 2026-12-26 (``make crossings``, extracted core, 6 minutes, two
-simulations at a time) every loop, ramp_slow and loop_rtc figure is met at
+On the cells before the whole-range redesign (``make crossings`` of 2026-12-26,
+extracted core, 6 minutes, two simulations at a time) every loop, ramp_slow and loop_rtc figure is met at
 every crossing, and so is every row at ss_cold and ff_hot. These miss:
 
 .. list-table::
@@ -518,6 +518,35 @@ the schematic's. The configuration now lists the core's layout.
 
 iout_typical misses at every crossing but tt, as it must: it is the
 untrimmed output against 10 uA, and the specification states it at tt.
+
+On the final cells (whole-range redesign, compact drawing; ``make crossings``
+of 2026-12-26, extracted core, 6 minutes) every loop and loop_rtc figure is met
+at every crossing, and so is every row at ss_cold and ff_hot. These miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Reading
+   * - ff, 125 C, 4.5 V (ff_hot_4v5)
+     - wake-up, plain and restored-TC view; ramp_fast, restored
+     - 5.17 us, 6.11 us; 5.13 us
+   * - ss, 125 C, 4.5 V (ss_hot_4v5)
+     - wake-up, restored
+     - 5.70 us
+   * - ss, -40 C, 4.5 V, res low (ss_res_low)
+     - ramp_slow, plain view (restored 2.99 us)
+     - 10.63 us: the decision falls 11.3 us after the ramp's end, 1.75 us
+       after the drop crosses its threshold
+   * - ff, -40 C, 5.5 V (ff_cold_5v5); ss with res low (ss_res_low)
+     - iq, which the specification states at tt and 27 C only
+     - 71.8 uA; 65.8 uA
+
+The first four are the project rows wakeup_hot_low, wakeup_hot_low_rtc and
+ramp_fast_hot_low_rtc and are listed in the pending file with them. The slow
+ramp at ss with res low is new with the redesign (the record above met it) and
+is listed under crossings; no attempt was made on it.
 
 Start-up and wake-up redesign
 -----------------------------

@@ -224,4 +224,5 @@ Every item not yet met is listed, with its figure and reason, in `signoff/pendin
 - The core loop's unity gain is 364 kHz at ff_hot and about 265 kHz at 125 C and 4.5 V against the plan's 400 kHz, and ss_cold has 56.9 degrees and 7.9 dB against the plan's 60 degrees and 10 dB. The specification's 45 degrees is met at every corner.
 - The start-up's decision follows the R_PTAT drop's crossing by 0.2 to 2 us against the plan's 50 ns, and the core's current overshoots by up to 56% against the plan's 25%. The outputs overshoot by 3.3% at most.
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
-- The quiescent current reads 71.7 uA at ff, -40 C, 5.5 V and 65.8 uA at ss with res low (`make crossings`) against the 60 uA that the specification states at tt.
+- The quiescent current reads 71.8 uA at ff, -40 C, 5.5 V and 65.8 uA at ss with res low (`make crossings`, 2026-12-26) against the 60 uA that the specification states at tt.
+- At ss, -40 C, 4.5 V with the resistor at its low corner, the 100 us ramp settles in 10.6 us as the simulator reads the resistor (2.99 us with the original card's TC restored), against 5 us (`make crossings`, 2026-12-26).
