@@ -1,10 +1,9 @@
 """Wake and fast ramp at the hot, low-supply crossing in the restored-TC view"""
-import os
 import re
 import sys
 
 from restored import run_bench
-from simulate import environment
+from simulate import environment, supplies
 
 HOT_C = 125
 BENCHES = ("wake", "ramp_fast")
@@ -24,12 +23,9 @@ def crossing_header(header, folder, vmin):
 
 def main():
     folder, header, netlist = environment()
-    vmin = os.environ.get("SIGNOFF_VMIN")
-    if not vmin:
-        sys.exit("hot_low_rtc: SIGNOFF_VMIN is not set; the corner needs the parameter vmin")
-    float(vmin)
-    print(f"hot_low_rtc: {HOT_C} C and {vmin} V", file=sys.stderr)
-    crossing = crossing_header(header, folder, vmin)
+    vmin = supplies()[1]
+    print(f"hot_low_rtc: {HOT_C} C and {vmin:g} V", file=sys.stderr)
+    crossing = crossing_header(header, folder, f"{vmin:g}")
 
     # run each deck in a folder of its own, its figures under the bench's name
     for bench in BENCHES:
