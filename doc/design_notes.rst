@@ -20,7 +20,7 @@ entries after them were met during that redesign.
      - Cause
      - Fix
    * - The start-up held the core up: the injector still carried 3.7 uA at
-       the operating point (core_block, tt).
+       the operating point (core_block, tt, schematic).
      - The PTAT sense pair ran at 1.3 uA in W/L 1, well into strong
        inversion, where a 2:1 size ratio gives an offset of a few hundred mV
        instead of VT ln 2.
@@ -32,7 +32,7 @@ entries after them were met during that redesign.
      - The slope factor of the 5 V PMOS is near 1.65, not 1.3.
      - 2:1 pair, trip near 30 mV at 27 C and 23 mV at -40 C.
    * - The negative loop oscillated after PD release; phase margin -8
-       degrees with 2 pF on the error node (core_loop, tt).
+       degrees with 2 pF on the error node (core_loop, tt, schematic).
      - The VP node and the A and B nodes put poles near 0.4 to 1 MHz, with
        the loop's unity gain at 450 kHz.
      - A gate capacitor of 2 pF on the error node with a zero resistor, and
@@ -226,7 +226,7 @@ Trim and sinks
      - Cause
      - Fix
    * - Trim units on VP gave code 32 about 38% high, with a ratio that moved
-       19% from -40 to 125 C (trim_block).
+       19% from -40 to 125 C (trim_block, schematic).
      - In the kit's models a 0.5 um PMOS carries 1.38 times its width share
        of a 31.5 um one at the same length.
      - The units mirror a local diode of 63 identical units, fed by a copy of
@@ -3053,3 +3053,31 @@ a value, iout_trimmed_rtc_mc 3.70% to 5.11%. On ff_hot sample 9 the solve at
 check, so they were taken: 9.984 uA, between 9.946 uA at -20 C and 9.999 uA at
 27 C on the same part. The next point then failed on its first path without a
 plot and was solved on a retry.
+
+Scripts around the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make duty`` stopped at tt with "Undefined parameter [vout]".
+     - The output holds in ``benches/outputs.sp`` now take the corner's
+       ``{vout}``, and the duty deck included that file without setting it.
+     - ``scripts/duty.py`` reads vnom and vout from each corner's params in
+       the limits file and sets them in its deck; a card whose vnom or vout0
+       differs from the corner's is refused.
+   * - ``make plots`` on the final CI run found no temperatures at 5.0 V.
+     - The accuracy sweep's tags name the supply in millivolts
+       (``t67v5000``), so that they stay unique at any supply, and
+       ``doc/plots.py`` still read tenths of a volt.
+     - The plot script reads millivolts, and its test writes the sweep's
+       tags in the same form.
+   * - ``make crossings`` and ``make duty`` started at the same time both
+       stopped on "File exists: build/venv".
+     - Each target rebuilds the project's environment when it is missing,
+       and two makes did so at once.
+     - Build it once (``make venv``) before starting targets side by side.

@@ -34,7 +34,7 @@ The inputs are CMOS and must be driven to a legal level; the benches drive them 
 
 ## Operation
 
-With PD low and VDD between 4.5 and 5.5 V, each output sinks 10 uA into VSS once the part is trimmed. The outputs are specified at 2 V, and each output's conductance there is 0.37 to 0.75 nS over the corners (the model bench's solves at 1.5, 2.0 and 2.5 V). Only the eight outputs held at 2 V together were simulated; an output left open was not.
+With PD low and VDD between 4.5 and 5.5 V, each output sinks 10 uA into VSS once the part is trimmed. The outputs are specified at 2 V, and each output's conductance there is 0.37 to 0.75 nS over the corners (the model bench's solves at 1.5, 2.0 and 2.5 V in the CI run named under Specification, extracted core). Only the eight outputs held at 2 V together were simulated; an output left open was not.
 
 The core sets a current of about 5 uA per branch from VT ln 8 across R_PTAT and from VBE across R_VBE, with R_VBE 3.8 times R_PTAT. Because both resistors are res_xhigh_po, the output is flat in temperature only if the resistor's own temperature coefficient is the one the weighting was set for (see Resistor temperature coefficient). gb_trim copies the core current with a fixed section of 94 LSB and six binary sections of 1 to 32 LSB, each steered either to the sinks' reference or to a dump, so the core sees the same load at every code. The output current is
 
@@ -42,7 +42,7 @@ The core sets a current of about 5 uA per branch from VT ln 8 across R_PTAT and 
 
 and the trim spans plus and minus 25% of the code-32 value in steps of 0.8%.
 
-PD high pulls the core's gate lines to their rails, stops the start-up and turns every sink off. The supply current then falls to leakage (under 0.1 uA at ff_hot).
+PD high pulls the core's gate lines to their rails, stops the start-up and turns every sink off. The supply current then falls to leakage (0.063 uA at ff_hot, row ipd of the CI run named under Specification, extracted core).
 
 ## Specification
 
