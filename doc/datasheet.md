@@ -141,14 +141,14 @@ While PD is low the start-up stays armed and draws its bias, a trickle of 0.77 t
 
 The kit holds two cards for the res_xhigh_po body that disagree on its temperature coefficient. The design is centred on the kit's original card, tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq) and tc2 = 2.7e-6, about -1470 ppm/C at typical. The combined card, which the sign-off's kit reads, writes the absolute sheet resistance where the original writes its deviation (-2470 ppm/C), and ngspice drops that card's TC altogether, so the plain simulation sees a flat resistor. The accuracy rows are therefore judged with the original card's TC restored (rows ending in _rtc), and the plain rows stand open with a 'tool:' reason. No silicon data here settles which card is right. If the combined card were right, the part would read the sensitivity figures in the table below after trim.
 
-`make combined` runs the accuracy bench with the combined card's TC restored exactly as that card writes it, outside CI, and prints the result with no limit. This is the sensitivity of the part to the card question (original card: the CI run above; combined card: `make combined` of 2026-12-26; both extracted core):
+`make combined` runs the accuracy bench with the combined card's TC restored exactly as that card writes it, outside CI, and prints the result with no limit. This is the sensitivity of the part to the card question (original card: the CI run named under Specification; combined card: `make combined` of 2026-12-26 on the same cells; both extracted core, nominal part of each corner):
 
 | View | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| original card restored (judged) | worst output after trim | 2.49% | 3.68% | 3.46% |
-| combined card restored (make combined) | worst output after trim | 11.5% | 13.5% | 8.71% |
-| original card restored (judged) | box drift | 163 ppm/C | 256 ppm/C | 212 ppm/C |
-| combined card restored (make combined) | box drift | 1144 ppm/C | 1325 ppm/C | 961 ppm/C |
+| original card restored (judged) | worst output after trim | 2.43% | 3.62% | 4.31% |
+| combined card restored (make combined) | worst output after trim | 11.6% | 13.6% | 8.77% |
+| original card restored (judged) | box drift | 162 ppm/C | 258 ppm/C | 212 ppm/C |
+| combined card restored (make combined) | box drift | 1143 ppm/C | 1324 ppm/C | 960 ppm/C |
 
 If the combined card were right, the part would miss 6% at every corner, and the weighting of R_PTAT against R_VBE would have to be set again for that card.
 
