@@ -5,10 +5,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 CONFIG := signoff/grove_bias.toml
-BENCHES := model accuracy trim hot_low_rtc wake ramp_slow step mismatch ramp_fast loop iout iq ipd
+BENCHES := model accuracy trim hot_low_rtc cold_high_rtc wake ramp_slow step mismatch ramp_fast loop iout iq ipd
 JOBS ?= 4
 CROSSINGS := benches/crossings/crossings.toml
-CROSSING_CORNERS := ss_cold ff_hot_4v5 ss_hot_4v5 ff_cold_5v5 ss_res_low ff_res_high ff_hot
+CROSSING_CORNERS := ss_cold ff_hot_4v5 ss_hot_4v5 ff_cold_5v5 ss_res_low ff_res_high ff_res_high_cold ff_hot
 CROSSING_BENCHES := iout iq ipd loop wake ramp_fast ramp_slow trim \
 	iout_rtc iq_rtc loop_rtc wake_rtc ramp_fast_rtc ramp_slow_rtc
 PLOTS_VENV := build/venv-plots

@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from grove_bias.measure import SettleError, injection_share_pct, overshoot_pct, settling_time  # noqa: E402
+from grove_bias.measure import (SettleError, injection_share_pct, overshoot_pct, rest_deviation_pct,  # noqa: E402
+                                settling_time)
 
 LEAK_LIMIT_PCT = 0.1
+REST_WINDOW = 3e-6
 THRESHOLD = np.log(5) / np.log(8)
 COLUMNS = ("io0", "io1", "io2", "io3", "io4", "io5", "io6", "io7", "iinj", "icore", "ptat", "decision")
 
@@ -105,6 +107,9 @@ def main():
         worst_us = record_us
     final_dev = 100 * np.max(np.abs(outputs[-1] - dc[:8]) / dc[:8])
     print(f"final_dev_pct = {final_dev:.6g}")
+
+    # check that the run has come to rest: every output near its DC point over the last 3 us
+    print(f"rest_dev_pct = {rest_deviation_pct(time, outputs, dc[:8], REST_WINDOW):.6g}")
     print(f"t_settle_us = {worst_us:.6g}")
 
 

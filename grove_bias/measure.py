@@ -192,6 +192,21 @@ def peak_deviation_pct(t, outputs, finals, start, stop):
     return float(100 * np.max(np.abs(waves[window] / dc - 1)))
 
 
+def rest_deviation_pct(t, outputs, finals, window):
+    """Largest |output - DC value| over any output in the record's last window seconds, in percent.
+
+    A run that has come to rest holds every output near its DC point over the
+    whole window; one that cycles shows its swing here even where its last
+    sample happens to lie in the settling band.
+    """
+    time, waves, dc = _record(t, outputs, finals)
+    window = number(window, "window", positive=True)
+    if window >= time[-1] - time[0]:
+        raise ValueError(f"window {window!r} is not shorter than the record")
+    tail = time >= time[-1] - window
+    return float(100 * np.max(np.abs(waves[tail] / dc - 1)))
+
+
 def firings(t, decision, threshold):
     """Times the start-up decision rises through threshold, one more if it starts above."""
     time = _vector(t, "time")

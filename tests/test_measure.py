@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from grove_bias.measure import (SettleError, box_drift_ppm_c, deviation_pct, firings, injection_share_pct,
-                                mean_step_pct, overshoot_pct, peak_deviation_pct, reversals, settling_time,
+                                mean_step_pct, overshoot_pct, peak_deviation_pct, rest_deviation_pct, reversals,
+                                settling_time,
                                 span_pct, unity_gain_hz, worst_error_pct)
 
 GARBLED_VECTORS = [None, [], [1.0, math.nan], [1.0, math.inf], "abc", [[1.0, 2.0], [3.0, 4.0]]]
@@ -328,6 +329,38 @@ def test_peak_deviation_refuses_garbled_input(case):
         finals = [-1e-6]
     with pytest.raises(ValueError):
         peak_deviation_pct(time, outputs, finals, *window)
+
+
+def test_rest_deviation_sees_a_cycle_that_ends_in_band():
+    print("measure: a 1.34 us cycle whose last sample lies in the band is not at rest")
+    time = np.linspace(0, 16e-6, 3201)
+    cycling = 10e-6 * (1 + 0.3 * np.sin(2 * np.pi * (time - 16e-6) / 1.34e-6))
+    settled = 10e-6 * (1 + 0.5 * np.exp(-time / 1e-6))
+    assert abs(cycling[-1] / 10e-6 - 1) < 0.01
+    outputs = np.column_stack([settled, cycling])
+    assert rest_deviation_pct(time, outputs, [10e-6, 10e-6], 3e-6) == pytest.approx(30, rel=1e-3)
+    assert rest_deviation_pct(time, outputs[:, ::-1], [10e-6, 10e-6], 3e-6) == pytest.approx(30, rel=1e-3)
+    assert rest_deviation_pct(time, settled, [10e-6], 3e-6) == pytest.approx(50 * np.exp(-13), rel=1e-2)
+    assert rest_deviation_pct(time, settled, [10e-6], 10e-6) == pytest.approx(50 * np.exp(-6), rel=1e-2)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "long window", "zero window", "finals"])
+def test_rest_deviation_refuses_garbled_input(case):
+    print(f"measure: rest deviation with {case}")
+    time, first, _ = _two_outputs()
+    outputs, finals, window = first, [10e-6], 3e-6
+    if case == "missing":
+        outputs = None
+    elif case == "garbled":
+        outputs = "abc"
+    elif case == "long window":
+        window = 1.0
+    elif case == "zero window":
+        window = 0.0
+    elif case == "finals":
+        finals = [-1e-6]
+    with pytest.raises(ValueError):
+        rest_deviation_pct(time, outputs, finals, window)
 
 
 def test_firings_counts_rising_edges():
