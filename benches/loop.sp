@@ -6,6 +6,11 @@ vdd vdd 0 {vdd}
 .include cells/grove_bias.sp
 xdut vdd 0 pd_pin tr0 tr1 tr2 tr3 tr4 tr5 o0 o1 o2 o3 o4 o5 o6 o7 err erri cpy cpyi grove_bias_open
 .include benches/outputs.sp
+* seed the DC solves with a drop across R_PTAT
+* Unseeded, the positive loop's solve at ff, -40 C, 5.5 V, res high, restored TC landed on the
+* core's second state, drop near zero. Seeding VP, the error node and the decision as well
+* sent the solve at tt to the zero state.
+.nodeset v(xdut.xcore.a)=0.65 v(xdut.xcore.b)=0.65 v(xdut.xcore.e8)=0.6
 
 * negative loop break: error node to the VP stage's input
 vtn erri errp dc 0 ac 0

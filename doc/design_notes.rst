@@ -3081,3 +3081,138 @@ Scripts around the benches
      - Each target rebuilds the project's environment when it is missing,
        and two makes did so at once.
      - Build it once (``make venv``) before starting targets side by side.
+
+Cold, high-supply loop
+----------------------
+
+At -40 C and 5.5 V the macro could not come to rest. With ff transistors and
+the resistors high, the start-up fired again every 1.34 us for the whole
+record and the outputs swung by up to 47%. At ss, with the original card's TC
+restored, the negative loop kept 41.0 degrees and the outputs overshot 26.8%
+after PD release. Two parts of the core followed the supply. The VP stage's
+degeneration was a triode gated from PWRDN_B, whose resistance fell with VDD,
+so the loop's margin fell as the supply rose. The start-up's trickle ran
+through three long PMOS with VSG = VDD, so the error-node floor, six times the
+trickle, landed at 1.4 to 1.9 times the VP stage's operating current cold at
+5.5 V. The core then ran to twice its current before the decision fell,
+undershot into its second state once the floor let go, and the start-up fired
+again.
+
+The rows that show this are the project rows loop_pm_cold_high,
+loop_pm_cold_high_rtc, wakeup_cold_high_rtc, cold_high_overshoot_rtc,
+cold_high_rest and cold_high_rest_rtc (command bench ``cold_high_rtc``, which
+runs the loop and wake decks in the restored view at -40 C and the corner's
+vmax), the rest rows on the wake and ramp records (every output within 1%
+over the record's last 3 us), and the crossing corner ff_res_high_cold (ff,
+-40 C, 5.5 V, res and cap high) in ``make crossings``, plain and restored.
+
+The VP stage is now one long device in two halves, both gated from the error
+node, so its gm follows its own current and not the supply. The compensation
+is about 1 pF behind a zero resistor of about 210 kohm. The trickle runs
+through a res_xhigh_po from VDD behind a PMOS switch, so it follows the core's
+resistors and moves about 13% per volt of supply, and the floor now lands at
+0.8 to 1.5 times the VP stage's current over the corners and crossings.
+
+Attempts
+~~~~~~~~
+
+Figures from ``signoff sim`` of the benches named, 2026-12-26, on a scratch
+configuration without gb_core's layout key (schematic) or on the sign-off
+configurations (extracted core, layout drawn by ``make layout`` from the same
+cells). "Cold, 5.5 V" reads ss / ff at -40 C; "hot, 4.5 V" reads ss / ff at
+125 C. "Whole sign-off" is ``make check`` on the worktree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 55
+
+   * - Attempt
+     - Change
+     - Netlist
+     - Result
+   * - 0
+     - None
+     - extracted
+     - ff_res_high_cold never settles in either view (outputs swing 29.5%
+       and 47.4% over the last 3 us), loop 38.2 and 29.3 degrees. Restored
+       loop at ss, -40 C, 5.5 V 41.0 degrees at 1191 kHz, outputs 26.8% over.
+   * - trial
+     - 0 with the degeneration's gate held at 4.5 V by a bench source
+     - schematic
+     - ss, -40 C, 5.5 V: 56.5 degrees at 1362 kHz against 45.5 degrees at
+       1639 kHz with the gate on the supply; unchanged at 4.5 V (50.0
+       degrees). This located the cause and is not a circuit.
+   * - A1
+     - The degeneration gated from the error node (one long device with the
+       VP stage, w 2.5), the floor's replica copy likewise
+     - schematic
+     - Unity gain 1572 kHz at tt and 1.9 to 2.3 MHz cold, 5.5 V, with 14.6
+       to 19.9 degrees there. Not kept.
+   * - A2
+     - A1 with the compensation at about 1 pF (xcc1 w 22) and the zero
+       resistor at l 28
+     - extracted
+     - Loop 49.2 degrees or more at every point, 350 to 1246 kHz. But
+       ff_res_high_cold still fired again and again in both views, and at
+       ss, -40 C, 5.5 V restored the outputs overshot 35.9% and never came
+       to rest: the floor was still at up to 1.9 times the operating
+       current. Not kept.
+   * - A2 floors
+     - A2 with the floor at five and at four times the trickle, and with the
+       floor's replica copy gated by the decision as before
+     - schematic
+     - Five times: cold_high_overshoot 5.35%. Four times: the cold rows met,
+       but the restored wake hot, 4.5 V 5.22 / 5.55 us, and a weaker floor
+       at ss_cold. Replica gated by the decision: no longer a copy of the
+       VP stage, and the wake at tt never settled. Not kept.
+   * - B1
+     - A2 with the trickle through a res_xhigh_po of about 2.8 Mohm (w 0.35,
+       l 385) behind a PMOS switch, the floor at six times it
+     - extracted
+     - Every range row met (wake hot, 4.5 V 3.57 / 3.86 us, restored 4.11 /
+       4.18 us; loop 47.1 degrees or more at every point in both views). In
+       the whole sign-off the command benches ran about twice as long (trim
+       72, accuracy 41, model 24 core-minutes), and one trim code (ff_hot
+       sample 2) and one accuracy point (ss_cold sample 8) converged on no
+       solver path. The same decks solved with an ideal resistor in place
+       of the trickle's body. Not kept.
+   * - B1, l 330
+     - B1 with the trickle 17% higher
+     - extracted
+     - ss_cold wake 2.79 us (wakeup_mc 3.26 us worst), hot, 4.5 V 3.27 /
+       3.45 us, but ff_res_high_cold restored outputs 13.4% over. Not kept.
+   * - B2
+     - B1 with the trickle's resistor at half its length and its diode
+       doubled, so that every copy carries the same current
+     - extracted
+     - The model bench's restored code solves took a quarter of the time.
+       Whole sign-off: wakeup_mc 5.14 us and ramp_slow_mc 9.48 us on
+       ss_cold sample 4, where the trickle is lowest (1.02 uA), and one
+       accuracy solve took a false point of the trim mirror (every output
+       3.3 uA with the core at its point), which the 2 uA bound on output 0
+       let through (66.95%). Not kept.
+   * - B3
+     - B2 with the trickle 17% higher (l 165, about 1.2 Mohm); output 0
+       bound at 5 uA in the command benches' solve check (kept)
+     - extracted
+     - Whole sign-off: every row met except at ss, -40 C, 5.5 V, where the
+       wake deck's reference solve failed on every path and ngspice's
+       transient fallback took the PD-high state from the deck's own PD
+       edge. Seeding VP a diode drop below the supply, instead of at 3.0 V,
+       solved it at once. See the tables below.
+
+Two changes to the solves came with these cells. The command benches' solves
+end with one more path, a transient of 150 us with the supplies ramped over
+100 us (``benches/simulate.py``, SETTLED), taken only where every other path is
+refused; on the lost accuracy point of B1 it gave 42.96 mV across R_PTAT with
+the start-up released. The loop bench seeds its solves with a drop across
+R_PTAT, since the positive loop's solve at ff_res_high_cold in the restored
+view had landed on the second state and read a return ratio of 0.65 that
+turned with frequency.
+
+The trickle through poly is the candidate that the whole-range redesign
+tried as attempt d, where the accuracy bench stopped on a body overflow. An
+overflow on a refused path no longer stops a bench (Solver paths through the
+zero resistor), and the body's length, not its value, set how hard the solves
+were: at half the length and twice the current the same part solved four
+times as fast.

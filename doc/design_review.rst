@@ -7,7 +7,8 @@ was, what was done about it, and the test or run that covers it now. Rows
 R1 to R11 come from the first review, rows S1 to S5 from a second reading of the
 plan, rows R12 to R24 from the review of the first cut, and rows R25 to R35
 from the review of the drawn core and the model. Rows R31 and R32 belong to the
-curvature trim and the 3.3 V variant and come with them.
+curvature trim and the 3.3 V variant and come with them. Row C1 comes from a
+bench run at the cold, high-supply crossing.
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +343,12 @@ curvature trim and the 3.3 V variant and come with them.
        drop each solve's plot once its values are echoed, and retry a solve
        that left no plot.
      - the CI time and the core-minute table in the design notes (CI time)
+   * - C1
+     - At ff, -40 C, 5.5 V, res high, the start-up refired every 1.34 us;
+       the loop kept 29 to 41 degrees cold at 5.5 V.
+     - blocks the specification
+     - VP-stage degeneration gated from the error node; poly trickle.
+     - loop_pm_cold_high_rtc, cold_high rows, make crossings
 
 Branch-imbalance budget
 -----------------------

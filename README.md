@@ -121,7 +121,7 @@ low, high = trim_range()    # 8.0e-6 to 13.476e-6 A, both ends included
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `gb_trim.sp` is typed out by `scripts/gen_trim.py` |
 | `model/` | the Verilog-A model of the macro, `grove_bias.va` |
-| `benches/` | ngspice decks (among them `step.sp`, the supply-step bench) and the command benches (`trim.py`, `accuracy.py`, `model.py`, `hot_low_rtc.py`, `restored.py`) with their post scripts |
+| `benches/` | ngspice decks (among them `step.sp`, the supply-step bench) and the command benches (`trim.py`, `accuracy.py`, `model.py`, `crossing_rtc.py`, `restored.py`) with their post scripts |
 | `benches/crossings/` | the crossing corners and the restored-TC benches that `make crossings` runs |
 | `benches/blocks/` | block benches for design work, run with `signoff sim benches/blocks/blocks.toml BENCH` |
 | `layout/` | the core's layout script, its Magic device helper and the plot script |
