@@ -50,19 +50,16 @@ xmjb VDD VDD B VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=
 xmje VSS VSS E8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ n+ on E8 in the substrate, off
 
 * VP stage
-* Both halves take the error node on their gates, so the stage's gm follows its own current
-* and not the supply. A triode gated from PWRDN_B fell to 53 kohm at -40 C and 5.5 V, where
-* the loop kept 38 to 41 degrees and the start-up fired again and again.
 xmp3 VP VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.6 l=4 ad=3.8 as=3.8 pd=26 ps=26 $ VP diode at twice the branch current: its gm sets the VP pole
-xmn3 VP ERR_IN s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ VP stage, 6.6 to 11.6 uA with its gate at 1.96 to 2.43 V
-xmr3 s3 ERR_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=0.75 as=0.75 pd=5.6 ps=5.6 $ triode half of one long device: sets the stage gm from its own current, so the loop's unity gain spans 340 to 1180 kHz at the corners and at -40 C, 5.5 V
+xmn3 VP ERR_IN s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ VP stage, degenerated, 6.7 to 11.4 uA with its gate at 1.95 to 2.98 V
+xmr3 s3 PWRDN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ triode, 53 to 173 kohm over the corners and crossings (90 kohm at tt): sets the stage gm, hence the loop bandwidth
 
 * compensation, error node dominant, referred to VSS
 * No capacitor couples VDD into the error node, so a supply step inside the range moves
-* the outputs by under 2% (step bench, extracted core). The gate capacitor is inverted
+* the outputs by under 3.5% (step bench, extracted core). The gate capacitor is inverted
 * from about 0.9 V up, and the error node sits well above that once the core runs.
-xrz ERR zc VSS sky130_fd_pr__res_xhigh_po_0p35 l=28 $ about 210 kohm: the zero near 0.8 MHz
-xcc1 VSS zc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=16 ad=6.6 as=6.6 pd=44.6 ps=44.6 $ gate capacitor to VSS, about 1 pF: 47 degrees or more at ff, -40 C, 5.5 V, res high
+xrz ERR zc VSS sky130_fd_pr__res_xhigh_po_0p35 l=61 $ about 350 kohm: the zero near 1 MHz
+xcc1 VSS zc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=20.6 ps=20.6 $ gate capacitor to VSS, about 0.45 pF
 
 * positive loop copy
 xmp4 CPY VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=4 ad=0.76 as=0.76 pd=6.1 ps=6.1 $ 0.2 of the VP diode: positive loop gain 0.2, well under 1

@@ -2,15 +2,13 @@
 .subckt gb_startup VDD VSS PWRDN PWRDN_B B E8 Y ERR S G J
 
 * bias line, off in power-down
-* The trickle runs through poly, so it follows the core's resistors and moves about 13% per
-* volt of supply. Three long PMOS with VSG = VDD gave 0.77 to 2.38 uA, which put the floor at
-* 1.4 to 1.9 times the operating current cold at 5.5 V, and the start-up then fired again.
-xmr1 r1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, off in power-down
-xrt r1 nbias VSS sky130_fd_pr__res_xhigh_po_0p35 l=165 $ about 1.2 Mohm
-xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ trickle diode, twice the unit, so that one unit copies 1.19 to 2.08 uA over the corners and crossings (1.57 uA at tt)
-xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=8 ad=0.2 as=0.2 pd=2.7 ps=2.7 $ 1:6, so that each unit below costs under 0.5 uA of supply current
+xmr1 r1 PWRDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ trickle, 0.77 to 2.38 uA over the corners and crossings (1.37 uA at tt); l=20 is the longest bin
+xmr2 r2 PWRDN r1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmr3 nbias PWRDN r2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xmnb nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trickle diode
+xmnm pb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=8 ad=0.2 as=0.2 pd=2.7 ps=2.7 $ 1:3, so that each unit below costs under 0.5 uA of supply current
 xmb1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ bias diode, unit of every source below
-xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3 as=3 pd=21 ps=21 $ PD release pulls the bias line down from VDD, close to its level
+xmbk pb PWRDN pb VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3 as=3 pd=21 ps=21 $ PD release pulls the bias line down from VDD, to 33 to 180 mV above its level
 
 * threshold: delta-VBE of a 1:5 pair at equal currents, VT ln 5
 xmfx X pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ equal feeds of two units, so the pair's delta-VBE is VT ln 5 and its nodes charge in 0.2 us
@@ -56,11 +54,11 @@ xmsp S K VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=
 xmnf pf nbias pfs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trickle copy
 xmnfw pfs S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ only while injecting
 xmpf pf pf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ a line of its own, light, so the floor is up within 0.1 us
-xmfs g0 pf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.6 as=3.6 pd=25 ps=25 $ six units of the trickle into the replica, 0.83 to 1.43 of the VP stage's operating current
+xmfs g0 pf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.6 as=3.6 pd=25 ps=25 $ six times the trickle into the replica, 0.64 to 1.38 of the VP stage's operating current
 xmfw G K g0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ switch, gate on K
 xmfr G G J VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ replica of the follower, same source level
 xmcl J J cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ copy of the VP-stage device
-xmcr cs J VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=0.75 as=0.75 pd=5.6 ps=5.6 $ copy of its triode half, same gate
+xmcr cs S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ copy of its triode degeneration, gated by the decision
 xmgoff G K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ follower gate to VSS once released
 xmgpd2 G PWRDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ and in power-down
 xmf VDD G ERR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ follower into the error node

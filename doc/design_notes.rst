@@ -3106,13 +3106,6 @@ vmax), the rest rows on the wake and ramp records (every output within 1%
 over the record's last 3 us), and the crossing corner ff_res_high_cold (ff,
 -40 C, 5.5 V, res and cap high) in ``make crossings``, plain and restored.
 
-The VP stage is now one long device in two halves, both gated from the error
-node, so its gm follows its own current and not the supply. The compensation
-is about 1 pF behind a zero resistor of about 210 kohm. The trickle runs
-through a res_xhigh_po from VDD behind a PMOS switch, so it follows the core's
-resistors and moves about 13% per volt of supply, and the floor now lands at
-0.8 to 1.5 times the VP stage's current over the corners and crossings.
-
 Attempts
 ~~~~~~~~
 
@@ -3193,26 +3186,104 @@ cells). "Cold, 5.5 V" reads ss / ff at -40 C; "hot, 4.5 V" reads ss / ff at
        let through (66.95%). Not kept.
    * - B3
      - B2 with the trickle 17% higher (l 165, about 1.2 Mohm); output 0
-       bound at 5 uA in the command benches' solve check (kept)
+       bound at 5 uA in the command benches' solve check
      - extracted
      - Whole sign-off: every row met except at ss, -40 C, 5.5 V, where the
        wake deck's reference solve failed on every path and ngspice's
        transient fallback took the PD-high state from the deck's own PD
        edge. Seeding VP a diode drop below the supply, instead of at 3.0 V,
-       solved it at once. See the tables below.
+       solved it, and the next whole sign-off ended SIGNOFF OPEN with only
+       the two plain-view rows failing (table below). But ``make``, which
+       runs every bench at tt, then lost cold_high_rtc: the restored wake
+       deck's reference solve at tt, -40 C, 5.5 V failed on every path,
+       and on six more retry paths tried by hand (gmin stepping off, 200
+       source steps, 5,000 iterations, rshunt 1e12, each with and without
+       a direct Newton solve first). Not kept.
 
-Two changes to the solves came with these cells. The command benches' solves
-end with one more path, a transient of 150 us with the supplies ramped over
-100 us (``benches/simulate.py``, SETTLED), taken only where every other path is
-refused; on the lost accuracy point of B1 it gave 42.96 mV across R_PTAT with
-the start-up released. The loop bench seeds its solves with a drop across
-R_PTAT, since the positive loop's solve at ff_res_high_cold in the restored
-view had landed on the second state and read a return ratio of 0.65 that
-turned with frequency.
+The solver changes that came with B1 to B3 went with their cells: a settled
+transient as the command benches' last path (on the lost accuracy point of B1
+it gave 42.96 mV across R_PTAT with the start-up released), an output bound of
+5 uA, and VP seeded below the supply in the wake decks. The loop bench keeps
+one. Its positive-loop solve at ff_res_high_cold in the restored view (B1) and
+at tt, -40 C, 5.5 V (B3) landed on the second state or below VSS, because the
+two measurements switched a resistor across the break's inductor and so
+solved different DC matrices. They now switch only capacitor values, and the
+kept cells read the same loop figures to four digits at the three corners.
 
 The trickle through poly is the candidate that the whole-range redesign
-tried as attempt d, where the accuracy bench stopped on a body overflow. An
-overflow on a refused path no longer stops a bench (Solver paths through the
-zero resistor), and the body's length, not its value, set how hard the solves
-were: at half the length and twice the current the same part solved four
-times as fast.
+tried as attempt d, where the accuracy bench stopped on a body overflow. Its
+body's length, not its value, set how hard the solves were: at half the length
+and twice the current the same part solved four times as fast. Every attempt
+missed a row or a bench, so the cells are unchanged, and loop_pm_cold_high_rtc,
+cold_high_overshoot_rtc and the ff_res_high_cold crossing stay open in
+``signoff/pending`` with the best figures below.
+
+Best attempt against the kept cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Kept: the clean-clone CI run of 2026-12-26 that the README names, and, for the
+rows added here, ``signoff sim`` of the same day. B3: ``make check`` on the
+worktree, 2026-12-26. Both extracted core. Pairs read ss / ff, triples tt /
+ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Kept cells
+     - B3
+   * - wakeup_hot_low, us
+     - 4.01 / 5.17
+     - 3.42 / 3.56
+   * - wakeup_hot_low_rtc, us
+     - 5.70 / 6.11
+     - 3.85 / 3.86
+   * - ramp_fast_hot_low, us
+     - 3.02 / 3.80
+     - 3.24 / 1.98
+   * - ramp_fast_hot_low_rtc, us
+     - 3.94 / 5.13
+     - 2.91 / 1.97
+   * - wakeup_cold_high, us
+     - 1.83 / 1.43
+     - 1.93 / 1.52
+   * - wakeup_cold_high_rtc, us
+     - 4.35 / 1.78
+     - 2.10 / 1.63
+   * - loop_pm_cold_high, deg
+     - 48.7 / 57.7
+     - 57.6 / 66.2
+   * - loop_pm_cold_high_rtc, deg (ss)
+     - 41.0
+     - 52.5
+   * - cold_high_overshoot, %
+     - 0.34 / 0.60
+     - 0.82 / 0.82
+   * - cold_high_overshoot_rtc, %
+     - 26.8 / 0.16
+     - 0.96 / 0.57
+   * - loop_pm, deg
+     - 76.7 / 56.9 / 82.4
+     - 75.8 / 57.0 / 80.2
+   * - wakeup, us
+     - 2.61 / 2.76 / 2.53
+     - 2.36 / 2.99 / 2.08
+   * - step_peak, %
+     - 2.99 / 2.81 / 3.44
+     - 1.63 / 1.81 / 1.56
+   * - wakeup_mc, us (ss_cold)
+     - 2.72 to 3.13
+     - 2.35 to 4.46
+   * - ramp_slow_mc, us (ss_cold)
+     - 0 to 3.67
+     - 0 to 4.66
+   * - iq, uA (tt)
+     - 53.6
+     - 55.8
+
+B3 lost margin at the slow corner's samples: its floor there is 0.83 of the VP
+stage's current, against 0.87 in the kept cells, and the comparator's tails run
+on the same trickle. It also drew 2.2 uA more at tt. The next attempt needs a
+supply-flat bias for the floor that the benches' DC solves can take, or solves
+that start every deck from a settled transient with PD low.

@@ -347,7 +347,7 @@ bench run at the cold, high-supply crossing.
      - At ff, -40 C, 5.5 V, res high, the start-up refired every 1.34 us;
        the loop kept 29 to 41 degrees cold at 5.5 V.
      - blocks the specification
-     - VP-stage degeneration gated from the error node; poly trickle.
+     - Open: poly trickle fixed it, but DC solves failed.
      - loop_pm_cold_high_rtc, cold_high rows, make crossings
 
 Branch-imbalance budget

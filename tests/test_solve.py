@@ -63,7 +63,7 @@ def test_retries_take_different_paths():
     attempts = [()] + [tuple(options) for options in simulate.RETRIES]
     assert len(set(attempts)) == len(attempts)
     lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
-    assert lines.count("op") == len(attempts) + 3
+    assert lines.count("op") == len(attempts) + 2
     assert lines.count(simulate.FIRST_PATH) == len(attempts), "each retry must return to the first path"
     assert all(simulate.FIRST_PATH not in options for options in simulate.RETRIES)
     for index, line in enumerate(lines):
@@ -83,7 +83,7 @@ def test_retry_condition_matches_the_final_check():
     print("solve: a retry is asked for on the window and on every start-up node, both signs")
     lines = simulate.solve_lines("c5", ["set temp = 27"])
     conditions = [line for line in lines if line.startswith("let refused = (")]
-    assert len(conditions) == len(simulate.RETRIES) + 2
+    assert len(conditions) == len(simulate.RETRIES) + 1
     assert lines.count("if refused") == len(conditions)
     for condition in conditions:
         assert f"(-i(vo0) lt {simulate.OUTPUT_MIN})" in condition
@@ -98,18 +98,6 @@ def test_every_op_is_marked_refused_first():
     lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
     ops = [index for index, line in enumerate(lines) if line == "op"]
     assert ops and all(lines[index - 1] == simulate.REFUSE for index in ops)
-
-
-def test_settled_transient_is_the_last_path():
-    print("solve: the last path is a settled transient, and the short fallback is restored after it")
-    lines = simulate.solve_lines("c5", ["set temp = -40", "alter vdd dc = 5.0"])
-    settled = lines.index(simulate.SETTLED)
-    assert lines.count(simulate.SETTLED) == 1
-    assert lines[settled - 1] == "if refused"
-    assert lines[settled + 1:settled + 5] == [simulate.REFUSE, "op", simulate.FALLBACK, "end"]
-    assert settled > max(index for index, line in enumerate(lines) if line == "reset")
-    tstop, ramp = (float(word.rstrip("u")) for word in simulate.SETTLED.split()[5:7])
-    assert tstop - ramp >= 20, "the transient must run on well past the end of its ramp"
 
 
 def test_setup_must_set_the_temperature():
