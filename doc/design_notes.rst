@@ -3287,3 +3287,13 @@ stage's current, against 0.87 in the kept cells, and the comparator's tails run
 on the same trickle. It also drew 2.2 uA more at tt. The next attempt needs a
 supply-flat bias for the floor that the benches' DC solves can take, or solves
 that start every deck from a settled transient with PD low.
+
+The clean-clone CI run of the kept cells with these rows (``.ci/run`` with an
+empty HOME on 8 cores, 2026-12-26, exit status 0, SIGNOFF PASS for gb_core and
+SIGNOFF OPEN for grove_bias) took 26.7 minutes and 148 core-minutes
+(``/usr/bin/time -v``: 8,741 s user and 122 s system), with 231 s for
+``make``. Estimated from the run folders as under Final run: trim 61.2,
+accuracy 30.5, model 11.2, ramp_slow 8.4, wake 7.8, mismatch 3.3, step 2.0 and
+every other bench under 1.5 core-minutes. The same benches on the same cells
+took about half as long in the run that Final run records; this run had the
+machine to itself as well, and the cause was not found.

@@ -30,7 +30,7 @@ grove_bias is a bias-current macro in SKY130 for an automotive sensor interface 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-26, which ended SIGNOFF OPEN (12.2 minutes and 68 core-minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Rows marked model come from the Verilog-A model, fitted at each corner by the model bench of the same run. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples. [doc/datasheet.md](doc/datasheet.md) has the same table with the curves, the production trim, the model and the duty-cycled run.
+Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI script on a clean clone, 2026-12-26, which ended SIGNOFF OPEN (26.7 minutes and 148 core-minutes for the whole CI script on 8 cores). gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and buffers are schematic. Rows marked model come from the Verilog-A model, fitted at each corner by the model bench of the same run. Corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples. [doc/datasheet.md](doc/datasheet.md) has the same table with the curves, the production trim, the model and the duty-cycled run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,9 +59,9 @@ Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI sc
 | wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.72 to 3.13 | 2.43 to 2.66 | extracted core | met |
 | ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0 to 3.67 |  | extracted core | met |
 | iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.46 to 4.67 | 3.70 to 5.11 | extracted core | met |
-| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0033 | 0.0095 | 0.0031 | model | met |
+| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.00333 | 0.0095 | 0.00305 | model | met |
 | model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0 | 0 | 0 | model | met |
-| model_charge | model's charge per burst against the transistors', macro supply only (project row) | at most 10 % | 0.019 | 0.0532 | 0.00054 | model | met |
+| model_charge | model's charge per burst against the transistors', macro supply only (project row) | at most 10 % | 0.019 | 0.0532 | 0.000539 | model | met |
 | model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.54 | 3.70 | 4.05 | model | met |
 | model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 166 |  |  | model | met |
 | wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.62 | 2.93 | 3.04 | extracted core | met |
@@ -70,16 +70,24 @@ Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI sc
 | wakeup_hot_low_rtc | wake-up at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 5.70 | 6.11 | extracted core | missed (pending) |
 | ramp_fast_hot_low_rtc | 1 us ramp at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 3.94 | 5.13 | extracted core | missed (pending) |
 | wakeup_cold_high | wake-up at -40 C and 5.5 V, ss and ff (project row) | at most 5 us |  | 1.83 | 1.43 | extracted core | met |
-| wake_overshoot | largest output excursion above its DC value after PD release (project row) | at most 5 % | 1.65 | 3.26 | 0.0002 | extracted core | met |
+| wakeup_cold_high_rtc | wake-up at -40 C and 5.5 V, original card's TC restored (project row) | at most 5 us |  | 4.35 | 1.78 | extracted core | met |
+| loop_pm_cold_high | negative loop's phase margin at -40 C and 5.5 V, ss and ff (project row) | at least 45 deg |  | 48.7 | 57.7 | extracted core | met |
+| loop_pm_cold_high_rtc | the same at ss, original card's TC restored (project row) | at least 45 deg |  | 41.0 |  | extracted core | missed (pending) |
+| wake_overshoot | largest output excursion above its DC value after PD release (project row) | at most 5 % | 1.65 | 3.26 | 0.000202 | extracted core | met |
 | ramp_fast_overshoot | the same after the 1 us ramp (project row) | at most 5 % | 1.96 | 2.42 | 0.375 | extracted core | met |
 | ramp_slow_overshoot | the same after the 100 us ramp (project row) | at most 5 % | 0.371 | 0.291 | 0.635 | extracted core | met |
 | cold_high_overshoot | the same after PD release at -40 C and 5.5 V (project row) | at most 5 % |  | 0.341 | 0.595 | extracted core | met |
-| hot_low_overshoot | the same after PD release at 125 C and 4.5 V (project row) | at most 5 % |  | 7.2e-06 | 0.0002 | extracted core | met |
+| cold_high_overshoot_rtc | the same, original card's TC restored (project row) | at most 5 % |  | 26.8 | 0.161 | extracted core | missed (pending) |
+| hot_low_overshoot | the same after PD release at 125 C and 4.5 V (project row) | at most 5 % |  | 7.16e-06 | 0.000199 | extracted core | met |
+| wake_rest | largest output deviation from its DC value over the wake record's last 3 us (project row) | at most 1 % | 0.000697 | 0.00129 | 0.000258 | extracted core | met |
+| ramp_fast_rest | the same over the 1 us ramp record's last 3 us (project row) | at most 1 % | 0.000222 | 0.000748 | 0.000347 | extracted core | met |
+| cold_high_rest | the same on the wake record at -40 C and 5.5 V (project row) | at most 1 % |  | 0.000749 | 0.00126 | extracted core | met |
+| cold_high_rest_rtc | the same, original card's TC restored (project row) | at most 1 % |  | 0.00126 | 0.0002 | extracted core | met |
 | step_peak | largest output move on a 0.3 V supply step in 100 ns (project row) | at most 3 % | 2.99 | 2.81 | 3.44 | extracted core | missed (pending) |
 | step_settle | step to every output back within 1% (project row) | at most 2 us | 1.18 | 0.924 | 1.55 | extracted core | met |
 | step_refire | start-up firings on the steps (project row) | at most 0 | 0 | 0 | 0 | extracted core | met |
 
-ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. Four project rows of the supply and temperature range are missed: the wake-up at 125 C and 4.5 V at ff (5.17 us), the same point and the 1 us ramp there with the original card's TC restored (up to 6.11 us), and the output's move on a 0.3 V supply step at ff_hot (3.44%). Every item still open is listed, with its reason and the attempts made, in `signoff/pending`, which CI prints.
+ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. Six project rows of the supply and temperature range are missed: the wake-up at 125 C and 4.5 V at ff (5.17 us), the same point and the 1 us ramp there with the original card's TC restored (up to 6.11 us), the output's move on a 0.3 V supply step at ff_hot (3.44%), and at ss, -40 C, 5.5 V with the original card's TC restored the negative loop's phase margin (41.0 degrees) and the outputs' overshoot after PD release (26.8%). At ff, -40 C, 5.5 V with the resistors at their high corner the part never settles after PD release or a 1 us ramp, and its loop has 38.2 degrees (29.3 restored); that crossing runs in `make crossings`. Every item still open is listed, with its reason and the attempts made, in `signoff/pending`, which CI prints.
 
 ## Drawn core
 
@@ -98,7 +106,7 @@ You need the sign-off tool `signoff` (read `signoff help`), ngspice, OpenVAF, Ma
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, installs numpy, scipy and pytest into `build/venv` (every `python3` that a bench starts is that one), runs every bench once at the typical corner without mismatch samples, prints its figures and the open rows, and fails when a bench gives no value; `JOBS=N` sets the simulations run at a time (4); about 3 minutes on a fresh clone |
+| `make` | draws the core, installs numpy, scipy and pytest into `build/venv` (every `python3` that a bench starts is that one), runs every bench once at the typical corner without mismatch samples, prints its figures and the open rows, and fails when a bench gives no value; `JOBS=N` sets the simulations run at a time (4); about 4 minutes on a fresh clone |
 | `make layout` | draws the core into `build/gds/gb_core.gds`; needs Magic and `$PYTHON_EXE` with the klayout module |
 | `make plot` | draws the core and writes `doc/gb_core_layout.png` |
 | `make check` | draws the core, runs the Python tests and then the whole sign-off on every configuration in `signoff/`; this is what CI runs |

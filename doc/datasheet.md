@@ -46,7 +46,7 @@ PD high pulls the core's gate lines to their rails, stops the start-up and turns
 
 ## Specification
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, 12.2 minutes and 68 core-minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own, beyond the specification.
+Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, 26.7 minutes and 148 core-minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own, beyond the specification.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,9 +75,9 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on
 | wakeup_mc | wake-up on 10 samples (project row) | at most 5 us |  | 2.72 to 3.13 | 2.43 to 2.66 | extracted core | met |
 | ramp_slow_mc | 100 us ramp on 10 samples (project row) | at most 5 us |  | 0 to 3.67 |  | extracted core | met |
 | iout_trimmed_rtc_mc | iout_trimmed_rtc on 10 samples, each trimmed on its own output 0 (project row) | at most 6 % |  | 3.46 to 4.67 | 3.70 to 5.11 | extracted core | met |
-| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.0033 | 0.0095 | 0.0031 | model | met |
+| model_wake | model's wake-up time less the transistors' (project row) | at most 0.5 us | 0.00333 | 0.0095 | 0.00305 | model | met |
 | model_ramp | model's settling after the 100 us ramp less the transistors' (project row) | at most 0.5 us | 0 | 0 | 0 | model | met |
-| model_charge | model's charge per burst against the transistors', macro supply only (project row) | at most 10 % | 0.019 | 0.0532 | 0.00054 | model | met |
+| model_charge | model's charge per burst against the transistors', macro supply only (project row) | at most 10 % | 0.019 | 0.0532 | 0.000539 | model | met |
 | model_trimmed | model's own worst output after its own trim (project row) | at most 6 % | 2.54 | 3.70 | 4.05 | model | met |
 | model_drift | model's own drift after trim (project row) | at most 200 ppm/C | 166 |  |  | model | met |
 | wakeup_rtc | wake-up with the original card's TC restored (project row) | at most 5 us | 2.62 | 2.93 | 3.04 | extracted core | met |
@@ -86,16 +86,24 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on
 | wakeup_hot_low_rtc | wake-up at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 5.70 | 6.11 | extracted core | missed (pending) |
 | ramp_fast_hot_low_rtc | 1 us ramp at 125 C and 4.5 V, original card's TC restored (project row) | at most 5 us |  | 3.94 | 5.13 | extracted core | missed (pending) |
 | wakeup_cold_high | wake-up at -40 C and 5.5 V, ss and ff (project row) | at most 5 us |  | 1.83 | 1.43 | extracted core | met |
-| wake_overshoot | largest output excursion above its DC value after PD release (project row) | at most 5 % | 1.65 | 3.26 | 0.0002 | extracted core | met |
+| wakeup_cold_high_rtc | wake-up at -40 C and 5.5 V, original card's TC restored (project row) | at most 5 us |  | 4.35 | 1.78 | extracted core | met |
+| loop_pm_cold_high | negative loop's phase margin at -40 C and 5.5 V, ss and ff (project row) | at least 45 deg |  | 48.7 | 57.7 | extracted core | met |
+| loop_pm_cold_high_rtc | the same at ss, original card's TC restored (project row) | at least 45 deg |  | 41.0 |  | extracted core | missed (pending) |
+| wake_overshoot | largest output excursion above its DC value after PD release (project row) | at most 5 % | 1.65 | 3.26 | 0.000202 | extracted core | met |
 | ramp_fast_overshoot | the same after the 1 us ramp (project row) | at most 5 % | 1.96 | 2.42 | 0.375 | extracted core | met |
 | ramp_slow_overshoot | the same after the 100 us ramp (project row) | at most 5 % | 0.371 | 0.291 | 0.635 | extracted core | met |
 | cold_high_overshoot | the same after PD release at -40 C and 5.5 V (project row) | at most 5 % |  | 0.341 | 0.595 | extracted core | met |
-| hot_low_overshoot | the same after PD release at 125 C and 4.5 V (project row) | at most 5 % |  | 7.2e-06 | 0.0002 | extracted core | met |
+| cold_high_overshoot_rtc | the same, original card's TC restored (project row) | at most 5 % |  | 26.8 | 0.161 | extracted core | missed (pending) |
+| hot_low_overshoot | the same after PD release at 125 C and 4.5 V (project row) | at most 5 % |  | 7.16e-06 | 0.000199 | extracted core | met |
+| wake_rest | largest output deviation from its DC value over the wake record's last 3 us (project row) | at most 1 % | 0.000697 | 0.00129 | 0.000258 | extracted core | met |
+| ramp_fast_rest | the same over the 1 us ramp record's last 3 us (project row) | at most 1 % | 0.000222 | 0.000748 | 0.000347 | extracted core | met |
+| cold_high_rest | the same on the wake record at -40 C and 5.5 V (project row) | at most 1 % |  | 0.000749 | 0.00126 | extracted core | met |
+| cold_high_rest_rtc | the same, original card's TC restored (project row) | at most 1 % |  | 0.00126 | 0.0002 | extracted core | met |
 | step_peak | largest output move on a 0.3 V supply step in 100 ns (project row) | at most 3 % | 2.99 | 2.81 | 3.44 | extracted core | missed (pending) |
 | step_settle | step to every output back within 1% (project row) | at most 2 us | 1.18 | 0.924 | 1.55 | extracted core | met |
 | step_refire | start-up firings on the steps (project row) | at most 0 | 0 | 0 | 0 | extracted core | met |
 
-Every row of the specification is met at its corners except the two plain-view rows, which are open only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 4.4% of 10 uA at every corner and within 5.2% on every mismatch sample, and the drift at tt is 162 ppm/C. Four project rows at the edges of the supply and temperature range are missed: the wake-up at ff, 125 C and 4.5 V (5.17 us), the wake-up and the 1 us ramp at that point with the original card's TC restored (up to 6.11 and 5.13 us), and the output's move on a 0.3 V supply step at ff_hot (3.44%). The stretch goals of 100 ppm/C and 2 us are missed.
+Every row of the specification is met at its corners except the two plain-view rows, which are open only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 4.4% of 10 uA at every corner and within 5.2% on every mismatch sample, and the drift at tt is 162 ppm/C. Six project rows at the edges of the supply and temperature range are missed: the wake-up at ff, 125 C and 4.5 V (5.17 us), the wake-up and the 1 us ramp at that point with the original card's TC restored (up to 6.11 and 5.13 us), the output's move on a 0.3 V supply step at ff_hot (3.44%), and, at ss, -40 C, 5.5 V with the original card's TC restored, the negative loop's phase margin (41.0 degrees against 45) and the outputs' overshoot after PD release (26.8% against 5%). The stretch goals of 100 ppm/C and 2 us are missed.
 
 ## Curves
 
@@ -221,7 +229,9 @@ Every item not yet met is listed, with its figure and reason, in `signoff/pendin
 - The plain-view rows iout_trimmed (13.9%) and drift (1362 ppm/C) fail because ngspice drops the resistor's temperature coefficient from the card that the sign-off's kit reads. The design is judged with the original card's TC restored, and no release can be cut while this holds.
 - At 125 C and 4.5 V, a corner of the specification's range that no sign-off corner holds, the wake-up takes 5.17 us at ff (4.01 us at ss), and with the original card's TC restored 6.11 us (ff) and 5.70 us (ss), and the 1 us ramp 5.13 us at ff. The loop's last approach is slowest there. Degenerations that made it faster lost the 100 us ramp at ss_cold on some mismatch samples, so they were not kept.
 - A 0.3 V supply step in 100 ns moves the outputs by up to 3.44% at ff_hot against the project's 3% (2.99% at tt). The outputs are back within 1% in 1.55 us or less, and the start-up never fires again.
-- The core loop's unity gain is 364 kHz at ff_hot and about 265 kHz at 125 C and 4.5 V against the plan's 400 kHz, and ss_cold has 56.9 degrees and 7.9 dB against the plan's 60 degrees and 10 dB. The specification's 45 degrees is met at every corner.
+- The core loop's unity gain is 364 kHz at ff_hot and about 265 kHz at 125 C and 4.5 V against the plan's 400 kHz, and ss_cold has 56.9 degrees and 7.9 dB against the plan's 60 degrees and 10 dB.
+- The specification's 45 degrees of phase margin is met at the three corners and, as the simulator reads the resistor, at -40 C and 5.5 V with each process corner's own resistor corner (48.7 degrees at ss). It fails there with the original card's TC restored, 41.0 degrees at ss, and at ff with the resistors at their high corner, 38.2 degrees (29.3 restored). The VP stage's degeneration is a triode gated from the supply, so the loop is fastest cold at the top of the supply range.
+- At -40 C and 5.5 V the wake-up is met at ss and ff with their own resistor corners (wakeup_cold_high, in both views), but at ss with the original card's TC restored the outputs overshoot 26.8% after PD release before they settle. At ff with the resistors at their high corner the part fails: after PD release or a 1 us supply ramp the start-up fires again every 1.34 us and the outputs never settle, in either view (`make crossings`). The error node's floor follows the supply and lands at up to 1.9 times the operating current there. A trickle through poly mended both (design notes, Cold, high-supply loop) but the simulator's DC solves then failed on it, so it is not in the cells.
 - The start-up's decision follows the R_PTAT drop's crossing by 0.2 to 2 us against the plan's 50 ns, and the core's current overshoots by up to 56% against the plan's 25%. The outputs overshoot by 3.3% at most.
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
 - The quiescent current reads 71.8 uA at ff, -40 C, 5.5 V and 65.8 uA at ss with res low (`make crossings`, 2026-12-26) against the 60 uA that the specification states at tt.
