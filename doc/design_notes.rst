@@ -3126,8 +3126,9 @@ cells). "Cold, 5.5 V" reads ss / ff at -40 C; "hot, 4.5 V" reads ss / ff at
    * - 0
      - None
      - extracted
-     - ff_res_high_cold never settles in either view (outputs swing 29.5%
-       and 47.4% over the last 3 us), loop 38.2 and 29.3 degrees. Restored
+     - ff_res_high_cold never settles in either view (outputs up to 38.2%
+       and 67.5% off their DC values over the last 3 us), loop 38.2 and
+       29.3 degrees (``make crossings``). Restored
        loop at ss, -40 C, 5.5 V 41.0 degrees at 1191 kHz, outputs 26.8% over.
    * - trial
      - 0 with the degeneration's gate held at 4.5 V by a bench source
@@ -3297,3 +3298,11 @@ accuracy 30.5, model 11.2, ramp_slow 8.4, wake 7.8, mismatch 3.3, step 2.0 and
 every other bench under 1.5 core-minutes. The same benches on the same cells
 took about half as long in the run that Final run records; this run had the
 machine to itself as well, and the cause was not found.
+
+``make crossings`` on the kept cells (extracted core, 2026-12-26, 19 minutes)
+repeats every earlier crossing figure (wake at ff, 125 C, 4.5 V 5.17 us and
+6.11 us restored, ramp_slow at ss, -40 C, 4.5 V, res low 10.63 us, iq 71.8 and
+65.8 uA) and adds ff_res_high_cold, where wakeup, ramp_fast, their restored
+rows, the four rest rows of wake and ramp_fast and both loop rows miss. Every
+rest row of every other crossing is met.
+
