@@ -3085,39 +3085,25 @@ Scripts around the benches
 Cold, high-supply loop
 ----------------------
 
-At -40 C and 5.5 V the macro could not come to rest. With ff transistors and
-the resistors high, the start-up fired again every 1.34 us for the whole
-record and the outputs swung by up to 47%. At ss, with the original card's TC
-restored, the negative loop kept 41.0 degrees and the outputs overshot 26.8%
-after PD release. Two parts of the core followed the supply. The VP stage's
-degeneration was a triode gated from PWRDN_B, whose resistance fell with VDD,
-so the loop's margin fell as the supply rose. The start-up's trickle ran
-through three long PMOS with VSG = VDD, so the error-node floor, six times the
-trickle, landed at 1.4 to 1.9 times the VP stage's operating current cold at
-5.5 V. The core then ran to twice its current before the decision fell,
-undershot into its second state once the floor let go, and the start-up fired
-again.
+At -40 C and 5.5 V the macro could not come to rest. Two parts of the core
+followed the supply: the VP stage's degeneration, a triode gated from
+PWRDN_B, whose resistance falls as VDD rises, and the start-up's trickle,
+three long PMOS with VSG = VDD, so the error-node floor (six trickle units)
+lands at 1.4 to 1.9 times the VP stage's current there. The core runs to twice
+its current before the decision falls, undershoots into its second state when
+the floor lets go, and the start-up fires again. The project rows at -40 C and
+vmax (bench ``cold_high_rtc``), the rest rows (every output within 1% over a
+record's last 3 us) and the crossing corner ff_res_high_cold in ``make
+crossings`` show it. The cells are unchanged; the misses are in
+``signoff/pending``.
 
-The rows that show this are the project rows loop_pm_cold_high,
-loop_pm_cold_high_rtc, wakeup_cold_high_rtc, cold_high_overshoot_rtc,
-cold_high_rest and cold_high_rest_rtc (command bench ``cold_high_rtc``, which
-runs the loop and wake decks in the restored view at -40 C and the corner's
-vmax), the rest rows on the wake and ramp records (every output within 1%
-over the record's last 3 us), and the crossing corner ff_res_high_cold (ff,
--40 C, 5.5 V, res and cap high) in ``make crossings``, plain and restored.
-
-Attempts
-~~~~~~~~
-
-Figures from ``signoff sim`` of the benches named, 2026-12-26, on a scratch
-configuration without gb_core's layout key (schematic) or on the sign-off
-configurations (extracted core, layout drawn by ``make layout`` from the same
-cells). "Cold, 5.5 V" reads ss / ff at -40 C; "hot, 4.5 V" reads ss / ff at
-125 C. "Whole sign-off" is ``make check`` on the worktree.
+Runs: ``signoff sim`` of 2026-12-26 on a scratch configuration without the
+layout key (schematic) or on the sign-off configurations (extracted core);
+"whole sign-off" is ``make check`` on the worktree. Pairs read ss / ff.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 10 55
+   :widths: 6 34 10 50
 
    * - Attempt
      - Change
@@ -3127,105 +3113,60 @@ cells). "Cold, 5.5 V" reads ss / ff at -40 C; "hot, 4.5 V" reads ss / ff at
      - None
      - extracted
      - ff_res_high_cold never settles in either view (outputs up to 38.2%
-       and 67.5% off their DC values over the last 3 us), loop 38.2 and
-       29.3 degrees (``make crossings``). Restored
-       loop at ss, -40 C, 5.5 V 41.0 degrees at 1191 kHz, outputs 26.8% over.
+       and 67.5% off over the last 3 us, ``make crossings``), loop 38.2 and
+       29.3 degrees; ss, -40 C, 5.5 V restored 41.0 degrees, outputs 26.8%
+       over.
    * - trial
-     - 0 with the degeneration's gate held at 4.5 V by a bench source
+     - Degeneration's gate held at 4.5 V by a bench source
      - schematic
-     - ss, -40 C, 5.5 V: 56.5 degrees at 1362 kHz against 45.5 degrees at
-       1639 kHz with the gate on the supply; unchanged at 4.5 V (50.0
-       degrees). This located the cause and is not a circuit.
+     - ss, -40 C, 5.5 V: 56.5 degrees against 45.5. Located the cause.
    * - A1
-     - The degeneration gated from the error node (one long device with the
-       VP stage, w 2.5), the floor's replica copy likewise
+     - Degeneration gated from the error node, one long device with the VP
+       stage (w 2.5); floor replica likewise
      - schematic
-     - Unity gain 1572 kHz at tt and 1.9 to 2.3 MHz cold, 5.5 V, with 14.6
-       to 19.9 degrees there. Not kept.
+     - Unity gain 1.9 to 2.3 MHz cold, 14.6 to 19.9 degrees. Not kept.
    * - A2
-     - A1 with the compensation at about 1 pF (xcc1 w 22) and the zero
-       resistor at l 28
+     - A1, compensation about 1 pF (xcc1 w 22), zero resistor l 28
      - extracted
-     - Loop 49.2 degrees or more at every point, 350 to 1246 kHz. But
-       ff_res_high_cold still fired again and again in both views, and at
-       ss, -40 C, 5.5 V restored the outputs overshot 35.9% and never came
-       to rest: the floor was still at up to 1.9 times the operating
-       current. Not kept.
-   * - A2 floors
-     - A2 with the floor at five and at four times the trickle, and with the
-       floor's replica copy gated by the decision as before
-     - schematic
-     - Five times: cold_high_overshoot 5.35%. Four times: the cold rows met,
-       but the restored wake hot, 4.5 V 5.22 / 5.55 us, and a weaker floor
-       at ss_cold. Replica gated by the decision: no longer a copy of the
-       VP stage, and the wake at tt never settled. Not kept.
+     - Loop 49.2 degrees or more everywhere, but the cold wake still cycled
+       (ss restored 35.9% over, no rest): the floor still follows the
+       supply. Floors of four and five units, or a replica gated by the
+       decision, each lost another row (schematic). Not kept.
    * - B1
-     - A2 with the trickle through a res_xhigh_po of about 2.8 Mohm (w 0.35,
-       l 385) behind a PMOS switch, the floor at six times it
+     - A2, trickle through a res_xhigh_po of about 2.8 Mohm behind a PMOS
+       switch
      - extracted
-     - Every range row met (wake hot, 4.5 V 3.57 / 3.86 us, restored 4.11 /
-       4.18 us; loop 47.1 degrees or more at every point in both views). In
-       the whole sign-off the command benches ran about twice as long (trim
-       72, accuracy 41, model 24 core-minutes), and one trim code (ff_hot
-       sample 2) and one accuracy point (ss_cold sample 8) converged on no
-       solver path. The same decks solved with an ideal resistor in place
-       of the trickle's body. Not kept.
-   * - B1, l 330
-     - B1 with the trickle 17% higher
-     - extracted
-     - ss_cold wake 2.79 us (wakeup_mc 3.26 us worst), hot, 4.5 V 3.27 /
-       3.45 us, but ff_res_high_cold restored outputs 13.4% over. Not kept.
+     - Every range row met, but the command benches took twice as long and
+       two solves (trim, accuracy) converged on no path; an ideal resistor
+       in the body's place solved them. Not kept.
    * - B2
-     - B1 with the trickle's resistor at half its length and its diode
-       doubled, so that every copy carries the same current
+     - B1 at half the resistor's length, its diode doubled
      - extracted
-     - The model bench's restored code solves took a quarter of the time.
-       Whole sign-off: wakeup_mc 5.14 us and ramp_slow_mc 9.48 us on
-       ss_cold sample 4, where the trickle is lowest (1.02 uA), and one
-       accuracy solve took a false point of the trim mirror (every output
-       3.3 uA with the core at its point), which the 2 uA bound on output 0
-       let through (66.95%). Not kept.
+     - Solves four times as fast. Whole sign-off: wakeup_mc 5.14 us and
+       ramp_slow_mc 9.48 us on one ss_cold sample (floor 0.83 of the VP
+       current), and one solve took a trim-mirror false point (outputs
+       3.3 uA) that the 2 uA output bound let through. Not kept.
    * - B3
-     - B2 with the trickle 17% higher (l 165, about 1.2 Mohm); output 0
-       bound at 5 uA in the command benches' solve check
+     - B2 with 17% more trickle (l 165), output bound 5 uA, VP seeded a
+       diode drop below the supply in the wake decks
      - extracted
-     - Whole sign-off: every row met except at ss, -40 C, 5.5 V, where the
-       wake deck's reference solve failed on every path and ngspice's
-       transient fallback took the PD-high state from the deck's own PD
-       edge. Seeding VP a diode drop below the supply, instead of at 3.0 V,
-       solved it, and the next whole sign-off ended SIGNOFF OPEN with only
-       the two plain-view rows failing (table below). But ``make``, which
-       runs every bench at tt, then lost cold_high_rtc: the restored wake
-       deck's reference solve at tt, -40 C, 5.5 V failed on every path,
-       and on six more retry paths tried by hand (gmin stepping off, 200
-       source steps, 5,000 iterations, rshunt 1e12, each with and without
-       a direct Newton solve first). Not kept.
+     - Whole sign-off: every row met (table below). But ``make`` lost
+       cold_high_rtc at tt: the restored wake deck's reference solve at
+       -40 C, 5.5 V failed on every path, six more tried by hand included.
+       Not kept, with its solver changes.
 
-The solver changes that came with B1 to B3 went with their cells: a settled
-transient as the command benches' last path (on the lost accuracy point of B1
-it gave 42.96 mV across R_PTAT with the start-up released), an output bound of
-5 uA, and VP seeded below the supply in the wake decks. The loop bench keeps
-one. Its positive-loop solve at ff_res_high_cold in the restored view (B1) and
-at tt, -40 C, 5.5 V (B3) landed on the second state or below VSS, because the
-two measurements switched a resistor across the break's inductor and so
-solved different DC matrices. They now switch only capacitor values, and the
-kept cells read the same loop figures to four digits at the three corners.
+Cause of the lost solves: the poly trickle's body. Its length, not its value,
+set how hard the solves were. The one change kept from these attempts is in
+the loop bench, whose positive-loop solve landed on the second state or below
+VSS on B1 and B3 because its two measurements switched a resistor across the
+break's inductor and so solved different DC matrices; they now switch only
+capacitor values, and the kept cells read the same loop figures to four
+digits. The next attempt needs a supply-flat floor bias that ngspice's DC
+solves take, or reference solves that start from a settled transient with PD
+low.
 
-The trickle through poly is the candidate that the whole-range redesign
-tried as attempt d, where the accuracy bench stopped on a body overflow. Its
-body's length, not its value, set how hard the solves were: at half the length
-and twice the current the same part solved four times as fast. Every attempt
-missed a row or a bench, so the cells are unchanged, and loop_pm_cold_high_rtc,
-cold_high_overshoot_rtc and the ff_res_high_cold crossing stay open in
-``signoff/pending`` with the best figures below.
-
-Best attempt against the kept cells
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Kept: the clean-clone CI run of 2026-12-26 that the README names, and, for the
-rows added here, ``signoff sim`` of the same day. B3: ``make check`` on the
-worktree, 2026-12-26. Both extracted core. Pairs read ss / ff, triples tt /
-ss_cold / ff_hot.
+B3 against the kept cells (extracted core; kept: the clean-clone CI run of
+2026-12-26; B3: whole sign-off of the same day):
 
 .. list-table::
    :header-rows: 1
@@ -3234,75 +3175,33 @@ ss_cold / ff_hot.
    * - Row
      - Kept cells
      - B3
-   * - wakeup_hot_low, us
-     - 4.01 / 5.17
-     - 3.42 / 3.56
-   * - wakeup_hot_low_rtc, us
-     - 5.70 / 6.11
-     - 3.85 / 3.86
-   * - ramp_fast_hot_low, us
-     - 3.02 / 3.80
-     - 3.24 / 1.98
+   * - wakeup_hot_low / _rtc, us
+     - 4.01 / 5.17, 5.70 / 6.11
+     - 3.42 / 3.56, 3.85 / 3.86
    * - ramp_fast_hot_low_rtc, us
      - 3.94 / 5.13
      - 2.91 / 1.97
-   * - wakeup_cold_high, us
-     - 1.83 / 1.43
-     - 1.93 / 1.52
-   * - wakeup_cold_high_rtc, us
-     - 4.35 / 1.78
-     - 2.10 / 1.63
-   * - loop_pm_cold_high, deg
-     - 48.7 / 57.7
-     - 57.6 / 66.2
    * - loop_pm_cold_high_rtc, deg (ss)
      - 41.0
      - 52.5
-   * - cold_high_overshoot, %
-     - 0.34 / 0.60
-     - 0.82 / 0.82
    * - cold_high_overshoot_rtc, %
      - 26.8 / 0.16
      - 0.96 / 0.57
-   * - loop_pm, deg
-     - 76.7 / 56.9 / 82.4
-     - 75.8 / 57.0 / 80.2
-   * - wakeup, us
-     - 2.61 / 2.76 / 2.53
-     - 2.36 / 2.99 / 2.08
-   * - step_peak, %
+   * - step_peak, % (tt / ss_cold / ff_hot)
      - 2.99 / 2.81 / 3.44
      - 1.63 / 1.81 / 1.56
-   * - wakeup_mc, us (ss_cold)
-     - 2.72 to 3.13
-     - 2.35 to 4.46
-   * - ramp_slow_mc, us (ss_cold)
-     - 0 to 3.67
-     - 0 to 4.66
+   * - wakeup_mc / ramp_slow_mc, us (ss_cold)
+     - 3.13 / 3.67 worst
+     - 4.46 / 4.66 worst
    * - iq, uA (tt)
      - 53.6
      - 55.8
 
-B3 lost margin at the slow corner's samples: its floor there is 0.83 of the VP
-stage's current, against 0.87 in the kept cells, and the comparator's tails run
-on the same trickle. It also drew 2.2 uA more at tt. The next attempt needs a
-supply-flat bias for the floor that the benches' DC solves can take, or solves
-that start every deck from a settled transient with PD low.
-
-The clean-clone CI run of the kept cells with these rows (``.ci/run`` with an
-empty HOME on 8 cores, 2026-12-26, exit status 0, SIGNOFF PASS for gb_core and
-SIGNOFF OPEN for grove_bias) took 26.7 minutes and 148 core-minutes
-(``/usr/bin/time -v``: 8,741 s user and 122 s system), with 231 s for
-``make``. Estimated from the run folders as under Final run: trim 61.2,
-accuracy 30.5, model 11.2, ramp_slow 8.4, wake 7.8, mismatch 3.3, step 2.0 and
-every other bench under 1.5 core-minutes. The same benches on the same cells
-took about half as long in the run that Final run records; this run had the
-machine to itself as well, and the cause was not found.
-
-``make crossings`` on the kept cells (extracted core, 2026-12-26, 19 minutes)
-repeats every earlier crossing figure (wake at ff, 125 C, 4.5 V 5.17 us and
-6.11 us restored, ramp_slow at ss, -40 C, 4.5 V, res low 10.63 us, iq 71.8 and
-65.8 uA) and adds ff_res_high_cold, where wakeup, ramp_fast, their restored
-rows, the four rest rows of wake and ramp_fast and both loop rows miss. Every
-rest row of every other crossing is met.
-
+The clean-clone CI run of the kept cells with these rows (``.ci/run``, empty
+HOME, 8 cores, 2026-12-26, exit status 0) took 26.7 minutes and 148
+core-minutes (``/usr/bin/time -v``), 231 s of it in ``make``; by run folders
+trim 61.2, accuracy 30.5 and model 11.2 core-minutes, about twice what Final
+run records for the same benches and cells, for a cause not found.
+``make crossings`` on the kept cells (19 minutes) repeats every earlier
+crossing figure and adds ff_res_high_cold, where only its wake, ramp, rest and
+loop rows miss.

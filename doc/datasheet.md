@@ -230,8 +230,8 @@ Every item not yet met is listed, with its figure and reason, in `signoff/pendin
 - At 125 C and 4.5 V, a corner of the specification's range that no sign-off corner holds, the wake-up takes 5.17 us at ff (4.01 us at ss), and with the original card's TC restored 6.11 us (ff) and 5.70 us (ss), and the 1 us ramp 5.13 us at ff. The loop's last approach is slowest there. Degenerations that made it faster lost the 100 us ramp at ss_cold on some mismatch samples, so they were not kept.
 - A 0.3 V supply step in 100 ns moves the outputs by up to 3.44% at ff_hot against the project's 3% (2.99% at tt). The outputs are back within 1% in 1.55 us or less, and the start-up never fires again.
 - The core loop's unity gain is 364 kHz at ff_hot and about 265 kHz at 125 C and 4.5 V against the plan's 400 kHz, and ss_cold has 56.9 degrees and 7.9 dB against the plan's 60 degrees and 10 dB.
-- The specification's 45 degrees of phase margin is met at the three corners and, as the simulator reads the resistor, at -40 C and 5.5 V with each process corner's own resistor corner (48.7 degrees at ss). It fails there with the original card's TC restored, 41.0 degrees at ss, and at ff with the resistors at their high corner, 38.2 degrees (29.3 restored). The VP stage's degeneration is a triode gated from the supply, so the loop is fastest cold at the top of the supply range.
-- At -40 C and 5.5 V the wake-up is met at ss and ff with their own resistor corners (wakeup_cold_high, in both views), but at ss with the original card's TC restored the outputs overshoot 26.8% after PD release before they settle. At ff with the resistors at their high corner the part fails: after PD release or a 1 us supply ramp the start-up fires again every 1.34 us and the outputs never settle, in either view (`make crossings`). The error node's floor follows the supply and lands at up to 1.9 times the operating current there. A trickle through poly mended both (design notes, Cold, high-supply loop) but the simulator's DC solves then failed on it, so it is not in the cells.
+- The specification's 45 degrees of phase margin is met at the three corners and, as the simulator reads the resistor, at -40 C and 5.5 V with each process corner's own resistor corner (48.7 degrees at ss). It fails there with the original card's TC restored, 41.0 degrees at ss (both from the CI run named under Specification, extracted core), and at ff with the resistors at their high corner, 38.2 degrees (29.3 restored; `make crossings` of 2026-12-26, extracted core). The VP stage's degeneration is a triode gated from the supply, so the loop is fastest cold at the top of the supply range.
+- At -40 C and 5.5 V the wake-up is met at ss and ff with their own resistor corners (wakeup_cold_high, in both views), but at ss with the original card's TC restored the outputs overshoot 26.8% after PD release before they settle (CI run named under Specification, extracted core). At ff with the resistors at their high corner the part fails: after PD release or a 1 us supply ramp the start-up fires again every 1.34 us and the outputs never settle, in either view (`make crossings` of 2026-12-26, extracted core). The error node's floor follows the supply and lands at up to 1.9 times the operating current there. A trickle through poly mended both (design notes, Cold, high-supply loop) but the simulator's DC solves then failed on it, so it is not in the cells.
 - The start-up's decision follows the R_PTAT drop's crossing by 0.2 to 2 us against the plan's 50 ns, and the core's current overshoots by up to 56% against the plan's 25%. The outputs overshoot by 3.3% at most.
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
 - The quiescent current reads 71.8 uA at ff, -40 C, 5.5 V and 65.8 uA at ss with res low (`make crossings`, 2026-12-26) against the 60 uA that the specification states at tt.
