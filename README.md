@@ -87,7 +87,7 @@ Every figure below comes from `signoff run signoff/grove_bias.toml` in the CI sc
 | step_settle | step to every output back within 1% (project row) | at most 2 us | 1.18 | 0.924 | 1.55 | extracted core | met |
 | step_refire | start-up firings on the steps (project row) | at most 0 | 0 | 0 | 0 | extracted core | met |
 
-ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. Six project rows of the supply and temperature range are missed: the wake-up at 125 C and 4.5 V at ff (5.17 us), the same point and the 1 us ramp there with the original card's TC restored (up to 6.11 us), the output's move on a 0.3 V supply step at ff_hot (3.44%), and at ss, -40 C, 5.5 V with the original card's TC restored the negative loop's phase margin (41.0 degrees) and the outputs' overshoot after PD release (26.8%). At ff, -40 C, 5.5 V with the resistors at their high corner the part never settles after PD release or a 1 us ramp, and its loop has 38.2 degrees (29.3 restored; `make crossings` of 2026-12-26, extracted core). Every item still open is listed, with its reason and the attempts made, in `signoff/pending`, which CI prints.
+ngspice drops the res_xhigh_po body's temperature coefficients as signoff's kit (the combined card) writes them, so the rows iout_trimmed and drift fail in the plain view by the resistor's own TC. The design is centred on the kit's original card (tc1 = -1.47e-3 - 5e-7 (Rs - 2000 ohm/sq), tc2 = 2.7e-6) and is judged with it restored (rows ending in _rtc); `make combined` prints the accuracy with the combined card's TC restored as written, with no limit, outside CI. No release can be cut while ngspice drops the TC. The specification's rows are met at the three corners, except these two plain-view rows. Between the corners, two of the specification's rows are missed. Its wake-up row is missed at 125 C and 4.5 V, with 5.17 us at ff and, with the original card's TC restored, up to 6.11 us after PD release and 5.13 us on the 1 us ramp. Its phase-margin row is missed at ss, -40 C, 5.5 V with the original card's TC restored (41.0 degrees against 45). At -40 C and 5.5 V with the resistors at their high corner, the part does not settle after PD release or a 1 us ramp (see Open items in the datasheet). Two project rows are missed as well, the output's move on a 0.3 V supply step at ff_hot (3.44%) and, at ss, -40 C, 5.5 V with the original card's TC restored, the outputs' overshoot after PD release (26.8% against 5%). Every item still open is listed, with its reason and the attempts made, in `signoff/pending`, which CI prints.
 
 ## Drawn core
 

@@ -46,7 +46,7 @@ PD high pulls the core's gate lines to their rails, stops the start-up and turns
 
 ## Specification
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, 26.7 minutes and 148 core-minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own, beyond the specification.
+Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, 26.7 minutes and 148 core-minutes on 8 cores; `signoff run signoff/grove_bias.toml`), which ended SIGNOFF OPEN. gb_core is simulated from its extracted layout (capacitance only); the trim, sinks and input buffers are simulated from their schematics. Rows marked model come from the Verilog-A model, fitted at that corner by the model bench of the same run. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, res and cap high) and ff_hot (ff, 5.5 V, 125 C, res and cap low). The rows at 125 C and 4.5 V and at -40 C and 5.5 V run the ss_cold and ff_hot process corners at that supply and temperature, and their figures stand in those two columns. A row with samples gives the range over its 10 fixed-seed mismatch samples; a row with one corner is stated at that corner only. Project rows are the project's own. The wake-up, ramp and phase-margin rows among them at 125 C and 4.5 V and at -40 C and 5.5 V hold the specification's own limits at points of its range, and the others go beyond the specification.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run` on
 | step_settle | step to every output back within 1% (project row) | at most 2 us | 1.18 | 0.924 | 1.55 | extracted core | met |
 | step_refire | start-up firings on the steps (project row) | at most 0 | 0 | 0 | 0 | extracted core | met |
 
-Every row of the specification is met at its corners except the two plain-view rows, which are open only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 4.4% of 10 uA at every corner and within 5.2% on every mismatch sample, and the drift at tt is 162 ppm/C. Six project rows at the edges of the supply and temperature range are missed: the wake-up at ff, 125 C and 4.5 V (5.17 us), the wake-up and the 1 us ramp at that point with the original card's TC restored (up to 6.11 and 5.13 us), the output's move on a 0.3 V supply step at ff_hot (3.44%), and, at ss, -40 C, 5.5 V with the original card's TC restored, the negative loop's phase margin (41.0 degrees against 45) and the outputs' overshoot after PD release (26.8% against 5%). The stretch goals of 100 ppm/C and 2 us are missed.
+The specification's rows are met at the three corners, except the two plain-view rows, which are open only because of the simulator (see Resistor temperature coefficient). With the original card's TC restored, which is what the design takes as silicon, the trimmed output stays within 4.4% of 10 uA at every corner and within 5.2% on every mismatch sample, and the drift at tt is 162 ppm/C. Between the corners, two of the specification's rows are missed. Its wake-up row is missed at 125 C and 4.5 V, with 5.17 us at ff and, with the original card's TC restored, up to 6.11 us after PD release and 5.13 us on the 1 us ramp. Its phase-margin row is missed at ss, -40 C, 5.5 V with the original card's TC restored (41.0 degrees against 45). At -40 C and 5.5 V with the resistors at their high corner, the part does not settle after PD release or a 1 us ramp (see Open items). Two project rows are missed as well, the output's move on a 0.3 V supply step at ff_hot (3.44%) and, at ss, -40 C, 5.5 V with the original card's TC restored, the outputs' overshoot after PD release (26.8% against 5%). The stretch goals of 100 ppm/C and 2 us are missed.
 
 ## Curves
 
@@ -231,7 +231,7 @@ Every item not yet met is listed, with its figure and reason, in `signoff/pendin
 - A 0.3 V supply step in 100 ns moves the outputs by up to 3.44% at ff_hot against the project's 3% (2.99% at tt). The outputs are back within 1% in 1.55 us or less, and the start-up never fires again.
 - The core loop's unity gain is 364 kHz at ff_hot and about 265 kHz at 125 C and 4.5 V against the plan's 400 kHz, and ss_cold has 56.9 degrees and 7.9 dB against the plan's 60 degrees and 10 dB.
 - The specification's 45 degrees of phase margin is met at the three corners and, as the simulator reads the resistor, at -40 C and 5.5 V with each process corner's own resistor corner (48.7 degrees at ss). It fails there with the original card's TC restored, 41.0 degrees at ss (both from the CI run named under Specification, extracted core), and at ff with the resistors at their high corner, 38.2 degrees (29.3 restored; `make crossings` of 2026-12-26, extracted core). The VP stage's degeneration is a triode gated from the supply, so the loop is fastest cold at the top of the supply range.
-- At -40 C and 5.5 V the wake-up is met at ss and ff with their own resistor corners (wakeup_cold_high, in both views), but at ss with the original card's TC restored the outputs overshoot 26.8% after PD release before they settle (CI run named under Specification, extracted core). At ff with the resistors at their high corner the part fails: after PD release or a 1 us supply ramp the start-up fires again every 1.34 us and the outputs never settle, in either view (`make crossings` of 2026-12-26, extracted core). The error node's floor follows the supply and lands at up to 1.9 times the operating current there. A trickle through poly mended both (design notes, Cold, high-supply loop) but the simulator's DC solves then failed on it, so it is not in the cells.
+- At -40 C and 5.5 V the nominal part meets the wake-up at ss and ff with their own resistor corners (wakeup_cold_high, in both views), but at ss with the original card's TC restored the outputs overshoot 26.8% after PD release before they settle (CI run named under Specification, extracted core), and a mismatch sample, trimmed on its own, fails to settle within 5 us. With the resistors at their high corner the part fails at ff: after PD release or a 1 us supply ramp the start-up fires again every 1.34 us and the outputs never settle, in either view (`make crossings` of 2026-12-26, extracted core). It fails in the same way at tt with the original card's TC restored. The project's benches run neither of these two cases (`make crossings` holds this point only at ff, and wakeup_mc runs only at ss_cold and ff_hot). The error node's floor follows the supply and lands at up to 1.9 times the operating current there. A trickle through poly mended both (design notes, Cold, high-supply loop) but the simulator's DC solves then failed on it, so it is not in the cells.
 - The start-up's decision follows the R_PTAT drop's crossing by 0.2 to 2 us against the plan's 50 ns, and the core's current overshoots by up to 56% against the plan's 25%. The outputs overshoot by 3.3% at most.
 - The sigma of the imbalance between the core's branches is 0.55% at ss_cold by hand budget, against 0.4%. Wider NMOS pairs broke the loop or the start-up on a mismatch sample.
 - The quiescent current reads 71.8 uA at ff, -40 C, 5.5 V and 65.8 uA at ss with res low (`make crossings`, 2026-12-26) against the 60 uA that the specification states at tt.
