@@ -3201,7 +3201,12 @@ The clean-clone CI run of the kept cells with these rows (``.ci/run``, empty
 HOME, 8 cores, 2026-12-26, exit status 0) took 26.7 minutes and 148
 core-minutes (``/usr/bin/time -v``), 231 s of it in ``make``; by run folders
 trim 61.2, accuracy 30.5 and model 11.2 core-minutes, about twice what Final
-run records for the same benches and cells, for a cause not found.
+run records for the same benches and cells, for a cause not found. Two
+later clean-clone runs of the same cells and benches, after changes to
+documents only, took 47.7 minutes and 298 core-minutes (396 s in ``make``),
+then 38.4 minutes and 235 core-minutes (288 s in ``make``), with the same
+figures. ``make`` alone varied by a factor of 1.7, so the machine's own speed
+varied between runs.
 ``make crossings`` on the kept cells (19 minutes) repeats every earlier
 crossing figure and adds ff_res_high_cold, where only its wake, ramp, rest and
 loop rows miss.
